@@ -1,0 +1,206 @@
+#!/usr/bin/env python3
+"""Post scripts of the Dalgem benches: read what a deck wrote in $SIGNOFF_DIR, print figures.
+
+Usage: python3 benches/post.py BENCH   (run by sign-off after each run of benches/BENCH.sp)
+
+Every figure comes from dalgem.measure. A bench whose bias is dead, whose start-up branch is still on,
+or whose data are malformed prints no figure and exits non-zero, so its row fails instead of passing
+(design review R2).
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from dalgem import measure as m  # noqa: E402
+
+# The live-bias test of design review R2. Iu = 5 uA is the design branch current of cgm_ref; the floor
+# is half of it. VSU_OFF is the start-up device's gate-source voltage below which cgm_ref's start-up
+# branch carries at most 0.1% of Iref (set by the cgm_ref design; see cells/cgm_ref.sp).
+IU = 5e-6
+IREF_FLOOR = 0.5 * IU
+VSU_OFF = 0.1
+
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def data(name):
+    return m.read_wrdata(RUN / name)
+
+
+def figure(name, value):
+    if not np.isfinite(value):
+        raise m.MeasureError(f"{name} is not a finite number")
+    print(f"{name} = {value:.6g}")
+
+
+def check_live(imon, vsu, where):
+    """Refuse a figure unless the monitored bias current is live and the start-up branch is off."""
+    imon, vsu = float(np.real(imon)), float(np.real(vsu))
+    if imon < IREF_FLOOR:
+        raise m.MeasureError(f"{where}: bias dead, monitor current {imon * 1e6:.3f} uA < "
+                             f"{IREF_FLOOR * 1e6:.2f} uA floor")
+    if vsu > VSU_OFF:
+        raise m.MeasureError(f"{where}: start-up branch on, Vgs = {vsu:.3f} V > {VSU_OFF} V")
+    return imon
+
+
+def live_op(name="live.txt"):
+    d = data(name)
+    return check_live(d["imon"][0], d["vsu"][0], name), d
+
+
+def cutoff(freq, h):
+    """fc of a response that must be a stable low-pass (design review R1)."""
+    fc = m.f3db(freq, h)
+    m.lowpass_check(freq, h, fc)
+    return fc
+
+
+def ac():
+    imon, _ = live_op()
+    d = data("ac.txt")
+    f, h = d["frequency"], d["h"]
+    fc = cutoff(f, h)
+    figure("iref_ua", imon * 1e6)
+    figure("dc_gain_db", 20 * np.log10(abs(h[0])))
+    figure("phase_fc_deg", m.phase_at(f, h, fc))
+    figure("fc_mhz", fc / 1e6)
+
+
+TEMPS = (-40, -15, 27, 55, 85)
+
+
+def drift():
+    # R12: the temperature must reach the kit models: the bare rhigh strip must show its -2300 ppm/K.
+    v = {t: float(data(f"live_{t}.txt")["vrh"][0]) for t in TEMPS}
+    tc = (v[85] / v[-40] - 1) / 125 * 1e6
+    figure("rhigh_tc_ppm", tc)
+    if not -2800 < tc < -1800:
+        raise m.MeasureError(f"rhigh witness drifts {tc:.0f} ppm/K: temperature not reaching the models")
+    fc = {}
+    for t in TEMPS:
+        d = data(f"live_{t}.txt")
+        check_live(d["imon"][0], d["vsu"][0], f"{t} C")
+        a = data(f"ac_{t}.txt")
+        fc[t] = cutoff(a["frequency"], a["h"])
+    for t in TEMPS:
+        figure(f"fc_{'m' if t < 0 else ''}{abs(t)}c_mhz", fc[t] / 1e6)
+    figure("fc_drift_pct", max(abs(fc[t] / fc[27] - 1) for t in TEMPS) * 100)
+
+
+def psrr():
+    imon, live = live_op()
+    s = data("supply.txt")
+    i = data("signal.txt")
+    f = 1e6
+    gs, gi = m.gain_at(s["frequency"], s["hs"], f), m.gain_at(i["frequency"], i["hi"], f)
+    if abs(gs) == 0:
+        raise m.MeasureError("supply gain is exactly zero: the supply reaches nothing")
+    figure("iref_ua", imon * 1e6)
+    figure("offset_mv", float(np.real(live["vod"][0])) * 1e3)
+    figure("psrr_db", 20 * np.log10(abs(gi) / abs(gs)))
+
+
+def _at(t, y, when):
+    if not t[0] <= when <= t[-1]:
+        raise m.MeasureError(f"record {t[0]:.3g}..{t[-1]:.3g} s does not reach t = {when:.3g} s")
+    return float(np.interp(when, t, y))
+
+
+def startup():
+    k = data("kicked.txt")
+    t, i = k["time"], k["imon"]
+    live = float(np.mean(i[t >= 193e-6]))
+    check_live(live, _at(t, k["vsu"], t[-1]), "kicked run, settled")
+    figure("ilive_ua", live * 1e6)
+    for name, ramp in (("1us", 1e-6), ("100us", 100e-6)):
+        r = data(f"ramp{name}.txt")
+        i5 = _at(r["time"], r["imon"], ramp + 5e-6)
+        figure(f"i_{name}_ua", i5 * 1e6)
+        figure(f"err_{name}_pct", abs(i5 / live - 1) * 100)
+
+
+def hd3():
+    live_op()
+    d = data("hd3.txt")
+    t, v = d["time"], d["vod"]
+    keep = (t >= 4e-6 - 1e-13) & (t < 8e-6 - 0.5e-9)
+    a = m.harmonics(t[keep], v[keep], 1e6, n=5)
+    vpp = 2 * a[0]
+    figure("vout_mvpp", vpp * 1e3)
+    if not 90e-3 < vpp < 110e-3:
+        raise m.MeasureError(f"settled output {vpp * 1e3:.1f} mVpp, not the 100 mVpp asked for")
+    figure("hd2_dbc", 20 * np.log10(a[1] / a[0]))
+    figure("hd3_dbc", m.hd_dbc(t[keep], v[keep], 1e6, k=3))
+
+
+def noise():
+    live_op()
+    d = data("noise.txt")
+    figure("vn_uvrms", m.integrate_noise(d["frequency"], d["onoise_spectrum"], 10e3, 5e6) * 1e6)
+
+
+def power():
+    d = data("power.txt")
+    t = d["time"]
+    sel = t >= 30e-6
+    if np.count_nonzero(sel) < 10:
+        raise m.MeasureError("too few points in the settled window")
+    check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record")
+    idd = np.trapezoid(d["idd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    vdd = float(np.mean(d["vsup"][sel]))
+    figure("idd_ua", idd * 1e6)
+    figure("p_uw", idd * vdd * 1e6)
+
+
+def ibias():
+    d = data("ibias.txt")
+    t, i = d["time"], d["imon"]
+    check_live(_at(t, i, 19e-6), _at(t, d["vsu"], 19e-6), "1.2 V before the sweep")
+    i12 = float(np.mean(i[(t >= 18e-6) & (t <= 20e-6)]))
+    sweep = (t >= 24e-6) & (t <= 72e-6)
+    figure("iref_12_ua", i12 * 1e6)
+    figure("supply_dev_pct", float(np.max(np.abs(i[sweep] / i12 - 1))) * 100)
+
+
+def tian(loop):
+    """Return ratio from a Tian probe: run 1 with the series voltage source, run 2 with the current."""
+    v, i = data(f"loop{loop}_v.txt"), data(f"loop{loop}_i.txt")
+    if not np.array_equal(v["frequency"], i["frequency"]):
+        raise m.MeasureError("the two probe runs have different frequency grids")
+    a, b = v["vx"], v["ix"]
+    c, d = i["vx"], i["ix"]
+    return v["frequency"], -1 / (1 - 1 / (2 * (b * c - a * d) + a + d))
+
+
+def cmfb():
+    live_op()
+    pms = []
+    for loop in (1, 2):
+        f, t = tian(loop)
+        r = m.phase_margin(f, t)
+        sign = 1 if np.real(r["dc_gain"]) > 0 else -1
+        figure(f"dc_sign{loop}", sign)
+        figure(f"dc_gain{loop}_db", 20 * np.log10(abs(r["dc_gain"])))
+        figure(f"pm{loop}_deg", r["pm_deg"])
+        figure(f"fcross{loop}_mhz", r["f_cross_hz"] / 1e6)
+        figure(f"t1m{loop}_db", 20 * np.log10(abs(m.gain_at(f, t, 1e6))))
+        if sign < 0:
+            raise m.MeasureError(f"loop {loop} is positive feedback at DC")
+        pms.append(r["pm_deg"])
+    figure("pm_deg", min(pms))
+
+
+BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb)}
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except (m.MeasureError, KeyError, OSError) as e:
+        print(f"no figure: {type(e).__name__}: {e}")
+        sys.exit(1)
