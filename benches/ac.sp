@@ -13,7 +13,7 @@ xd inp inn outp outn vcm vdd 0 dalgem
 
 * bias monitor: one tail unit on VBN, drain held at 0.6 V; it carries Iu while the reference is live
 vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 .control
 set num_threads=1
@@ -22,7 +22,6 @@ set wr_singlescale
 op
 let imon = -i(vmon)
 let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
-print imon vsu
 wrdata live.txt imon vsu
 ac dec 100 10k 100meg
 let h = v(outp) - v(outn)

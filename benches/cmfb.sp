@@ -25,7 +25,7 @@ ip2 0 fb2 dc 0 ac 0
 
 * bias monitor: one tail unit on VBN, drain held at 0.6 V
 vmon nmon 0 0.6
-xmon nmon vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ xd inp inn outp outn vcm vdd 0 dalgem
 
 * bias monitor: one tail unit on VBN, drain held at 0.6 V
 vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 * temperature witness: 1 uA through a bare rhigh strip (10 squares)
 irh 0 nrh 1u
@@ -30,10 +30,10 @@ foreach t -40 -15 27 55 85
   let imon = -i(vmon)
   let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
   let vrh = v(nrh)
-  wrdata live_$t.txt imon vsu vrh
+  wrdata live_{$t}.txt imon vsu vrh
   ac dec 100 10k 100meg
   let h = v(outp) - v(outn)
-  wrdata ac_$t.txt h
+  wrdata ac_{$t}.txt h
 end
 .endc
 .end

@@ -14,7 +14,7 @@ xd inp inn outp outn vcm vdd 0 dalgem
 
 * bias monitor: one tail unit on VBN, drain held at 0.6 V
 vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 .option method=gear reltol=1e-5
 .control
@@ -28,7 +28,7 @@ let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 wrdata live.txt imon vsu
 ac lin 1 1meg 1meg
 let g = mag(v(outp) - v(outn))
-let a = 0.05 / g[0]
+let a = 0.05 / g
 alterparam ain = $&a
 reset
 tran 1n 8u 0 1n

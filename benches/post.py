@@ -21,7 +21,7 @@ from dalgem import measure as m  # noqa: E402
 # branch carries at most 0.1% of Iref (set by the cgm_ref design; see cells/cgm_ref.sp).
 IU = 5e-6
 IREF_FLOOR = 0.5 * IU
-VSU_OFF = 0.1
+VSU_OFF = 0.05
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -137,8 +137,19 @@ def hd3():
     figure("hd3_dbc", m.hd_dbc(t[keep], v[keep], 1e6, k=3))
 
 
+K_B = 1.380649e-23
+
+
 def noise():
-    live_op()
+    _, live = live_op()
+    # the kit's resistors must make thermal noise in .noise, or the figure is not trusted
+    r = float(np.real(live["vrw"][0])) / 1e-6
+    tk = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    vw = float(np.real(data("rnoise.txt")["onoise_spectrum"][0]))
+    ratio = vw**2 / (4 * K_B * tk * r)
+    figure("rnoise_ratio", ratio)
+    if not 0.8 < ratio < 1.25:
+        raise m.MeasureError(f"witness rppd noise is {ratio:.2f} x 4kTR: resistor noise not modelled")
     d = data("noise.txt")
     figure("vn_uvrms", m.integrate_noise(d["frequency"], d["onoise_spectrum"], 10e3, 5e6) * 1e6)
 
@@ -194,7 +205,57 @@ def cmfb():
     figure("pm_deg", min(pms))
 
 
-BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb)}
+def vdsat(v, i, knee=1.0):
+    """Saturation voltage of a unit from its drain sweep: the drain voltage above which its relative
+    output conductance gds/Id stays below `knee` (1/V: an Early voltage of at least 1 V). The same knee
+    serves weak inversion (about 5 kT/q) and strong inversion (about the overdrive), and is not moved
+    by the drain-induced rise of the current that continues long after saturation."""
+    i = np.abs(i)
+    if v[-1] < 0.5 or len(v) < 20 or not np.all(np.diff(v) > 0):
+        raise m.MeasureError("saturation sweep is not an increasing sweep up to 0.5 V")
+    if not np.all(i > 0):
+        raise m.MeasureError("a unit of the saturation sweep carries no current")
+    r = np.gradient(i, v) / i
+    over = np.nonzero(r > knee)[0]
+    if len(over) == 0 or over[-1] >= len(v) - 2:
+        raise m.MeasureError("the unit never leaves saturation in the sweep, or never enters it")
+    k = over[-1]
+    return float(np.interp(knee, [r[k + 1], r[k]], [v[k + 1], v[k]]))
+
+
+def window():
+    lo_m, hi_m, worst = [], [], {}
+    for t in (-40, 85):
+        _, d = live_op(f"live_{t}.txt")
+        s = data(f"sat_{t}.txt")
+        vds_sat_tail = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["it"])
+        vsd_sat_load = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["il"])
+        g = {k: float(np.real(d[k][0])) for k in ("vcm", "vsup", "cm1", "cm2", "tail1", "tail2",
+                                                  "tail3", "tail4")}
+        lo = min(g[f"tail{c}"] for c in range(1, 5)) - vds_sat_tail   # worst tail's excess Vds
+        ocm_hi = g["vsup"] - vsd_sat_load - 0.025
+        hi = ocm_hi - max(g["cm1"], g["cm2"])
+        tag = f"{'m' if t < 0 else ''}{abs(t)}c"
+        figure(f"vcm_{tag}_v", g["vcm"])
+        figure(f"cm1_{tag}_v", g["cm1"])
+        figure(f"cm2_{tag}_v", g["cm2"])
+        figure(f"icm_lo_{tag}_v", g["vcm"] - lo)
+        figure(f"ocm_hi_{tag}_v", ocm_hi)
+        figure(f"vdsat_tail_{tag}_v", vds_sat_tail)
+        figure(f"vsdsat_load_{tag}_v", vsd_sat_load)
+        lo_m.append(lo)
+        hi_m.append(hi)
+        worst[t] = (g["vcm"] - lo, ocm_hi, g["vcm"])
+    figure("icm_lo_v", max(w[0] for w in worst.values()))
+    figure("ocm_hi_v", min(w[1] for w in worst.values()))
+    figure("vcm_v", max(w[2] for w in worst.values()))
+    figure("tail_margin_mv", min(lo_m) * 1e3)
+    figure("load_margin_mv", min(hi_m) * 1e3)
+    figure("vcm_margin_mv", min(min(lo_m), min(hi_m)) * 1e3)
+
+
+BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
+                                   window)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

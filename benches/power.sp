@@ -12,7 +12,7 @@ xd inp inn outp outn vcm vdd 0 dalgem
 
 * bias monitor: one tail unit on VBN, fed from its own source so it is not counted in the supply
 vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 .option method=gear reltol=1e-4
 .control

@@ -15,7 +15,7 @@ xd inp inn outp outn vcm vdd 0 dalgem
 
 * bias monitor: one tail unit on VBN, drain held at 0.6 V
 vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=2u l=2u
+xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 
 * kick: 20 uA for 0.5 us into M1's diode node, 1 us after the ramp (zero except in the third run)
 ikick 0 xd.xbias.n1 pulse(0 {ikick} 2u 10n 10n 0.5u 1)

@@ -5,11 +5,11 @@
 * (the stable form; the mirror image has loop gain above one, "The case of the constant-gm
 * circuit", section "Two possible configurations?"). The loop settles where gm(M1) is about 1/R,
 * so every NMOS at M1's current density gets a gm that tracks 1/R. R is rppd in series with rhigh,
-* proportioned (rhigh 30% of R) so that the gm_cell pair Gm stays flat over -40..85 C.
+* proportioned (rhigh 12% of R) so that the filter's cutoff stays flat over -40..85 C (drift bench).
 * M2 is cascoded (Mc) so that its drain no longer follows VDD (supply rejection, review R11).
 *
 * Operating point (tt, 1.2 V, 27 C): Iu = 5.0 uA a branch; V(n1) = 0.48 V; V(pg) = 0.69 V;
-* V(s2) = Iu*R = 0.115 V, R = 16.1 kohm rppd + 6.8 kohm rhigh = 22.9 kohm; V(d2) = 0.34 V;
+* V(s2) = Iu*R = 0.115 V, R = 20.2 kohm rppd + 2.75 kohm rhigh = 22.9 kohm; V(d2) = 0.34 V;
 * VBN = 0.40 V; VBP = 0.61 V (VDD - 0.59 V). Gm of a gm_cell pair (2 units at 2*Iu a side) = 78 uS.
 * Supply current 23.2 uA: core 10.1 uA, cascode bias 2.5 uA, start-up pull-up 0.4 uA,
 * distribution 10.2 uA (VBN and VBP diodes, 5 uA each). Iu is 3.4 uA at -40 C and 6.8 uA at 85 C (tt).
@@ -29,8 +29,8 @@
 xm1  n1 n1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1   ; reference unit at Iu: gm/ID ~7.7; L=2u = pair L (equal density)
 xm2  d2 n1 s2  VSS sg13_lv_nmos w=1u l=2u ng=1 m=4   ; four M1 units (K=4, set by the drift runs), common centroid around M1
 xmc  pg vcas d2 VSS sg13_lv_nmos w=2u l=1u ng=1 m=2  ; M2 cascode, low density (weak inversion, Vdsat ~0.1 V): holds d2 at ~0.34 V at every corner
-xrp  s2 rm VSS rppd  w=0.5u l=31.4u b=0 m=1         ; 16.1 kohm, +170 ppm/K: main part of R; l sets Iu = 5 uA
-xrh  rm VSS VSS rhigh w=0.5u l=2u    b=0 m=1         ; 6.8 kohm, -2300 ppm/K: R's negative TC (gm*R falls with T); set by the drift runs
+xrp  s2 rm VSS rppd  w=0.5u l=39.41u b=0 m=1        ; 20.2 kohm, +170 ppm/K: main part of R; R sets Iu = 5 uA
+xrh  rm VSS VSS rhigh w=1u l=1.75u b=0 m=1           ; 2.75 kohm, -2300 ppm/K: 12% of R, R's negative TC; set by the drift bench over corners
 xm4  pg pg VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=2   ; mirror diode over M2 (stable form); wide for low Vsg (headroom at 1.08 V), L=4u for ro
 xm3  n1 pg VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=2   ; mirror output feeding the diode M1, 1:1 with M4
 
@@ -48,9 +48,9 @@ xrsu sus n1 VSS rppd w=0.5u l=2u b=0 m=1               ; ~1 kohm link so that su
 * --- distribution -----------------------------------------------------------------------------
 xm5  VBN pg VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=2   ; Iu copy for VBN
 xmbc VBN vcas xb VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1 ; holds the VBN diode at Vds 0.16..0.30 V, near a gm_cell tail's, so the tails copy Iu
-xmbn xb VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1   ; tail unit: VBN is its gate voltage at Iu
+xmbn xb VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=1   ; tail unit: VBN is its gate voltage at Iu
 xm6  VBP n1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1   ; M1 copy: Iu for VBP
-xmbp VBP VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1  ; load unit: VBP is its gate voltage at Iu
+xmbp VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1  ; load unit: VBP is its gate voltage at Iu
 xcbp VBP VDD cap_cmim w=18u l=18u                     ; 0.49 pF decoupling, referred to VDD (review R8)
 xcbn VBN VSS cap_cmim w=18u l=18u                     ; 0.49 pF decoupling, referred to VSS like the tails
 

@@ -22,9 +22,9 @@ xcsn OUTN CM cap_cmim w=7u l=7u
 xma DA CM TC VSS sg13_lv_nmos w=1u l=2u ng=1 m={k}
 xmb VCMFB VCM TC VSS sg13_lv_nmos w=1u l=2u ng=1 m={k}
 * tail: k tail units from VBN
-xmt TC VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m={k}
+xmt TC VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m={k}
 * PMOS diodes, half a load unit per k (load-unit density at Iu/2): VCMFB is referred to VDD (R8);
 * xda only balances the pair's drain voltages
-xda DA DA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m={k}
-xdb VCMFB VCMFB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m={k}
+xda DA DA VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m={k}
+xdb VCMFB VCMFB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 m={k}
 .ends cmfb

@@ -21,10 +21,10 @@ xgm4 V1N V1P V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
 * 12% of Gm, mostly pair output conductance), vout one (G2 about 4%), so Q is about 0.707 with
 * the losses counted (R4); fc = 5.0 MHz at typ with the stand-in bias. Output noise about
 * 173 uVrms at 85 C (target 180, limit 250).
-xc1p V1P VSS cap_cmim w=34.3u l=34.3u
-xc1n V1N VSS cap_cmim w=34.3u l=34.3u
-xc2p OUTP VSS cap_cmim w=44.3u l=44.3u
-xc2n OUTN VSS cap_cmim w=44.3u l=44.3u
+xc1p V1P VSS cap_cmim w=35.2u l=35.2u
+xc1n V1N VSS cap_cmim w=35.2u l=35.2u
+xc2p OUTP VSS cap_cmim w=45.5u l=45.5u
+xc2n OUTN VSS cap_cmim w=45.5u l=45.5u
 .ends dalgem_core
 
 * dalgem: the filter with its bias, CM reference and both CM loops closed

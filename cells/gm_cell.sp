@@ -12,12 +12,12 @@
 xmp OUTN INP TAIL VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 xmn OUTP INN TAIL VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 * tail: 4 tail units from VBN = 4*Iu = 20 uA; L=2u keeps the CM output resistance high
-xmt TAIL VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=4
+xmt TAIL VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=4
 * fixed load part: one load unit a side from VBP = Iu (half of the side current)
-xlfp OUTP VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
-xlfn OUTN VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
+xlfp OUTP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1
+xlfn OUTN VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1
 * common-mode load part: the other Iu a side, gated by VCMFB; load-unit size so VCMFB sits near VBP
 * and the cmfb diode (half load unit per k) mirrors 1:2 into each of these devices
-xlcp OUTP VCMFB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
-xlcn OUTN VCMFB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=1
+xlcp OUTP VCMFB VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1
+xlcn OUTN VCMFB VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1
 .ends gm_cell
