@@ -1,6 +1,6 @@
 # Dalgem: targets for designers and CI. Sign-off is the `signoff` command (installed on the machine).
 CONFIG   := signoff/dalgem.toml
-BENCHES  := ac drift psrr startup hd3 noise power ibias cmfb window
+BENCHES  := ac drift psrr startup hd3 noise power ibias cmfb window budget
 PYTHON   ?= python3
 
 .PHONY: test unit signoff pending typ bench clean

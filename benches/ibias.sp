@@ -1,10 +1,10 @@
 * Dalgem bench ibias: bias current against supply (figure supply_dev_pct)
-* After start-up at 1.2 V, VDD moves slowly (10 mV/us, far slower than the bias loop) down to 1.08 V and
-* up to 1.32 V in one transient; the largest deviation of the monitored bias current from its 1.2 V value
-* is printed. The corner's own supply is not used: the sweep covers the whole supply range.
+* After start-up at the corner's supply, VDD moves slowly (20 mV/us at most, far slower than the bias
+* loop) to 1.2 V, where the reference value is taken, then down to 1.08 V and up to 1.32 V in the same
+* transient; the largest deviation of the monitored bias current from its 1.2 V value is printed.
 .include cells/dalgem.sp
 
-vdd vdd 0 pwl(0 0 1u 1.2 20u 1.2 32u 1.08 40u 1.08 64u 1.32 72u 1.32)
+vdd vdd 0 pwl(0 0 1u {vdd} 20u {vdd} 26u 1.2 30u 1.2 42u 1.08 46u 1.08 70u 1.32 74u 1.32)
 vin vin 0 dc 0
 einp inp vcm vin 0 0.5
 einn inn vcm vin 0 -0.5
@@ -19,7 +19,7 @@ xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10n 72u 0 50n uic
+tran 10n 74u 0 50n uic
 let imon = -i(vmon)
 let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 let vsup = v(vdd)

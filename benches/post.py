@@ -71,6 +71,9 @@ def ac():
 
 
 TEMPS = (-40, -15, 27, 55, 85)
+# rhigh's mean coefficient from -40 to 85 C by the kit's model (tc1 = -2300 ppm/K, tc2 = 2.1 ppm/K^2,
+# about 27 C): ((1 + tc1*58 + tc2*58^2) / (1 - tc1*67 + tc2*67^2) - 1) / 125 K
+RHIGH_TC_PPM = ((1 - 2300e-6 * 58 + 2.1e-6 * 58**2) / (1 + 2300e-6 * 67 + 2.1e-6 * 67**2) - 1) / 125 * 1e6
 
 
 def drift():
@@ -78,8 +81,9 @@ def drift():
     v = {t: float(data(f"live_{t}.txt")["vrh"][0]) for t in TEMPS}
     tc = (v[85] / v[-40] - 1) / 125 * 1e6
     figure("rhigh_tc_ppm", tc)
-    if not -2800 < tc < -1800:
-        raise m.MeasureError(f"rhigh witness drifts {tc:.0f} ppm/K: temperature not reaching the models")
+    if abs(tc - RHIGH_TC_PPM) > 100:
+        raise m.MeasureError(f"rhigh witness drifts {tc:.0f} ppm/K, not the kit's {RHIGH_TC_PPM:.0f}: "
+                             "temperature not reaching the models")
     fc = {}
     for t in TEMPS:
         d = data(f"live_{t}.txt")
@@ -170,11 +174,29 @@ def power():
 def ibias():
     d = data("ibias.txt")
     t, i = d["time"], d["imon"]
-    check_live(_at(t, i, 19e-6), _at(t, d["vsu"], 19e-6), "1.2 V before the sweep")
-    i12 = float(np.mean(i[(t >= 18e-6) & (t <= 20e-6)]))
-    sweep = (t >= 24e-6) & (t <= 72e-6)
+    check_live(_at(t, i, 29e-6), _at(t, d["vsu"], 29e-6), "1.2 V before the sweep")
+    ref = (t >= 28e-6) & (t <= 30e-6)
+    if not np.allclose(d["vsup"][ref], 1.2, atol=1e-6):
+        raise m.MeasureError("the reference window is not at 1.2 V")
+    i12 = float(np.mean(i[ref]))
+    sweep = (t >= 30e-6) & (t <= 74e-6)
     figure("iref_12_ua", i12 * 1e6)
     figure("supply_dev_pct", float(np.max(np.abs(i[sweep] / i12 - 1))) * 100)
+
+
+def budget():
+    d = data("budget.txt")
+    t = d["time"]
+    sel = t >= 30e-6
+    if np.count_nonzero(sel) < 10:
+        raise m.MeasureError("too few points in the settled window")
+    check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record")
+    total = 0.0
+    for block in ("core", "bias", "vcm", "cmfb1", "cmfb2"):
+        i = np.trapezoid(d[f"i_{block}"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        figure(f"i_{block}_ua", i * 1e6)
+        total += i
+    figure("i_total_ua", total * 1e6)
 
 
 def tian(loop):
@@ -255,7 +277,7 @@ def window():
 
 
 BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window)}
+                                   window, budget)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

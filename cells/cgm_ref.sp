@@ -10,9 +10,11 @@
 *
 * Operating point (tt, 1.2 V, 27 C): Iu = 5.0 uA a branch; V(n1) = 0.48 V; V(pg) = 0.69 V;
 * V(s2) = Iu*R = 0.115 V, R = 20.2 kohm rppd + 2.75 kohm rhigh = 22.9 kohm; V(d2) = 0.34 V;
-* VBN = 0.40 V; VBP = 0.61 V (VDD - 0.59 V). Gm of a gm_cell pair (2 units at 2*Iu a side) = 78 uS.
+* VBN = 0.28 V (tail unit w=8u l=2u at Iu); VBP = 0.74 V = VDD - 0.46 V (load unit w=16u l=2u at Iu).
 * Supply current 23.2 uA: core 10.1 uA, cascode bias 2.5 uA, start-up pull-up 0.4 uA,
-* distribution 10.2 uA (VBN and VBP diodes, 5 uA each). Iu is 3.4 uA at -40 C and 6.8 uA at 85 C (tt).
+* distribution 10.2 uA (VBN and VBP diodes, 5 uA each). Iu over temperature (-40 / 27 / 85 C, 1.2 V):
+* tt 3.6 / 5.0 / 6.6 uA, ss with res wcs 3.1 / 4.3 / 5.6 uA, ff with res bcs 4.4 / 6.1 / 7.7 uA (run: a copy
+* of this cell with an ammeter in M3's drain, 2026-12-25); the constant-gm current rises as mobility falls.
 *
 * Inner nodes (benches probe them as v(x...xbias.NAME)):
 *   n1   M1 gate and drain (diode node); a bench kicks the loop by injecting current here
@@ -22,7 +24,8 @@
 *   Start-up is OFF when V(sug) - V(sus) < VSU_OFF = 0.05 V (Msu then carries <= 0.1% of Iu at every
 *   corner, ff 85 C being the tightest); in the live state V(sug) - V(sus) is -0.41 to -0.54 V.
 *
-* Units: NMOS unit w=1u l=2u (M1's); PMOS mirror unit w=8u l=4u.
+* Units: NMOS unit w=1u l=2u (M1's); PMOS mirror unit w=8u l=4u; tail unit (VBN) w=8u l=2u at Iu;
+* load unit (VBP) w=16u l=2u at Iu: low densities, so the tails and loads saturate at 1.08 V and 85 C.
 .subckt cgm_ref VDD VSS VBN VBP
 
 * --- beta multiplier -------------------------------------------------------------------------

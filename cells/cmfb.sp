@@ -1,7 +1,7 @@
 * cmfb: resistive-sense common-mode feedback amplifier for one filter node
 * Ports: OUTP OUTN VCM VCMFB VBN VDD VSS; parameter k = number of gm_cell outputs on the node
 * (k=3: v1, fed by gm1, gm3, gm4; k=1: vout, fed by gm2).
-* Each gm_cell output carries a CM load device (w=4u l=2u, Iu nominal) gated by VCMFB; the
+* Each gm_cell output carries a CM load device (a load unit, w=16u l=2u, Iu nominal) gated by VCMFB; the
 * diode here carries k*Iu/2 at half a load unit per k, so the mirror gain is 4 into the 2*k CM
 * devices for every k: the loop's unity-gain frequency scales with the CM current it steers, not
 * with the node capacitance (loop 1 crosses over higher; see the cmfb bench).
@@ -21,7 +21,7 @@ xcsn OUTN CM cap_cmim w=7u l=7u
 * pair, so the cmfb tail keeps more headroom than the gm_cell tail at the same VCM
 xma DA CM TC VSS sg13_lv_nmos w=1u l=2u ng=1 m={k}
 xmb VCMFB VCM TC VSS sg13_lv_nmos w=1u l=2u ng=1 m={k}
-* tail: k tail units from VBN
+* tail: k tail units from VBN (w=8u l=2u each)
 xmt TC VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m={k}
 * PMOS diodes, half a load unit per k (load-unit density at Iu/2): VCMFB is referred to VDD (R8);
 * xda only balances the pair's drain voltages

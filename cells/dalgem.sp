@@ -15,12 +15,12 @@ xgm2 V1P V1N OUTP OUTN VCMFB2 VBN VBP VDD VSS gm_cell
 xgm3 OUTN OUTP V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
 * gm4: v1 -> v1, inputs crossed: a positive resistor 1/gm4 that damps the v1 node (R1)
 xgm4 V1N V1P V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
-* C1 per side about 1.77 pF, C2 per side about 2.95 pF (cap_cmim, about 1.5 fF/um2), plus the
+* C1 per side about 1.86 pF, C2 per side about 3.1 pF (cap_cmim, about 1.5 fF/um2), plus the
 * gate, junction and cmfb sense-bypass capacitance on each node.
-* C1/C2 about 0.6, not the lossless 0.5: v1 carries three outputs and a sense pair (G1 about
-* 12% of Gm, mostly pair output conductance), vout one (G2 about 4%), so Q is about 0.707 with
-* the losses counted (R4); fc = 5.0 MHz at typ with the stand-in bias. Output noise about
-* 173 uVrms at 85 C (target 180, limit 250).
+* C1/C2 about 0.6, not the lossless 0.5: v1 carries three outputs and a sense pair, vout one, and
+* most of each output's conductance is the pair's, so Q is about 0.707 with the losses counted (R4).
+* Sized for fc = 5.02 MHz at typ with cgm_ref's bias; output noise 189 uVrms at 85 C (target 180,
+* limit 250): see the README's table for the run.
 xc1p V1P VSS cap_cmim w=35.2u l=35.2u
 xc1n V1N VSS cap_cmim w=35.2u l=35.2u
 xc2p OUTP VSS cap_cmim w=45.5u l=45.5u
