@@ -158,17 +158,27 @@ def noise():
     figure("vn_uvrms", m.integrate_noise(d["frequency"], d["onoise_spectrum"], 10e3, 5e6) * 1e6)
 
 
-def power():
-    d = data("power.txt")
+def settled(d, start=30e-6):
+    """The settled part of a transient record (from `start` to its end), checked live at its end."""
     t = d["time"]
-    sel = t >= 30e-6
+    sel = t >= start
     if np.count_nonzero(sel) < 10:
         raise m.MeasureError("too few points in the settled window")
     check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record")
-    idd = np.trapezoid(d["idd"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    vdd = float(np.mean(d["vsup"][sel]))
+    return sel
+
+
+def mean(d, name, sel):
+    t = d["time"][sel]
+    return float(np.trapezoid(d[name][sel], t) / (t[-1] - t[0]))
+
+
+def power():
+    d = data("power.txt")
+    sel = settled(d)
+    idd = mean(d, "idd", sel)
     figure("idd_ua", idd * 1e6)
-    figure("p_uw", idd * vdd * 1e6)
+    figure("p_uw", idd * mean(d, "vsup", sel) * 1e6)
 
 
 def ibias():
@@ -186,14 +196,10 @@ def ibias():
 
 def budget():
     d = data("budget.txt")
-    t = d["time"]
-    sel = t >= 30e-6
-    if np.count_nonzero(sel) < 10:
-        raise m.MeasureError("too few points in the settled window")
-    check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record")
+    sel = settled(d)
     total = 0.0
     for block in ("core", "bias", "vcm", "cmfb1", "cmfb2"):
-        i = np.trapezoid(d[f"i_{block}"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        i = mean(d, f"i_{block}", sel)
         figure(f"i_{block}_ua", i * 1e6)
         total += i
     figure("i_total_ua", total * 1e6)

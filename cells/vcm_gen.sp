@@ -10,9 +10,9 @@
 *  - Iu/2 through xrs (rhigh, -2300 ppm/K): the margin, which grows less than the current hot.
 * Only one current is forced into each branch (the PMOS mirror): xf is in triode, not a second
 * current source, so V(S) is set by the forced current and xf's conductance, not by output
-* conductances (second review of the plan, case 1): VCM neither follows VDD nor a mirror mismatch
-* beyond the share the triode characteristic gives it. The window bench checks VCM at 1.08 V, at -40 and
-* 85 C, at every process and in a mismatch run.
+* conductances (second review of the plan, case 1). At typ, 27 C: VCM = 0.711 V, 80 mV per volt of VDD,
+* +11.6 mV for a 3% wide output mirror device (make case1). The window bench checks VCM at 1.08 V, at -40
+* and 85 C, at every process and in a mismatch run.
 .subckt vcm_gen VCM VBN VDD VSS
 * reference branch: a quarter tail unit (tail unit w=8u l=2u at Iu) sinks Iu/4; two in series
 * (w=2u l=2u each) for the area that matching at Iu/4 needs, at the tail unit's channel length
