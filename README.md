@@ -122,8 +122,8 @@ list of open items:
     make test
 
 `.ci/run` installs the Python packages and runs `make test`; SIGNOFF FAIL or ERROR fails it, SIGNOFF
-OPEN (everything that fails is on `signoff/pending`) passes. Measured: `.ci/run` took CI_WALL s wall
-(`make test` CI_TEST s) on a clean clone of commit CI_COMMIT with an empty HOME, 2026-12-25, on this
+OPEN (everything that fails is on `signoff/pending`) passes. Measured: `.ci/run` took 38.0 s wall
+(`make test` 37 s) on a clean clone of commit 8eb2d30 with an empty HOME, 2026-12-25, on this
 machine's 8 cores. Other targets: `make bench B=ac C=slow_cold` (one bench at one corner), `make table`,
 `make plots`, `make case1`.
 
