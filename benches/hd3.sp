@@ -2,7 +2,8 @@
 * An AC run at 1 MHz sizes the input for 50 mV peak differential output; a transient from the checked
 * operating point (design review R2) runs 8 periods of 1 us, and the post script takes the FFT of the
 * last 4 whole periods, sampled every 1 ns (a coherent record, no window). The settled fundamental is
-* also checked, so a filter with right-half-plane poles (R1) can't pass as quiet.
+* also checked, so a filter with right-half-plane poles (R1) can't pass as quiet, and the bias is
+* checked live again at the end of the transient, whose operating point is solved anew after reset.
 .include cells/dalgem.sp
 
 .param ain=0.01
@@ -32,6 +33,9 @@ let a = 0.05 / g
 alterparam ain = $&a
 reset
 tran 1n 8u 0 1n
+let imon = -i(vmon)
+let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+wrdata hd3_live.txt imon vsu
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)
 wrdata hd3.txt vod

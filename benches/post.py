@@ -129,6 +129,8 @@ def startup():
 
 def hd3():
     live_op()
+    e = data("hd3_live.txt")  # the transient starts from an operating point solved anew after reset
+    check_live(e["imon"][-1], e["vsu"][-1], "end of the transient")
     d = data("hd3.txt")
     t, v = d["time"], d["vod"]
     keep = (t >= 4e-6 - 1e-13) & (t < 8e-6 - 0.5e-9)

@@ -50,7 +50,7 @@ xrsu sus n1 VSS rppd w=0.5u l=2u b=0 m=1               ; ~1 kohm link so that su
 
 * --- distribution -----------------------------------------------------------------------------
 xm5  VBN pg VDD VDD sg13_lv_pmos w=8u l=4u ng=1 m=2   ; Iu copy for VBN
-xmbc VBN vcas xb VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1 ; holds the VBN diode at Vds 0.16..0.30 V, near a gm_cell tail's, so the tails copy Iu
+xmbc VBN vcas xb VSS sg13_lv_nmos w=1.5u l=2u ng=1 m=1 ; holds the VBN diode at Vds 0.11..0.27 V (tails 0.15..0.28 V; 1.08 V, every corner), so the tails copy Iu
 xmbn xb VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1 m=1   ; tail unit: VBN is its gate voltage at Iu
 xm6  VBP n1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1   ; M1 copy: Iu for VBP
 xmbp VBP VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=1 m=1  ; load unit: VBP is its gate voltage at Iu

@@ -16,7 +16,10 @@ from block decks run while designing (2026-12-25) unless a sign-off run is named
    cascode lost its headroom hot. Fix: the replica stack of item 2.
 4. **The tails copied Iu 5 to 14% low, and fast_hot Gm fell 5.8%.** Cause: the VBN diode ran at 0.42 V
    drain-source while the tails ran at 0.17 to 0.26 V, and L = 2 µm devices carry their DIBL into the
-   copy. Fix: a small cascode holds the VBN diode's drain at a tail-like 0.16 to 0.30 V.
+   copy. Fix: a small cascode holds the VBN diode's drain at a tail-like voltage. Still open: after the
+   units were widened (item 6) the diode sits at 0.11 to 0.27 V and the tails at 0.15 to 0.28 V (1.08 V,
+   every corner, −40 to 85 °C), and the two move in opposite directions with temperature; the drift
+   bench's rhigh share (item 9) absorbs the difference for now.
 5. **Gm(T) bows down at both ends, so the rppd:rhigh split only tilts it.** Cause: the core's own bow and
    tails near the edge of saturation when hot. Partly fixed: the first cut kept the bow at 2.1 to 2.5% on
    a bare pair fixture; see item 9 for the split the filter needed.
