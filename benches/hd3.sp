@@ -1,38 +1,47 @@
-* Dalgem bench hd3: third harmonic at 100 mVpp differential output, 1 MHz (figure hd3_dbc)
-* An AC run at 1 MHz sizes the input for 50 mV peak differential output; a transient from the checked
-* operating point (design review R2) runs 8 periods of 1 us, and the post script takes the FFT of the
-* last 4 whole periods, sampled every 1 ns (a coherent record, no window). The settled fundamental is
-* also checked, so a filter with right-half-plane poles (R1) can't pass as quiet, and the bias is
-* checked live again at the end of the transient, whose operating point is solved anew after reset.
+* ==================================================================================================
+* hd3.sp    Third harmonic at 100 mVpp out, 1 MHz
+* ==================================================================================================
 .include cells/dalgem.sp
+.include benches/driver.sp
+.include benches/next_stage.sp
 
-.param ain=0.01
-vdd vdd 0 {vdd}
-vin vin 0 dc 0 ac 1 sin(0 {ain} 1meg)
-einp inp vcm vin 0 0.5
-einn inn vcm vin 0 -0.5
-xd inp inn outp outn vcm vdd 0 dalgem
+.param ain=0.01                                       ; resized from the AC gain
 
-* bias monitor: one tail unit on VBN, drain held at 0.6 V
-vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
+* --- supplies -------------------------------------------------------------------------------------
+vdd    vdd   0  {vdd}
+vddl   vddl  0  {vdd}                                 ; next stage's own
 
+* --- source, filter, load -------------------------------------------------------------------------
+vin    vin   0  dc 0 ac 1 sin(0 {ain} 1meg)
+xs     vin   vcm  inp inn  driver
+xd     inp   inn  outp outn  vcm vdd 0  dalgem
+xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
+
+* --- bias monitor ---------------------------------------------------------------------------------
+vmon   nmon  0  0.6                                   ; drain at 0.6 V
+xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
+
+* --- analysis -------------------------------------------------------------------------------------
 .option method=gear reltol=1e-5
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set numdgt=15
+* live bias (R2)
 op
 let imon = -i(vmon)
 let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 wrdata live.txt imon vsu
+* input for 50 mV peak out
 ac lin 1 1meg 1meg
 let g = mag(v(outp) - v(outn))
 let a = 0.05 / g
 alterparam ain = $&a
 reset
+* 8 periods, 1 ns steps (coherent record)
 tran 1n 8u 0 1n
+* The operating point is solved anew after reset: check the bias live again.
 let imon = -i(vmon)
 let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 wrdata hd3_live.txt imon vsu

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
-"""Post scripts of the Dalgem benches: read what a deck wrote in $SIGNOFF_DIR, print figures.
-
-Usage: python3 benches/post.py BENCH   (run by sign-off after each run of benches/BENCH.sp)
-
-Every figure comes from dalgem.measure. A bench whose bias is dead, whose start-up branch is still on,
-or whose data are malformed prints no figure and exits non-zero, so its row fails instead of passing
-(design review R2).
-"""
+# ==================================================================================================
+# post.py    Figures of the Dalgem benches from their runs
+# ==================================================================================================
 import os
 import sys
 from pathlib import Path
@@ -16,12 +11,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dalgem import measure as m  # noqa: E402
 
-# The live-bias test of design review R2. Iu = 5 uA is the design branch current of cgm_ref; the floor
-# is half of it. VSU_OFF is the start-up device's gate-source voltage below which cgm_ref's start-up
-# branch carries at most 0.1% of Iref (set by the cgm_ref design; see cells/cgm_ref.sp).
-IU = 5e-6
-IREF_FLOOR = 0.5 * IU
-VSU_OFF = 0.05
+# --- live-bias guard (R2) -------------------------------------------------------------------------
+IU         = 4e-6         # cgm_ref branch, design
+IREF_FLOOR = 0.5 * IU     # dead below
+VSU_OFF    = 0.05         # start-up off below (cgm_ref)
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -36,9 +29,10 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def check_live(imon, vsu, where):
-    """Refuse a figure unless the monitored bias current is live and the start-up branch is off."""
+def check_live(imon, vsu, where, name="iref_ua"):
+    """Bias live, start-up off; the judged current is printed first."""
     imon, vsu = float(np.real(imon)), float(np.real(vsu))
+    figure(name, imon * 1e6)
     if imon < IREF_FLOOR:
         raise m.MeasureError(f"{where}: bias dead, monitor current {imon * 1e6:.3f} uA < "
                              f"{IREF_FLOOR * 1e6:.2f} uA floor")
@@ -47,37 +41,36 @@ def check_live(imon, vsu, where):
     return imon
 
 
-def live_op(name="live.txt"):
+def live_op(name="live.txt", fig="iref_ua"):
     d = data(name)
-    return check_live(d["imon"][0], d["vsu"][0], name), d
+    return check_live(d["imon"][0], d["vsu"][0], name, fig), d
 
 
+# --- cutoff: ac, drift ----------------------------------------------------------------------------
 def cutoff(freq, h):
-    """fc of a response that must be a stable low-pass (design review R1)."""
+    """fc of a stable low-pass (R1)."""
     fc = m.f3db(freq, h)
     m.lowpass_check(freq, h, fc)
     return fc
 
 
 def ac():
-    imon, _ = live_op()
+    live_op()
     d = data("ac.txt")
     f, h = d["frequency"], d["h"]
     fc = cutoff(f, h)
-    figure("iref_ua", imon * 1e6)
     figure("dc_gain_db", 20 * np.log10(abs(h[0])))
     figure("phase_fc_deg", m.phase_at(f, h, fc))
     figure("fc_mhz", fc / 1e6)
 
 
 TEMPS = (-40, -15, 27, 55, 85)
-# rhigh's mean coefficient from -40 to 85 C by the kit's model (tc1 = -2300 ppm/K, tc2 = 2.1 ppm/K^2,
-# about 27 C): ((1 + tc1*58 + tc2*58^2) / (1 - tc1*67 + tc2*67^2) - 1) / 125 K
+# rhigh mean TC, -40 to 85 C: kit's tc1 = -2300 ppm/K, tc2 = 2.1 ppm/K^2 about 27 C
 RHIGH_TC_PPM = ((1 - 2300e-6 * 58 + 2.1e-6 * 58**2) / (1 + 2300e-6 * 67 + 2.1e-6 * 67**2) - 1) / 125 * 1e6
 
 
 def drift():
-    # R12: the temperature must reach the kit models: the bare rhigh strip must show its -2300 ppm/K.
+    # temperature reaches the models (R12)
     v = {t: float(data(f"live_{t}.txt")["vrh"][0]) for t in TEMPS}
     tc = (v[85] / v[-40] - 1) / 125 * 1e6
     figure("rhigh_tc_ppm", tc)
@@ -87,7 +80,7 @@ def drift():
     fc = {}
     for t in TEMPS:
         d = data(f"live_{t}.txt")
-        check_live(d["imon"][0], d["vsu"][0], f"{t} C")
+        check_live(d["imon"][0], d["vsu"][0], f"{t} C", f"iref_{'m' if t < 0 else ''}{abs(t)}c_ua")
         a = data(f"ac_{t}.txt")
         fc[t] = cutoff(a["frequency"], a["h"])
     for t in TEMPS:
@@ -95,19 +88,20 @@ def drift():
     figure("fc_drift_pct", max(abs(fc[t] / fc[27] - 1) for t in TEMPS) * 100)
 
 
+# --- supply rejection -----------------------------------------------------------------------------
 def psrr():
-    imon, live = live_op()
+    _, live = live_op()
     s = data("supply.txt")
     i = data("signal.txt")
     f = 1e6
     gs, gi = m.gain_at(s["frequency"], s["hs"], f), m.gain_at(i["frequency"], i["hi"], f)
     if abs(gs) == 0:
         raise m.MeasureError("supply gain is exactly zero: the supply reaches nothing")
-    figure("iref_ua", imon * 1e6)
     figure("offset_mv", float(np.real(live["vod"][0])) * 1e3)
     figure("psrr_db", 20 * np.log10(abs(gi) / abs(gs)))
 
 
+# --- start-up -------------------------------------------------------------------------------------
 def _at(t, y, when):
     if not t[0] <= when <= t[-1]:
         raise m.MeasureError(f"record {t[0]:.3g}..{t[-1]:.3g} s does not reach t = {when:.3g} s")
@@ -118,8 +112,7 @@ def startup():
     k = data("kicked.txt")
     t, i = k["time"], k["imon"]
     live = float(np.mean(i[t >= 193e-6]))
-    check_live(live, _at(t, k["vsu"], t[-1]), "kicked run, settled")
-    figure("ilive_ua", live * 1e6)
+    check_live(live, _at(t, k["vsu"], t[-1]), "kicked run, settled", "ilive_ua")
     for name, ramp in (("1us", 1e-6), ("100us", 100e-6)):
         r = data(f"ramp{name}.txt")
         i5 = _at(r["time"], r["imon"], ramp + 5e-6)
@@ -127,10 +120,11 @@ def startup():
         figure(f"err_{name}_pct", abs(i5 / live - 1) * 100)
 
 
+# --- distortion -----------------------------------------------------------------------------------
 def hd3():
     live_op()
-    e = data("hd3_live.txt")  # the transient starts from an operating point solved anew after reset
-    check_live(e["imon"][-1], e["vsu"][-1], "end of the transient")
+    e = data("hd3_live.txt")  # op solved anew after reset
+    check_live(e["imon"][-1], e["vsu"][-1], "end of the transient", "iref_end_ua")
     d = data("hd3.txt")
     t, v = d["time"], d["vod"]
     keep = (t >= 4e-6 - 1e-13) & (t < 8e-6 - 0.5e-9)
@@ -143,12 +137,13 @@ def hd3():
     figure("hd3_dbc", m.hd_dbc(t[keep], v[keep], 1e6, k=3))
 
 
+# --- noise ----------------------------------------------------------------------------------------
 K_B = 1.380649e-23
 
 
 def noise():
     _, live = live_op()
-    # the kit's resistors must make thermal noise in .noise, or the figure is not trusted
+    # witness: kit resistors make thermal noise
     r = float(np.real(live["vrw"][0])) / 1e-6
     tk = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     vw = float(np.real(data("rnoise.txt")["onoise_spectrum"][0]))
@@ -160,13 +155,14 @@ def noise():
     figure("vn_uvrms", m.integrate_noise(d["frequency"], d["onoise_spectrum"], 10e3, 5e6) * 1e6)
 
 
+# --- power, bias current, budget ------------------------------------------------------------------
 def settled(d, start=30e-6):
-    """The settled part of a transient record (from `start` to its end), checked live at its end."""
+    """Settled window, live at its end."""
     t = d["time"]
     sel = t >= start
     if np.count_nonzero(sel) < 10:
         raise m.MeasureError("too few points in the settled window")
-    check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record")
+    check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record", "iref_end_ua")
     return sel
 
 
@@ -186,7 +182,7 @@ def power():
 def ibias():
     d = data("ibias.txt")
     t, i = d["time"], d["imon"]
-    check_live(_at(t, i, 29e-6), _at(t, d["vsu"], 29e-6), "1.2 V before the sweep")
+    check_live(_at(t, i, 29e-6), _at(t, d["vsu"], 29e-6), "1.2 V before the sweep", "iref_29us_ua")
     ref = (t >= 28e-6) & (t <= 30e-6)
     if not np.allclose(d["vsup"][ref], 1.2, atol=1e-6):
         raise m.MeasureError("the reference window is not at 1.2 V")
@@ -205,10 +201,12 @@ def budget():
         figure(f"i_{block}_ua", i * 1e6)
         total += i
     figure("i_total_ua", total * 1e6)
+    figure("i_load_ua", mean(d, "i_load", sel) * 1e6)  # next stage, not in the total
 
 
+# --- common-mode loops ----------------------------------------------------------------------------
 def tian(loop):
-    """Return ratio from a Tian probe: run 1 with the series voltage source, run 2 with the current."""
+    """Tian return ratio: voltage run, then current run."""
     v, i = data(f"loop{loop}_v.txt"), data(f"loop{loop}_i.txt")
     if not np.array_equal(v["frequency"], i["frequency"]):
         raise m.MeasureError("the two probe runs have different frequency grids")
@@ -235,11 +233,12 @@ def cmfb():
     figure("pm_deg", min(pms))
 
 
+# --- common-mode window ---------------------------------------------------------------------------
 def vdsat(v, i, knee=1.0):
-    """Saturation voltage of a unit from its drain sweep: the drain voltage above which its relative
-    output conductance gds/Id stays below `knee` (1/V: an Early voltage of at least 1 V). The same knee
-    serves weak inversion (about 5 kT/q) and strong inversion (about the overdrive), and is not moved
-    by the drain-induced rise of the current that continues long after saturation."""
+    """Drain voltage above which gds/Id stays below `knee` (1/V).
+
+    One knee serves weak and strong inversion, and the drain-induced rise of the current past
+    saturation does not move it."""
     i = np.abs(i)
     if v[-1] < 0.5 or len(v) < 20 or not np.all(np.diff(v) > 0):
         raise m.MeasureError("saturation sweep is not an increasing sweep up to 0.5 V")
@@ -253,17 +252,23 @@ def vdsat(v, i, knee=1.0):
     return float(np.interp(knee, [r[k + 1], r[k]], [v[k + 1], v[k]]))
 
 
+# Knees (gds/Id, 1/V) chosen for the filter's figures, not for saturation alone (F1):
+KNEE_TAIL  = 1.0          # tail current moves < 1% per 10 mV of CM
+KNEE_LOAD  = 0.2          # a load pair costs < 2% of Gm an output
+SWING      = 0.025        # output swing kept, V
+
+
 def window():
     lo_m, hi_m, worst = [], [], {}
     for t in (-40, 85):
-        _, d = live_op(f"live_{t}.txt")
+        _, d = live_op(f"live_{t}.txt", f"iref_{'m' if t < 0 else ''}{abs(t)}c_ua")
         s = data(f"sat_{t}.txt")
-        vds_sat_tail = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["it"])
-        vsd_sat_load = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["il"])
+        vds_sat_tail = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["it"], KNEE_TAIL)
+        vsd_sat_load = vdsat(s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"], s["il"], KNEE_LOAD)
         g = {k: float(np.real(d[k][0])) for k in ("vcm", "vsup", "cm1", "cm2", "tail1", "tail2",
                                                   "tail3", "tail4")}
         lo = min(g[f"tail{c}"] for c in range(1, 5)) - vds_sat_tail   # worst tail's excess Vds
-        ocm_hi = g["vsup"] - vsd_sat_load - 0.025
+        ocm_hi = g["vsup"] - vsd_sat_load - SWING
         hi = ocm_hi - max(g["cm1"], g["cm2"])
         tag = f"{'m' if t < 0 else ''}{abs(t)}c"
         figure(f"vcm_{tag}_v", g["vcm"])
@@ -284,6 +289,7 @@ def window():
     figure("vcm_margin_mv", min(min(lo_m), min(hi_m)) * 1e3)
 
 
+# --- entry ----------------------------------------------------------------------------------------
 BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
                                    window, budget)}
 

@@ -1,35 +1,47 @@
-* Dalgem bench psrr: differential output PSRR at 1 MHz (figure psrr_db) and offset (offset_mv)
-* Both AC runs in one deck run, so both see the same mismatch draw (design review R8): first 1 V AC on
-* VDD with the input quiet, then 1 V AC on the differential input with VDD quiet. PSRR is the signal
-* gain over the supply-to-differential-output gain. The differential output offset at the operating
-* point is printed too: it must differ between mismatch samples, or the run drew no mismatch.
+* ==================================================================================================
+* psrr.sp    Supply rejection at 1 MHz and output offset
+* ==================================================================================================
 .include cells/dalgem.sp
+.include benches/driver.sp
+.include benches/next_stage.sp
 
-vdd vdd 0 dc {vdd} ac 0
-vin vin 0 dc 0 ac 0
-einp inp vcm vin 0 0.5
-einn inn vcm vin 0 -0.5
-xd inp inn outp outn vcm vdd 0 dalgem
+* --- supplies ------------------------------------------------------------------------------------
+* The load's PMOS gates sit on VBP: a quiet load rail would pin VBP and cost about 15 dB.
+vdd    vdd   0  dc {vdd} ac 0
+vddl   vddl  0  dc {vdd} ac 0                         ; same ripple: one rail
 
-* bias monitor: one tail unit on VBN, drain held at 0.6 V
-vmon nmon 0 0.6
-xmon nmon xd.vbn 0 0 sg13_lv_nmos w=8u l=2u
+* --- source, filter, load -------------------------------------------------------------------------
+vin    vin   0  dc 0 ac 0
+xs     vin   vcm  inp inn  driver
+xd     inp   inn  outp outn  vcm vdd 0  dalgem
+xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
+* --- bias monitor ---------------------------------------------------------------------------------
+vmon   nmon  0  0.6                                   ; drain at 0.6 V
+xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
+
+* --- analysis -------------------------------------------------------------------------------------
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* live bias (R2), offset
 op
 let imon = -i(vmon)
 let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 let vod = v(outp) - v(outn)
 wrdata live.txt imon vsu vod
+* Both AC runs stay in one deck run, so they share one mismatch draw (R8).
+* supply to output
 alter vdd acmag=1
+alter vddl acmag=1
 alter vin acmag=0
 ac lin 3 0.9meg 1.1meg
 let hs = v(outp) - v(outn)
 wrdata supply.txt hs
+* input to output
 alter vdd acmag=0
+alter vddl acmag=0
 alter vin acmag=1
 ac lin 3 0.9meg 1.1meg
 let hi = v(outp) - v(outn)

@@ -1,41 +1,50 @@
-* Dalgem: fully differential second-order gm-C low-pass filter, 5 MHz (top level)
-* The leaf cells (cgm_ref, gm_cell, cmfb, vcm_gen) are supplied by sign-off; a bench .includes them.
-* Node equations (C per side to VSS, differential quantities, "Block diagram"):
-*   sC1*v1 = gm1*vin - gm3*vout - (gm4 + G1)*v1,   sC2*vout = gm2*v1 - G2*vout
-* G1, G2: node losses (pair and load output conductance, cmfb sense resistors). C1/C2 is set
-* above the lossless 1/2 so that Q is about 0.707 with those losses counted (R4).
+*=====================================================================================================
+* dalgem.sp  --  second-order gm-C low-pass filter, 5 MHz (top)
+*=====================================================================================================
+* Node equations, differential, C per side to VSS:
+*   sC1*v1   = gm1*vin - gm3*vout - (gm4 + G1)*v1
+*   sC2*vout = gm2*v1  - G2*vout
+* Leaf cells come from sign-off; benches .include this file.
 
-* dalgem_core: the biquad with its CM control nets open, so a bench can break the CM loops
+*--- wire loads (estimated, nets not drawn) ----------------------------------------------------------
+* Metal3 over the cells, 0.183 fF/um: the kit's LibreLane configuration, "Used for parasitics
+* estimation" (RC fit from OpenROAD). Floor plan about 200 x 150 um: C1 and C2 in a top band, one cell
+* row gm1 gm4 gm3 cmfb1 | gm2 cmfb2, cgm_ref and vcm_gen in a bottom band; inputs left, outputs right.
+.param cw3 = 0.183f
+
+*--- dalgem_core: biquad, CM control nets open ------------------------------------------------------
 .subckt dalgem_core INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS
-* gm1: input -> v1, straight
-xgm1 INP INN V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
-* gm2: v1 -> vout, straight
-xgm2 V1P V1N OUTP OUTN VCMFB2 VBN VBP VDD VSS gm_cell
-* gm3: vout -> v1, inputs crossed (the loop's negative feedback, DC gain gm1/gm3 = 1)
-xgm3 OUTN OUTP V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
-* gm4: v1 -> v1, inputs crossed: a positive resistor 1/gm4 that damps the v1 node (R1)
-xgm4 V1N V1P V1P V1N VCMFB1 VBN VBP VDD VSS gm_cell
-* C1 per side about 1.86 pF, C2 per side about 3.1 pF (cap_cmim, about 1.5 fF/um2), plus the
-* gate, junction and cmfb sense-bypass capacitance on each node.
-* C1/C2 about 0.6, not the lossless 0.5: v1 carries three outputs and a sense pair, vout one, and
-* most of each output's conductance is the pair's, so Q is about 0.707 with the losses counted (R4).
-* Sized for fc = 5.02 MHz at typ with cgm_ref's bias; output noise 189 uVrms at 85 C (target 180,
-* limit 250): see the README's table for the run.
-xc1p V1P VSS cap_cmim w=35.2u l=35.2u
-xc1n V1N VSS cap_cmim w=35.2u l=35.2u
-xc2p OUTP VSS cap_cmim w=45.5u l=45.5u
-xc2n OUTN VSS cap_cmim w=45.5u l=45.5u
+*     in+   in-   out+  out-  vcmfb   bias      supply
+xgm1  INP   INN   V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; input -> v1
+xgm2  V1P   V1N   OUTP  OUTN  VCMFB2  VBN VBP   VDD VSS  gm_cell   ; v1 -> vout
+xgm3  OUTN  OUTP  V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; vout -> v1, crossed: DC gain 1
+xgm4  V1N   V1P   V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; v1 -> v1, crossed: damping (R1)
+* node capacitors, cap_cmim ~1.5 fF/um2
+xc1p  V1P   VSS   cap_cmim  w=35.2u l=35.2u                       ; C1 ~1.86 pF
+xc1n  V1N   VSS   cap_cmim  w=35.2u l=35.2u
+xc2p  OUTP  VSS   cap_cmim  w=45.3u l=45.3u                       ; C2 ~3.1 pF, with the next stage
+xc2n  OUTN  VSS   cap_cmim  w=45.3u l=45.3u
+* C1/C2 ~0.6, not the lossless 0.5: three outputs and a sense pair load v1, so Q ~0.707 with losses (R4).
+* wire loads, one side each
+cwinp   INP     VSS  {40*cw3}    ; 40 um, pin to gm1
+cwinn   INN     VSS  {40*cw3}
+cwv1p   V1P     VSS  {160*cw3}   ; 160 um, along the row, C1 riser
+cwv1n   V1N     VSS  {160*cw3}
+cwoutp  OUTP    VSS  {120*cw3}   ; 120 um, gm2 gm3 cmfb2, C2, pin
+cwoutn  OUTN    VSS  {120*cw3}
+cwfb1   VCMFB1  VSS  {90*cw3}    ; 90 um, cmfb1 to three loads
+cwfb2   VCMFB2  VSS  {30*cw3}    ; 30 um, cmfb2 to gm2
+cwvbn   VBN     VSS  {240*cw3}   ; 240 um, spine and seven drops
+cwvbp   VBP     VSS  {200*cw3}   ; 200 um, spine and four drops
 .ends dalgem_core
 
-* dalgem: the filter with its bias, CM reference and both CM loops closed
+*--- dalgem: filter, bias, CM reference, both CM loops closed ---------------------------------------
 .subckt dalgem INP INN OUTP OUTN VCM VDD VSS
-xcore INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS dalgem_core
-* bias: constant-gm reference, VBN for NMOS tail units, VBP for PMOS load units
-xbias VDD VSS VBN VBP cgm_ref
-* CM reference for both nodes and the VCM pin (the driver's input CM)
-xvcm VCM VBN VDD VSS vcm_gen
-* cmfb1 serves v1 (gm1, gm3, gm4 outputs and C1): k=3
-xcm1 V1P V1N VCM VCMFB1 VBN VDD VSS cmfb k=3
-* cmfb2 serves vout (gm2 output and C2): k=1
-xcm2 OUTP OUTN VCM VCMFB2 VBN VDD VSS cmfb k=1
+xcore INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS  dalgem_core
+xbias VDD VSS VBN VBP                                          cgm_ref        ; constant-gm bias
+xvcm  VCM VBN VDD VSS                                          vcm_gen        ; CM reference, VCM pin
+xcm1  V1P  V1N  VCM VCMFB1 VBN VDD VSS                         cmfb k=3       ; v1: gm1, gm3, gm4
+xcm2  OUTP OUTN VCM VCMFB2 VBN VDD VSS                         cmfb k=1       ; vout: gm2
+* wire load: vcm_gen to both cmfb and the pin
+cwvcm   VCM     VSS  {150*cw3}   ; 150 um
 .ends dalgem
