@@ -1,39 +1,62 @@
-# Dalgem: targets for designers and CI. Sign-off is the `signoff` command (installed on the machine).
-CONFIG   := signoff/dalgem.toml
-BENCHES  := ac drift psrr startup hd3 noise power ibias cmfb window budget
-PYTHON   ?= python3
+# =====================================================================================================
+# Makefile  --  Dalgem build, sign-off and design runs
+# =====================================================================================================
+CONFIG     := signoff/dalgem.toml
+CORE       := signoff/cgm_ref.toml
+CROSS      := tools/crossings.toml
+BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window budget
+CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_hot \
+              x_sf_hot x_sf_cold x_fs_hot x_fs_cold
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS        := build/layout/cgm_ref.gds
+export PYTHON_EXE
 
-.PHONY: test unit signoff pending typ bench clean table plots case1
+.PHONY: test unit layout rules signoff pending typ bench clean table plots png case1 crossings
 
-# The README's test command: measurement unit tests, the whole sign-off, then the open items.
-test: unit signoff pending
+# --- the README's test command -----------------------------------------------------------------------
+test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# --- bias core layout (GDS under build/, never committed) --------------------------------------------
+layout:
+	@PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
+	$(PYTHON) layout/cgm_ref.py $(GDS)
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(GDS)
+
+# --- sign-off: the drawn core, then the filter with the core extracted --------------------------------
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending: open items (unmet or not built yet) =="
 	@cat signoff/pending
 
-# The filter at typical: every bench at the typ corner (the rows' supplies, temperatures and the
-# mismatch samples there), then the table of figures that signoff leaves.
-typ:
+# --- design runs -------------------------------------------------------------------------------------
+typ: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner typ --out build/typ
 	@cat build/typ/spec/table.md
 
-# One bench at one corner while designing: make bench B=ac C=typ
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),typ)
+
+# Crossings between the locked corners, outside CI; the review's table from their figures.
+crossings: layout
+	@mkdir -p build/crossings
+	@for c in $(CROSSINGS); do \
+	  signoff sim $(CROSS) ac drift window cmfb startup hd3 --corner $$c --out build/crossings/$$c -j 3 \
+	    > build/crossings/$$c.txt 2>&1 || { echo "crossing $$c failed"; exit 1; }; done
+	$(PYTHON) tools/crossings_table.py build/crossings
 
 clean:
 	rm -rf build
 
-# The README's table of results and the datasheet's plots, from the last `make signoff` run.
-# Generated files: docs/response.png and docs/drift.png (by tools/plots.py), the README table
-# (by tools/results_table.py, pasted by hand with the run named).
+# --- generated documents (generators named in each file) ---------------------------------------------
 table:
 	$(PYTHON) tools/results_table.py
 
@@ -41,7 +64,10 @@ plots:
 	$(PYTHON) -m pip install --quiet matplotlib numpy
 	$(PYTHON) tools/plots.py
 
-# Second review of the plan, case 1: the plan's vcm_gen against the project's (plain ngspice, typ).
+png: layout
+	$(PYTHON_EXE) layout/render.py $(GDS) doc/cgm_ref_layout.png
+
+# --- second review of the plan, case 1: the plan's vcm_gen against the project's ---------------------
 CASE1 := tests/cases/vcm_gen_case1
 case1:
 	@mkdir -p build/case1 && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/case1/
@@ -49,6 +75,6 @@ case1:
 	@cd build/case1 && PDK=ihp-sg13g2 ngspice -b plan_vcm_gen.sp 2>&1 | grep '^plan'
 	@cp cells/vcm_gen.sp build/case1/vcm_gen_under_test.sp
 	@cd build/case1 && PDK=ihp-sg13g2 ngspice -b project_vcm_gen.sp 2>&1 | grep '^project'
-	@sed 's/^xpo VCM PD VDD VDD sg13_lv_pmos w=8u /xpo VCM PD VDD VDD sg13_lv_pmos w=8.24u /' cells/vcm_gen.sp > build/case1/vcm_gen_under_test.sp
+	@sed 's/^xpo  VCM    PD    VDD     VDD   sg13_lv_pmos  w=8u /xpo  VCM    PD    VDD     VDD   sg13_lv_pmos  w=8.24u/' cells/vcm_gen.sp > build/case1/vcm_gen_under_test.sp
 	@grep -q 'w=8.24u' build/case1/vcm_gen_under_test.sp || { echo "case1: the mirror device was not found"; exit 1; }
 	@cd build/case1 && PDK=ihp-sg13g2 ngspice -b project_vcm_gen.sp 2>&1 | grep 'at 1.2 V' | sed 's/at 1.2 V/with the mirror 3% wide/'

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_rules.py: known answers for layout/rules.py
+# test_rules.py  --  known answers for layout/rules.py
 # ==============================================================================
 
 import math

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's curves from a sign-off run (generator of docs/response.png and docs/drift.png).
-
-Usage: python3 tools/plots.py [build/signoff/dalgem]
-Reads the data that the ac and drift benches wrote in that run's folders (through dalgem.measure) and
-writes two small PNGs: the differential response at the three corners, and the cutoff against
-temperature at each corner at 1.2 V. Needs matplotlib (make plots installs it).
-"""
+# =====================================================================================================
+# plots.py  --  datasheet curves from a sign-off run
+# =====================================================================================================
+# python3 tools/plots.py [build/signoff/dalgem]; writes doc/response.png and doc/drift.png (generated).
 import sys
 from pathlib import Path
 
@@ -18,12 +15,13 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dalgem import measure as m  # noqa: E402
 
-CORNERS = ("typ", "slow_cold", "fast_hot")
-TEMPS = (-40, -15, 27, 55, 85)
+CORNERS = ("typ", "slow_cold", "fast_hot", "slow_hot")
+TEMPS   = (-40, -15, 27, 55, 85)
+OUT     = Path("doc")
 
 
-def main(folder):
-    spec = Path(folder) / "spec"
+# --- response at every corner ------------------------------------------------------------------------
+def response(spec, source):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
     for c in CORNERS:
         d = m.read_wrdata(spec / "ac" / c / "ac.txt")
@@ -39,26 +37,35 @@ def main(folder):
     a2.set_xlabel("frequency (Hz)")
     for a in (a1, a2):
         a.grid(True, which="both", lw=0.3)
-    fig.suptitle("Dalgem differential response (ac bench)", fontsize=10)
+    fig.suptitle(f"Differential response, ac bench ({source})", fontsize=10)
     fig.tight_layout()
-    fig.savefig("docs/response.png", dpi=80)
+    fig.savefig(OUT / "response.png", dpi=80)
 
+
+# --- cutoff against temperature ----------------------------------------------------------------------
+def drift(spec, source):
     fig, a = plt.subplots(figsize=(5.5, 3.2))
     for c in CORNERS:
-        fc = [m.f3db(*(lambda d: (d["frequency"], d["h"]))(
-            m.read_wrdata(spec / "drift" / f"{c}_vdd_1.2" / f"ac_{t}.txt"))) for t in TEMPS]
+        run = spec / "drift" / f"{c}_vdd_1.08"
+        fc = [m.f3db(*(lambda d: (d["frequency"], d["h"]))(m.read_wrdata(run / f"ac_{t}.txt")))
+              for t in TEMPS]
         fc27 = fc[TEMPS.index(27)]
-        a.plot(TEMPS, [(x / fc27 - 1) * 100 for x in fc], "o-", label=f"{c} (fc at 27 C {fc27 / 1e6:.2f} MHz)")
+        a.plot(TEMPS, [(x / fc27 - 1) * 100 for x in fc], "o-",
+               label=f"{c} (27 C: {fc27 / 1e6:.2f} MHz)")
     a.axhspan(-6, 6, color="green", alpha=0.06)
+    a.axhspan(-3, 3, color="green", alpha=0.06)
     a.set_ylim(-7, 7)
     a.set_xlabel("temperature (C)")
     a.set_ylabel("fc / fc(27 C) - 1 (%)")
     a.grid(True, lw=0.3)
     a.legend(fontsize=8)
-    a.set_title("Cutoff drift at 1.2 V (drift bench; limit +/-6%)", fontsize=10)
+    a.set_title(f"Cutoff drift at 1.08 V, drift bench ({source})", fontsize=10)
     fig.tight_layout()
-    fig.savefig("docs/drift.png", dpi=80)
+    fig.savefig(OUT / "drift.png", dpi=80)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")
+    source = sys.argv[2] if len(sys.argv) > 2 else "cgm_ref extracted"
+    response(folder / "spec", source)
+    drift(folder / "spec", source)

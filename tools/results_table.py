@@ -1,56 +1,69 @@
 #!/usr/bin/env python3
-"""Print the README's table of results from a sign-off run: each row's worst figure at each corner.
-
-Usage: python3 tools/results_table.py [build/signoff/dalgem]
-Reads spec/values.csv and report.json that `signoff run signoff/dalgem.toml` leaves in that folder, and
-the limits from signoff/dalgem.limits.toml and signoff/dalgem.toml. The worst figure at a corner is taken
-over the row's supplies, temperatures and mismatch samples there, against the row's own limit.
-"""
+# =====================================================================================================
+# results_table.py  --  README results table from a sign-off run
+# =====================================================================================================
+# python3 tools/results_table.py [build/signoff/dalgem]; reads spec/values.csv and the limits.
+# Worst figure at a corner over its supplies, temperatures and samples.
+# Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic.
+# The run's values.csv says "schematic" for both, since the top cell has no layout of its own.
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("typ", "slow_cold", "fast_hot")
+CORNERS = ("typ", "slow_cold", "fast_hot", "slow_hot")
+LIMITS  = ("signoff/dalgem.limits.toml", "signoff/dalgem.toml")
 
 
+# --- limits ------------------------------------------------------------------------------------------
 def limits():
     rows = {}
-    for f in ("signoff/dalgem.limits.toml", "signoff/dalgem.toml"):
+    for f in LIMITS:
         for r in tomllib.loads(Path(f).read_text()).get("spec", []):
             rows[r["name"]] = r
     return rows
 
 
+def bound(r):
+    lim = (f"{r['min']} to {r['max']}" if "min" in r and "max" in r
+           else f"min {r['min']}" if "min" in r else f"max {r['max']}")
+    if r.get("statistic"):
+        lim += f" ({r['statistic']})"
+    return lim + (" (stretch)" if r.get("stretch") else "")
+
+
+def worst(r, v):
+    if "min" in r and "max" in r:
+        mid = (r["min"] + r["max"]) / 2
+        return max(v, key=lambda x: abs(x - mid))
+    return min(v) if "min" in r else max(v)
+
+
+# --- table -------------------------------------------------------------------------------------------
 def main(folder):
-    folder = Path(folder)
     rows = limits()
+    core = Path(folder) / "netlists" / "cgm_ref.spice"
+    tag = "x" if core.exists() and "extracted" in core.read_text().splitlines()[0] else "s"
     got = {}
-    with open(folder / "spec" / "values.csv", newline="") as fh:
+    with open(Path(folder) / "spec" / "values.csv", newline="") as fh:
         for rec in csv.DictReader(fh):
             corner = rec["where"].split()[0]
-            got.setdefault(rec["row"], {}).setdefault(corner, []).append(float(rec["value"]))
+            got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), tag))
     print("| row | limit | unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for name, r in rows.items():
-        lim = (f"{r['min']} to {r['max']}" if "min" in r and "max" in r
-               else f"min {r['min']}" if "min" in r else f"max {r['max']}")
-        if r.get("stretch"):
-            lim += " (stretch)"
         cells = []
         for c in CORNERS:
             v = got.get(name, {}).get(c)
             if not v:
                 cells.append("row not bound here" if name in got else "not measured")
                 continue
-            if "min" in r and "max" in r:
-                mid = (r["min"] + r["max"]) / 2
-                w = max(v, key=lambda x: abs(x - mid))
-            else:
-                w = min(v) if "min" in r else max(v)
+            w = worst(r, [x for x, _ in v])
+            tags = "".join(sorted({t for _, t in v}))
             ok = ("min" not in r or w >= r["min"]) and ("max" not in r or w <= r["max"])
-            cells.append(f"{w:.4g}" + ("" if ok else " (missed)") + (f" [{len(v)} runs]" if len(v) > 1 else ""))
-        print(f"| {name} | {lim} | {r.get('unit', '')} | " + " | ".join(cells) + " |")
+            cells.append(f"{w:.4g} {tags}" + ("" if ok else " (missed)")
+                         + (f" [{len(v)} runs]" if len(v) > 1 else ""))
+        print(f"| {name} | {bound(r)} | {r.get('unit', '')} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":

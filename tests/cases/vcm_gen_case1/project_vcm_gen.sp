@@ -1,12 +1,13 @@
-* Second review of the plan, case 1: the same three checks on the project's vcm_gen (triode stack).
-* Typical process, 27 C, VBN from an ideal Iu = 5 uA into a tail unit. Run: make case1, which makes a copy
-* of cells/vcm_gen.sp with its output mirror device 3% wide for the second check.
+*=====================================================================================================
+* project_vcm_gen.sp  --  second review, case 1: the project's vcm_gen
+*=====================================================================================================
+* tt, 27 C; VBN from an ideal Iu into a tail unit; make case1 copies cells/vcm_gen.sp here.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include vcm_gen_under_test.sp
 vdd vdd 0 1.2
-ib vdd vbn 5u
-xb vbn vbn 0 0 sg13_lv_nmos w=8u l=2u
+ib vdd vbn 4u                                  ; Iu at typ
+xb vbn vbn 0 0 sg13_lv_nmos w=16u l=4u         ; tail unit
 xv vcm vbn vdd 0 vcm_gen
 .control
 set num_threads=1

@@ -1,0 +1,498 @@
+# =============================================================================
+# cgm_ref.py  --  drawn layout of the Dalgem bias core
+# =============================================================================
+import math
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT   = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "cgm_ref.gds")
+CELLS = os.path.join(os.path.dirname(os.path.abspath(OUT)), "pcells")
+
+# -----------------------------------------------------------------------------
+# Device sizes (cells/cgm_ref.sp), um
+# -----------------------------------------------------------------------------
+#  name     pcell     w       l      m
+DEVICES = {
+    "xm1":  ("nmos",   1.50,   2.00,  1),
+    "xm2":  ("nmos",   1.50,   2.00,  4),
+    "xmc":  ("nmos",   2.00,   1.00,  2),
+    "xm4":  ("pmos",   8.00,   4.00,  2),
+    "xm3":  ("pmos",   8.00,   4.00,  2),
+    "xrp":  ("rppd",   0.50,  40.20,  1),
+    "xrh":  ("rhigh",  1.00,   1.46,  1),
+    "xm7":  ("pmos",   8.00,   4.00,  1),
+    "xmcr": ("nmos",   2.00,   1.00,  1),
+    "xmcb": ("nmos",   2.00,   2.00,  1),
+    "xmpu": ("pmos",   0.15,  15.00,  1),
+    "xmdn": ("nmos",   1.00,   1.00,  1),
+    "xmsu": ("nmos",   1.00,   1.00,  1),
+    "xrsu": ("rppd",   0.50,   2.00,  1),
+    "xm5":  ("pmos",   8.00,   4.00,  2),
+    "xmbn": ("nmos",  16.00,   4.00,  1),
+    "xm6":  ("nmos",   1.50,   2.00,  1),
+    "xmbp": ("pmos",  16.00,   2.00,  1),
+    "xcbp": ("cmim",  18.00,  18.00,  1),
+    "xcbn": ("cmim",  18.00,  18.00,  1),
+    "xdn":  ("nmos",   1.50,   2.00,  2),
+    "xdp":  ("pmos",   8.00,   4.00,  2),
+}
+# Layout-only strips, shorted to VSS (LVS drops them)
+DUMMIES = {
+    "xrpd": "xrp",
+    "xrhd": "xrh",
+}
+
+# -----------------------------------------------------------------------------
+# Rows: unit, gate, source, drain (resistor: "", bottom end, top end)
+# -----------------------------------------------------------------------------
+# Reference row D M2 M2 M1 M2 M2 D
+ROW_A = [
+    ("xdn",  "VSS",  "VSS",  "VSS"),
+    ("xm2",  "n1",   "s2",   "d2"),
+    ("xm2",  "n1",   "s2",   "d2"),
+    ("xm1",  "n1",   "VSS",  "n1"),
+    ("xm2",  "n1",   "s2",   "d2"),
+    ("xm2",  "n1",   "s2",   "d2"),
+    ("xdn",  "VSS",  "VSS",  "VSS"),
+]
+# Cascode bias, distribution, start-up
+ROW_B = [
+    ("xmcb", "cb",   "VSS",  "cb"),
+    ("xmcr", "vcas", "cb",   "vcas"),
+    ("xmc",  "vcas", "d2",   "pg"),
+    ("xmc",  "vcas", "d2",   "pg"),
+    ("xmbn", "VBN",  "VSS",  "VBN"),
+    ("xm6",  "n1",   "VSS",  "VBP"),
+    ("xmdn", "n1",   "VSS",  "sug"),
+    ("xmsu", "sug",  "sus",  "pg"),
+    ("xrsu", "",     "sus",  "n1"),
+]
+# Mirror row D M4 M3 M5 M7 M5 M3 M4 D, load diode
+ROW_P = [
+    ("xdp",  "VDD",  "VDD",  "VDD"),
+    ("xm4",  "pg",   "VDD",  "pg"),
+    ("xm3",  "pg",   "VDD",  "n1"),
+    ("xm5",  "pg",   "VDD",  "VBN"),
+    ("xm7",  "pg",   "VDD",  "vcas"),
+    ("xm5",  "pg",   "VDD",  "VBN"),
+    ("xm3",  "pg",   "VDD",  "n1"),
+    ("xm4",  "pg",   "VDD",  "pg"),
+    ("xdp",  "VDD",  "VDD",  "VDD"),
+    ("xmbp", "VBP",  "VDD",  "VBP"),
+]
+# Start-up pull-up
+ROW_Q = [
+    ("xmpu", "VSS",  "VDD",  "sug"),
+]
+# Resistor strips, bottom up: strip, left end, right end
+STRIPS = [
+    ("xrhd", "VSS",  "VSS"),
+    ("xrh",  "VSS",  "rm"),
+    ("xrp",  "s2",   "rm"),
+    ("xrpd", "VSS",  "VSS"),
+]
+
+# -----------------------------------------------------------------------------
+# Straps (Metal2) and spines (Metal3)
+# -----------------------------------------------------------------------------
+# Strap order: nearest the devices first
+TRACKS = {
+    "A": {"below": ["VSS", "s2", "d2"],                 "above": ["n1"]},
+    "B": {"below": ["VSS", "d2", "pg", "VBP", "sus"],   "above": ["cb", "vcas", "VBN", "n1", "sug"]},
+    "P": {"below": ["VDD", "n1", "VBN", "vcas"],        "above": ["pg", "VBP"]},
+    "Q": {"below": ["VDD", "sug"],                      "above": ["VSS"]},
+}
+SPINES = ["VSS", "VDD", "s2", "d2", "n1", "pg", "vcas", "VBN", "VBP", "sug"]
+LABELS = ["VDD", "VSS", "VBN", "VBP", "n1", "sug", "sus"]
+# Cap terminals: Metal4 strap level above the ntap ring
+CAP_LEVELS = {"VSS": 1.6, "VBN": 2.4, "VDD": 3.2, "VBP": 4.0}
+
+# -----------------------------------------------------------------------------
+# Pitches and clearances, um
+# -----------------------------------------------------------------------------
+GRID      = 0.005
+GAP       = 0.90    # activ to activ
+RES_GAP   = 1.20    # resistor to activ
+TRACK     = 0.60    # strap pitch
+STRAP_W   = 0.30
+RISER_W   = 0.20    # Metal1 riser
+LAND      = 0.29    # Via1 landing
+VIA       = 0.19    # Via1..Via4
+FIRST     = 0.75    # activ to first strap
+ABOVE     = 0.45    # gate pad to first strap
+ROW_GAP   = 0.90    # strap to next row's strap
+SPINE_W   = 0.40
+SPINE_P   = 0.80
+RING_W    = 1.00    # tap ring
+RING_GAP  = 1.20    # ring to straps
+WELL_GAP  = 1.60    # ptap ring to ntap ring
+STRIP_GAP = 1.20    # strip to strip
+CAP_GAP   = 3.00    # cap to cap
+
+# -----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# -----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+POLY    = (5, 0)
+CONT    = (6, 0)
+M1      = (8, 0)
+PSD     = (14, 0)
+V1      = (19, 0)
+M2      = (10, 0)
+V2      = (29, 0)
+NWELL   = (31, 0)
+M3      = (30, 0)
+MIM     = (36, 0)
+V3      = (49, 0)
+M4      = (50, 0)
+V4      = (66, 0)
+M5      = (67, 0)
+TV1     = (125, 0)
+TM1     = (126, 0)
+RES     = (128, 0)     # resistor body marker
+TEXT    = 25           # label datatype
+RESISTORS = ("rppd", "rhigh")
+
+
+def snap(v):
+    return round(v / GRID) * GRID
+
+
+def hull(bs):
+    return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+
+
+def boxes(cell, layer):
+    found = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) == layer:
+            (x0, y0), (x1, y1) = p.bounding_box()
+            box = (snap(x0), snap(y0), snap(x1), snap(y1))
+            if box not in found:
+                found.append(box)
+    return found
+
+
+def kind_of(key):
+    return DEVICES[DUMMIES.get(key, key)][0]
+
+
+# -----------------------------------------------------------------------------
+# Unit count against m
+# -----------------------------------------------------------------------------
+def check_units():
+    drawn = {}
+    for key, *_ in ROW_A + ROW_B + ROW_P + ROW_Q + STRIPS:
+        drawn[key] = drawn.get(key, 0) + 1
+    for key in ("xcbp", "xcbn"):
+        drawn[key] = drawn.get(key, 0) + 1
+    for key, (_, _, _, m) in DEVICES.items():
+        if drawn.get(key, 0) != m:
+            sys.exit(f"cgm_ref.py: {key} has m={m} but {drawn.get(key, 0)} units are placed")
+
+
+# -----------------------------------------------------------------------------
+# Kit PCells, one at a time
+# -----------------------------------------------------------------------------
+def pcell_args(key):
+    kind, w, l, _ = DEVICES[key]
+    size = [f"w={w:g}u", f"l={l:g}u"]
+    if kind == "cmim":
+        return kind, size
+    if kind in RESISTORS:
+        return kind, size + ["b=0"]
+    return kind, size + ["ng=1"]
+
+
+def draw_pcells(lib):
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        sys.exit("cgm_ref.py: PYTHON_EXE (a Python with the klayout module) is not set")
+    os.makedirs(CELLS, exist_ok=True)
+    helper = os.path.join(ROOT, "layout", "pcell.py")
+    names, cells = {}, {}
+    for key in DEVICES:
+        kind, args = pcell_args(key)
+        name = (kind + "_" + "_".join(a.split("=")[1] for a in args[:2])).replace(".", "p")
+        names[key] = name
+        if name in cells:
+            continue
+        path = os.path.join(CELLS, name + ".gds")
+        subprocess.run([python, helper, kind, path, name, *args], check=True)
+        cell = gdstk.read_gds(path).cells[0]
+        for label in list(cell.labels):
+            cell.remove(label)    # kit texts are no net names
+        lib.add(cell)
+        cells[name] = cell
+    return {key: cells[name] for key, name in names.items()}
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, top):
+        self.top = top
+        self.ends = {}       # net: [(y, x, metal)], each strap's terminals
+        self.spine = {}      # net: [y] of its vias to the spine
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(M1, x, y, LAND)
+        self.square(V1, x, y, VIA)
+        self.square(M2, x, y, LAND)
+
+    def end(self, net, y, x, metal=M2):
+        self.ends.setdefault(net, []).append((snap(y), snap(x), metal))
+
+    def text(self, net, layer, x, y):
+        self.top.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer[0], texttype=TEXT))
+
+
+class Placed:
+    """A PCell instance with its Metal1, poly and activ boxes in top-cell um."""
+
+    def __init__(self, key, cell, x, y, rotate=False):
+        self.key, self.kind = key, kind_of(key)
+        self.ref = gdstk.Reference(cell, (snap(x), snap(y)), rotation=-math.pi / 2 if rotate else 0)
+
+        def move(b):
+            if rotate:    # (x, y) -> (y, -x)
+                b = (b[1], -b[2], b[3], -b[0])
+            return (snap(b[0] + x), snap(b[1] + y), snap(b[2] + x), snap(b[3] + y))
+
+        along = 1 if self.kind in RESISTORS and not rotate else 0
+        self.metal = sorted((move(b) for b in boxes(cell, M1)), key=lambda b: (b[along], b[1 - along]))
+        self.poly = [move(b) for b in boxes(cell, POLY)]
+        self.activ = [move(b) for b in boxes(cell, ACTIV)]
+        self.box = hull(self.activ or self.poly)
+
+
+def body_origin(cell, kind):
+    """Offset that puts the activ (or the resistor body) at the origin."""
+    b = hull(boxes(cell, RES) if kind in RESISTORS else boxes(cell, ACTIV))
+    return -b[0], -b[1]
+
+
+# -----------------------------------------------------------------------------
+# Device rows
+# -----------------------------------------------------------------------------
+def gate_pad(d, dev):
+    """Poly head, contact and Metal1 pad over the gate."""
+    gx0, _, gx1, gy1 = hull(dev.poly)
+    gc = snap((gx0 + gx1) / 2)
+    pw = min(gx1 - gx0, 1.0)
+    d.rect(POLY, gc - pw / 2, gy1 - 0.05, gc + pw / 2, gy1 + 0.30)
+    d.rect(CONT, gc - 0.08, gy1 + 0.07, gc + 0.08, gy1 + 0.23)
+    pad = (gc - 0.20, gy1 + 0.02, gc + 0.20, gy1 + 0.28)
+    d.rect(M1, *pad)
+    return gc, pad
+
+
+def riser(d, net, x, y_from, y_strap):
+    d.rect(M1, x - RISER_W / 2, y_from, x + RISER_W / 2, y_strap)
+    d.via1(x, y_strap)
+    d.end(net, y_strap, x)
+
+
+def draw_row(d, cells, row, tracks, x0, base):
+    """Row with activ bottoms at base; returns the top of its highest strap."""
+    placed, x = [], x0
+    for key, *_ in row:
+        kind = DEVICES[key][0]
+        x += RES_GAP - GAP if kind in RESISTORS else 0
+        ox, oy = body_origin(cells[key], kind)
+        dev = Placed(key, cells[key], x + ox, base + oy)
+        d.top.add(dev.ref)
+        placed.append(dev)
+        x = dev.box[2] + (RES_GAP if kind in RESISTORS else GAP)
+    top = max(dev.metal[-1][3] if dev.kind in RESISTORS else hull(dev.poly)[3] + 0.28 for dev in placed)
+    strap = {net: ("below", snap(base - FIRST - TRACK * i)) for i, net in enumerate(tracks["below"])}
+    strap |= {net: ("above", snap(top + ABOVE + TRACK * i)) for i, net in enumerate(tracks["above"])}
+
+    for dev, (key, gate, source, drain) in zip(placed, row):
+        if dev.kind in RESISTORS:
+            for pad, net, side in ((dev.metal[0], source, "below"), (dev.metal[-1], drain, "above")):
+                if net:
+                    assert strap[net][0] == side, f"{key}: {net} must be strapped {side}"
+                    riser(d, net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, strap[net][1])
+            continue
+        s_col, d_col = dev.metal[0], dev.metal[-1]
+        gc, pad = gate_pad(d, dev)
+        if gate == source == drain:
+            # dummy: gate to source in Metal1
+            d.rect(M1, s_col[0], pad[1], pad[2], pad[3])
+            d.rect(M1, s_col[0], s_col[3] - 0.1, s_col[2], pad[3])
+        elif gate:
+            assert strap[gate][0] == "above", f"{key}: gate {gate} must be strapped above"
+            riser(d, gate, gc, pad[1], strap[gate][1])
+        for col, net in ((s_col, source), (d_col, drain)):
+            if net:
+                side, y = strap[net]
+                riser(d, net, (col[0] + col[2]) / 2, col[1] + 0.1 if side == "below" else col[3] - 0.1, y)
+    return max(y for _, y in strap.values()) + TRACK / 2
+
+
+def row_base(bottom, tracks):
+    """Activ bottom of a row whose lowest strap sits half a pitch above bottom."""
+    return snap(bottom + TRACK / 2 + FIRST + TRACK * (len(tracks["below"]) - 1))
+
+
+# -----------------------------------------------------------------------------
+# Resistor strips along x, right ends aligned
+# -----------------------------------------------------------------------------
+def draw_strips(d, cells, right, y):
+    pads = {}
+    for key, left_net, right_net in STRIPS:
+        cell = cells[DUMMIES.get(key, key)]
+        body = hull(boxes(cell, RES))
+        dev = Placed(key, cell, right - body[3], y + body[2], rotate=True)
+        d.top.add(dev.ref)
+        left_pad, right_pad = dev.metal[0], dev.metal[-1]
+        pads[key] = right_pad
+        for pad, net in ((left_pad, left_net), (right_pad, right_net)):
+            if net != "rm":
+                cx, cy = (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2
+                d.via1(snap(cx), snap(cy))
+                d.end(net, cy, cx)
+        y += (body[2] - body[0]) + STRIP_GAP
+    # rm: adjacent right ends in Metal1
+    a, b = pads["xrp"], pads["xrh"]
+    cx = (a[0] + a[2]) / 2
+    d.rect(M1, cx - 0.15, (b[1] + b[3]) / 2, cx + 0.15, (a[1] + a[3]) / 2)
+    return y - STRIP_GAP
+
+
+# -----------------------------------------------------------------------------
+# Tap rings
+# -----------------------------------------------------------------------------
+def ring(d, x0, y0, x1, y1, ptap):
+    w = RING_W
+    sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0 + w, x0 + w, y1 - w), (x1 - w, y0 + w, x1, y1 - w)]
+    for s in sides:
+        d.rect(ACTIV, *s)
+        d.rect(M1, *s)
+        if ptap:
+            d.rect(PSD, s[0] - 0.03, s[1] - 0.03, s[2] + 0.03, s[3] + 0.03)
+    pitch = 0.36
+    for (ax, ay, bx, by), along_x in zip(sides, (True, True, False, False)):
+        length = (bx - ax) if along_x else (by - ay)
+        n = int((length - 0.4) / pitch) + 1
+        start = (length - (n - 1) * pitch) / 2
+        for i in range(n):
+            t = start + i * pitch
+            cx, cy = (ax + t, ay + w / 2) if along_x else (ax + w / 2, ay + t)
+            d.square(CONT, cx, cy, 0.16)
+
+
+# -----------------------------------------------------------------------------
+# Decoupling caps, plates stacked down to Metal4
+# -----------------------------------------------------------------------------
+def draw_caps(d, cells, x, base, levels):
+    for key, top_net, bottom_net in (("xcbn", "VBN", "VSS"), ("xcbp", "VBP", "VDD")):
+        cell = cells[key]
+        mim = hull(boxes(cell, MIM))
+        d.top.add(gdstk.Reference(cell, (snap(x - mim[0]), snap(base - mim[1]))))
+        plate = base + hull(boxes(cell, M5))[1] - mim[1]
+        # bottom plate: Metal5 tab, Via4
+        yb, xb = levels[bottom_net], x + 2.0
+        d.rect(M5, xb - 1.0, yb - 0.40, xb + 1.0, plate + 0.5)
+        for dx in (-0.25, 0.25):
+            d.square(V4, xb + dx, yb, VIA)
+        d.rect(M4, xb - 0.55, yb - 0.30, xb + 0.55, yb + 0.30)
+        d.end(bottom_net, yb, xb + 0.55, M4)
+        # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, Via4
+        yt, xt = levels[top_net], x + 7.0
+        assert yt + 0.31 + 0.21 < plate, "the Metal5 island touches the bottom plate"
+        d.rect(TM1, xt - 1.0, yt - 0.85, xt + 1.0, base + 1.0)
+        d.square(TV1, xt, yt, 0.42)
+        d.square(M5, xt, yt, 0.62)
+        d.square(V4, xt, yt, VIA)
+        d.square(M4, xt, yt, 0.60)
+        d.end(top_net, yt, xt + 0.30, M4)
+        x += (mim[2] - mim[0]) + CAP_GAP
+
+
+# -----------------------------------------------------------------------------
+# Straps to spines, ring taps, labels
+# -----------------------------------------------------------------------------
+def draw_straps(d, spine_x, rings):
+    for net, ends in d.ends.items():
+        lines = {}
+        for y, x, metal in ends:
+            lines.setdefault((y, metal), []).append(x)
+        for (y, metal), xs in lines.items():
+            left = spine_x[net] - SPINE_W / 2 if net in spine_x else min(xs) - LAND / 2
+            d.rect(metal, left, y - STRAP_W / 2, max(xs) + LAND / 2, y + STRAP_W / 2)
+            if net in spine_x:
+                d.square(V3 if metal == M4 else V2, spine_x[net], y, VIA)
+                d.spine.setdefault(net, []).append(y)
+            lo, hi = rings.get(net, (0, 0))
+            if metal == M2 and lo < y < hi:
+                d.via1(RING_W / 2, y)     # ring's left side
+    for net, x in spine_x.items():
+        ys = d.spine.get(net, [])
+        assert len(ys) > 1, f"the spine {net} joins nothing"
+        d.rect(M3, x - SPINE_W / 2, min(ys) - 0.3, x + SPINE_W / 2, max(ys) + 0.3)
+    for net in LABELS:
+        if net in spine_x:
+            d.text(net, M3, spine_x[net], min(d.spine[net]) + 0.5)
+        else:
+            y, x, metal = d.ends[net][0]
+            d.text(net, metal, x, y)
+
+
+# -----------------------------------------------------------------------------
+# Top cell
+# -----------------------------------------------------------------------------
+def build():
+    check_units()
+    lib = gdstk.Library("cgm_ref", unit=1e-6, precision=1e-9)
+    cells = draw_pcells(lib)
+    d = Drawing(lib.new_cell("cgm_ref"))
+    inner = RING_W + RING_GAP
+    spine_x = {net: snap(-(inner + SPINE_P * (len(SPINES) - i))) for i, net in enumerate(SPINES)}
+
+    # NMOS region: strips, reference row, bias row
+    y = draw_strips(d, cells, inner + 0.5 + DEVICES["xrp"][2], inner)
+    y = draw_row(d, cells, ROW_A, TRACKS["A"], inner, row_base(y + RING_GAP, TRACKS["A"]))
+    y = draw_row(d, cells, ROW_B, TRACKS["B"], inner, row_base(y + ROW_GAP - TRACK, TRACKS["B"]))
+    p_top = snap(y - TRACK / 2 + RING_GAP + RING_W)
+
+    # PMOS region: mirror row, pull-up, one NWell
+    n_bottom = snap(p_top + WELL_GAP)
+    y = draw_row(d, cells, ROW_P, TRACKS["P"], inner, row_base(n_bottom + inner, TRACKS["P"]))
+    y = draw_row(d, cells, ROW_Q, TRACKS["Q"], inner, row_base(y + ROW_GAP - TRACK, TRACKS["Q"]))
+    n_top = snap(y - TRACK / 2 + RING_GAP + RING_W)
+
+    # Rings as wide as the widest row or strip
+    right = snap(max(x for ends in d.ends.values() for _, x, _ in ends) + inner)
+    ring(d, 0.0, 0.0, right, p_top, ptap=True)
+    ring(d, 0.0, n_bottom, right, n_top, ptap=False)
+    d.rect(NWELL, -0.31, n_bottom - 0.31, right + 0.31, n_top + 0.31)
+
+    # Caps at the top edge
+    levels = {net: snap(n_top + dy) for net, dy in CAP_LEVELS.items()}
+    draw_caps(d, cells, 1.0, snap(max(levels.values()) + 2.45), levels)
+
+    draw_straps(d, spine_x, {"VSS": (0.0, p_top), "VDD": (n_bottom, n_top)})
+
+    os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
+    lib.write_gds(OUT)
+    (x0, y0), (x1, y1) = d.top.bounding_box()
+    print(f"cgm_ref: {x1 - x0:.2f} x {y1 - y0:.2f} um = {(x1 - x0) * (y1 - y0):.0f} um2 -> {OUT}")
+
+
+if __name__ == "__main__":
+    build()
