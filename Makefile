@@ -46,11 +46,12 @@ bench: layout
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),typ)
 
 # Crossings between the locked corners, outside CI; the review's table from their figures.
+# A missed row exits non-zero (cutoff always misses off typical), so the table judges each log.
 crossings: layout
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  signoff sim $(CROSS) ac drift window cmfb startup hd3 --corner $$c --out build/crossings/$$c -j 3 \
-	    > build/crossings/$$c.txt 2>&1 || { echo "crossing $$c failed"; exit 1; }; done
+	    > build/crossings/$$c.txt 2>&1; echo "exit $$?" >> build/crossings/$$c.txt; done
 	$(PYTHON) tools/crossings_table.py build/crossings
 
 clean:

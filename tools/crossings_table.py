@@ -5,6 +5,7 @@
 # python3 tools/crossings_table.py [build/crossings]; prints the RST table of "Dalgem design review",
 # section 4, from each crossing's spec/values.csv and log (make crossings writes both).
 # fc, DC gain and window at 1.08 V; drift, HD3, CM PM, start-up worst of 1.08, 1.2 and 1.32 V.
+# cutoff binds only at typ and cutoff_spread is reported, so neither is listed as a miss here.
 import csv
 import re
 import sys
@@ -31,6 +32,7 @@ COLUMNS = (
     ("window 3s mV",    "vcm_window_3sigma",  min, "{:.1f}"),
     ("start-up %",      "startup_1us",        max, "{:.1e}"),
 )
+UNBOUND = {"cutoff", "cutoff_spread"}   # typ only; spread reported
 
 
 def one(folder, name):
@@ -42,20 +44,24 @@ def one(folder, name):
     gain = re.search(r"dc_gain_db=([-\d.e]+)", log)
     if gain is None:
         raise SystemExit(f"{name}: no dc_gain_db in the ac log")
-    return vals, float(gain.group(1))
+    if re.search(r"^exit [01]$", log, re.M) is None:
+        raise SystemExit(f"{name}: the run did not finish with a verdict")
+    missed = re.findall(r"^row (\w+), missed", log, re.M)
+    return vals, float(gain.group(1)), sorted(set(missed) - UNBOUND)
 
 
 def main(folder):
     folder = Path(folder)
-    head = ["crossing", "DC gain dB"] + [c[0] for c in COLUMNS]
+    head = ["crossing", "DC gain dB"] + [c[0] for c in COLUMNS] + ["rows missed"]
     body = []
     for name, label in CROSSINGS:
-        vals, gain = one(folder, name)
+        vals, gain, missed = one(folder, name)
         row = [label, f"{gain:.2f}"]
         for _, key, red, fmt in COLUMNS:
             if key not in vals:
                 raise SystemExit(f"{name}: row {key} missing")
             row.append(fmt.format(red(vals[key])))
+        row.append(", ".join(missed) or "none")
         body.append(row)
     w = [max(len(r[i]) for r in [head] + body) for i in range(len(head))]
     rule = "  ".join("=" * x for x in w)
