@@ -1,12 +1,241 @@
-Second review of the plan: cases that held
-==========================================
+=====================
+Dalgem design review
+=====================
 
-The second review of the plan was made by reading the plan and the specification; nothing was simulated
-there. Each case below was checked here by the shortest simulation that shows it, and is kept as a row of
-the project's own sign-off configuration (``signoff/dalgem.toml``).
+1. Scope
+========
 
-Case 1: vcm_gen stacked two current sources
--------------------------------------------
+This document holds every finding of the reviews of Dalgem and what covers it here: R1 to R12 of
+"Dalgem design review of the first plan", case 1 of the second review of the plan, F1 to F8 of "Review
+of the first cut" and F9 to F13 of "Review of the plan for the drawn core, the faults and the model".
+Design failures met while building, each with its cause and fix, are kept in "Dalgem design failures".
+
+2. Runs
+=======
+
+Every figure below comes from one of these runs, all on 2026-12-25 on this machine (8 cores). S1, S2 and
+U are one ``make test`` in a clean clone of commit 5ebe8fe outside the project folder, so no lock copy
+sat beside it and both lock checks read "not applicable" there; the lock is compared in the CI run that
+the README records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - run
+     - command
+     - outcome
+   * - S1
+     - ``signoff run signoff/cgm_ref.toml``
+     - SIGNOFF PASS: DRC no violation; LVS 24 devices and 4 ports match; 218.9 fF of wiring extracted;
+       row ``iu`` 2.47 to 6.28 µA over the four corners; fault ``m2_strap`` caught by LVS
+   * - S2
+     - ``signoff run signoff/dalgem.toml``, ``cgm_ref`` extracted
+     - SIGNOFF OPEN: 12 of 13 spec items met at the four corners, only ``model_cutoff`` open (on
+       ``signoff/pending``); fault ``mirror_image`` caught by spec:cutoff
+   * - U
+     - ``make test``: pytest, then ``layout/rules.py`` on the drawn core
+     - 67 passed; LU.b 19.110 µm (limit 20 µm), wide-metal margin 0.110 µm (Metal4); rules PASS
+   * - B
+     - ``signoff sim signoff/dalgem.toml budget``, same clone
+     - supply current by block at the four corners (README, section 4)
+   * - K
+     - ``make case1``, same clone
+     - the plan's vcm_gen against the project's (section 5)
+   * - X
+     - ``make crossings``: ``tools/crossings.toml``, circuits and configuration of commit 5ebe8fe
+     - nine crossings, every binding row met (section 4); the first crossing ran through the target,
+       the other eight through its command in a shell loop after the old target stopped on the
+       cutoff's miss off typical (mended in commit 3d6ee32)
+
+3. Findings
+===========
+
+Each finding has one row: its failing case, severity, the fix or the reason for none, and the test or
+run that covers it with the figure it gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 25 9 31 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - gm4 wired without a cross: right-half-plane poles with the same \|H\|
+     - serious
+     - gm_cell polarity stated; gm3 and gm4 crossed; fc printed only with phase at fc −90 ± 30° and
+       positive gain
+     - S2 ac: phase at fc −91.0 to −93.1°, DC gain −0.41 to −0.52 dB; pytest
+       ``test_lowpass_check_rejects_rhp_pair``
+   * - R2
+     - dead reference reads 0% start-up error; benches start from a dead ``op``
+     - serious
+     - kicked run in the start-up deck; every bench checks the live bias first or prints nothing
+     - S2 startup: worst 1.8e-4% (slow_cold, 1 µs); fault ``mirror_image`` caught at 8.05 MHz
+   * - R3
+     - one cmfb for two unlike loops: loop 1 at 6 to 20° of phase margin
+     - serious
+     - ``cmfb`` sized by k (3 on v1, 1 on vout); sense resistors bypassed
+     - S2 cmfb: worse loop 60.05° (fast_hot, 1.32 V), both loops negative feedback
+   * - R4
+     - the model's ω0 is not the −3 dB point of the lossy biquad
+     - serious
+     - C1/C2 = 0.6 with the losses counted; fc measured at −3 dB. Open: the model belongs to the model
+       issue
+     - ``model_cutoff`` on ``signoff/pending``
+   * - R5
+     - the planted drift fault moves drift by only 1 to 5%
+     - serious
+     - open: R drawn wholly in rhigh comes with the model it must move
+     - ``fault_rhigh_only`` on ``signoff/pending``
+   * - R6
+     - the input CM window closes hot at fast process and 1.08 V
+     - serious
+     - low-density tails and loads; vcm_gen a pair replica on a triode stack; window bench at every
+       process, 1.08 V, −40 and 85 °C
+     - S2 ``vcm_window``: smallest margin 27.05 mV (slow_hot); X: 27.0 mV smallest
+   * - R7
+     - HD3 worst at slow_cold
+     - serious
+     - pair budgeted at slow_cold; hd3 at every corner and supply
+     - S2 hd3: −45.13 dBc at slow_cold, 1.08 V (5.1 dB to −40 dBc; target −46 missed, "Dalgem design
+       failures", note 15)
+   * - R8
+     - load mismatch sets PSRR; identical samples pass falsely
+     - serious
+     - VBP decoupled to VDD; both AC runs in one deck; offset printed
+     - S2 psrr: worst of 30 samples 63.78 dB; offsets −6.4 to +9.5 mV
+   * - R9
+     - power budget short by 35 µA
+     - serious
+     - budget 160 µA
+     - S2 power 122.8 µW at typ; B 102.3 µA in all at typ
+   * - R10
+     - flicker noise from 10 kHz not budgeted
+     - risk
+     - shared L of 2 µm; noise integrated from 10 kHz with flicker and resistor noise
+     - S2 noise: worst 171.5 µVrms (slow_cold); 167.0 and 170.2 µVrms at 85 °C
+   * - R11
+     - reference current follows VDD through M2's short L
+     - risk
+     - M2 cascoded
+     - S2 ibias_supply: worst 0.94% (slow_hot's process, 27 °C)
+   * - R12
+     - the drift sweep may not reach the kit's models
+     - risk
+     - a bare rhigh strip in the drift deck, checked against the kit's coefficient first
+     - S2 drift: −1993 ppm/K in all 12 drift runs
+   * - case 1
+     - vcm_gen as two stacked current sources: VCM at 1.08 V, follows VDD
+     - serious
+     - one current forced into each branch; triode device gated by a diode (section 5)
+     - K; S2 ``vcm_window``, ``vcm_window_mismatch``, ``vcm_window_3sigma``
+   * - F1
+     - drift 9.6% at ss, res bcs, 1.08 V, 85 °C; DC gain −1.1 dB
+     - serious
+     - locked corner slow_hot; every NMOS a third less dense; tails at L = 4 µm from a plain VBN diode;
+       rhigh 10% of R; window knees 1/V for tails, 0.2/V for loads
+     - S2 drift at slow_hot 1.51%, worst 2.10% (fast_hot, 1.08 V); X: worst 2.10%
+   * - F2
+     - no output load; 0.2 pF moves fc by −6%
+     - serious
+     - every bench loads OUTP and OUTN with ``benches/next_stage.sp``; C2 re-centred
+     - S2 cutoff 5.026 MHz at typ with the load
+   * - F3
+     - inputs driven with no source impedance
+     - moderate
+     - 1 kΩ a side in ``benches/driver.sp``, used by every bench
+     - S2, every bench
+   * - F4
+     - no wire capacitance on undrawn nets
+     - moderate
+     - an estimated wire capacitance on each undrawn net of ``cells/dalgem.sp``, length stated; none
+       inside the drawn core, whose extraction supplies it
+     - S2 (218.9 fF of core wiring from S1's extraction)
+   * - F5
+     - VCM window one sigma deep under mismatch
+     - serious
+     - vcm_gen's pair replica and the cmfb pairs at four times M1's area; the project's row at 3σ
+     - S2 ``vcm_window_3sigma`` 20.3 mV, worst of 30 samples 34.66 mV
+   * - F6
+     - CM loops with 9 dB of DC gain; node CMs 25 to 50 mV below VCM
+     - moderate
+     - the headroom of F1 restores the gain; the amplifier is unchanged; window rows use the node CMs
+     - S2 cmfb: lowest DC gains 20.0 dB (loop 1) and 26.9 dB (loop 2), phase margin ≥ 60.05°; node CMs
+       within 17 mV of VCM
+   * - F7
+     - two review records in two folders
+     - minor
+     - one ``doc/`` folder; this table
+     - this document
+   * - F8
+     - no ruled banners; long comments
+     - minor
+     - every file touched here restyled. Not yet: the ``dalgem`` package, ``tests/test_measure.py``,
+       ``pyproject.toml`` and the small read-back cases, left for the datasheet issue
+     - reading each file touched
+   * - F9
+     - a core fault patches the netlist only; inner nets renamed
+     - serious
+     - fault patches cover ``cells/cgm_ref.sp`` and ``layout/cgm_ref.py`` with ``build = "make layout"``;
+       n1, sug, sus labelled
+     - S2 faults: ``mirror_image`` caught by spec:cutoff, 8.05 MHz (limit 5.5 MHz)
+   * - F10
+     - a model fed from one cell at VCM misses slow_hot
+     - serious
+     - open: the model issue takes each cell at its node CM
+     - ``model_cutoff`` on ``signoff/pending``
+   * - F11
+     - the load cell floats; its current lands in the power row
+     - moderate
+     - load outputs held at VCM, VCMFB on VBP, its own supply source
+     - S2 power (load excluded); B: load 17.5 µA at typ on its own source
+   * - F12
+     - one source strap shorts R
+     - moderate
+     - two straps (VSS for M1 and dummies, s2 for the M2 units)
+     - S1 LVS match; S1 fault ``m2_strap`` caught by LVS
+   * - F13
+     - a fault aimed at a failing row proves nothing
+     - moderate
+     - the mirror fault is aimed at cutoff, met clean; the rhigh fault waits for the model with drift met
+       at every corner
+     - S2: cutoff 5.026 MHz clean, 8.05 MHz with the fault; drift met at all four corners
+
+4. Crossings
+============
+
+The table below gives the crossings between the locked corners, each at 1.08 V (run X). fc, DC gain and
+window come from 1.08 V; drift, HD3, phase margin and start-up are the worst of 1.08, 1.2 and 1.32 V;
+the window and drift benches sweep −40 and 85 °C themselves, so a hot and a cold crossing of one process
+share them. cutoff binds at typical only and is not counted as a miss. The table is printed by
+``tools/crossings_table.py``.
+
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  ===========
+crossing                DC gain dB  fc MHz  drift %  HD3 dBc  CM PM deg  window mV  window 3s mV  start-up %  rows missed
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  ===========
+ff, res/cap bcs, 85 C   -0.52       6.07    2.10     -61.4    60.0       51.3       25.2          1.5e-06     none
+ss, res/cap bcs, -40 C  -0.42       5.92    1.51     -49.9    60.6       27.0       5.5           1.8e-06     none
+ss, res/cap wcs, 85 C   -0.47       4.02    1.57     -57.0    67.2       38.6       10.3          4.8e-06     none
+ff, res/cap wcs, -40 C  -0.42       4.20    1.31     -45.1    66.4       66.3       35.1          8.2e-06     none
+ff, res/cap wcs, 85 C   -0.48       4.16    1.31     -56.7    66.3       66.3       35.1          3.1e-06     none
+sf, 85 C                -0.50       4.88    1.10     -59.1    64.4       42.5       17.1          6.0e-07     none
+sf, -40 C               -0.42       4.89    1.10     -47.3    63.9       42.5       17.1          2.0e-06     none
+fs, 85 C                -0.49       4.92    1.36     -58.8    64.0       53.0       24.9          9.3e-07     none
+fs, -40 C               -0.41       4.97    1.36     -47.1    64.1       53.0       24.9          2.0e-06     none
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  ===========
+
+No block stopped working and no binding row missed at a crossing. The thinnest figure is the 3σ window
+at ss with res/cap bcs (5.5 mV, still met): there the 30 mismatch samples run at that crossing, while
+the project's row binds at typical (20.3 mV in S2). The crossings with slow process and low-resistance
+poly are the locked slow_hot corner's neighbours, where VCM rises faster than the window ("Dalgem design
+failures", note 16).
+
+5. Case 1: vcm_gen stacked two current sources
+==============================================
 
 *Where:* the architecture's "Blocks and ports" (vcm_gen) and "Headroom (R6)".
 
@@ -14,30 +243,27 @@ Case 1: vcm_gen stacked two current sources
 also sinks a current set by VBN, leaves the node between them to the two output conductances. A small
 mirror mismatch then moves VCM far, and VCM follows VDD.
 
-*Held:* yes. ``make case1`` (plain ngspice at typical, 27 °C, VBN from an ideal 5 µA into a tail unit;
-decks in ``tests/cases/vcm_gen_case1/``, run 2026-12-25) gives for the plan's form:
+*Held:* yes. Run K (plain ngspice at typical, 27 °C, VBN from an ideal 5 µA into a tail unit; decks in
+``tests/cases/vcm_gen_case1/``) gives the figures in the table below.
 
 ============================  ===================  ======================
 check                         plan's vcm_gen       project's vcm_gen
 ============================  ===================  ======================
-VCM at 1.2 V                  1.080 V              0.711 V
-output mirror 3% wide         +11.5 mV             +11.6 mV
-VCM at 1.08 / 1.32 V          0.963 / 1.197 V      0.701 / 0.720 V
+VCM at 1.2 V                  1.080 V              0.649 V
+output mirror 3% wide         +11.5 mV             +11.5 mV
+VCM at 1.08 / 1.32 V          0.963 / 1.197 V      0.640 / 0.657 V
 ============================  ===================  ======================
 
-In the plan's form the mirror wins outright: the tail replica cannot sink what is forced, VCM climbs
-to 0.12 V below VDD and follows it almost one for one (0.98 V/V), so every tail and load would be
-crushed. The mismatch shift is similar in both forms at this one point, but only the project's form is
-defined by its own devices, at 80 mV/V of supply.
+In the plan's form the mirror wins outright: the tail replica cannot sink what is forced, VCM climbs to
+0.12 V below VDD and follows it almost one for one (0.98 V/V), so every tail and load would be crushed.
+The mismatch shift is the same in both forms at this one point, but only the project's form is defined
+by its own devices, at 68 mV/V of supply.
 
 *Fix (in the circuit, no limit eased):* ``cells/vcm_gen.sp``. One current is forced into each branch by
-the PMOS mirror. The lower device is a triode device, as the review suggested, but gated by a diode at a
-fixed current ratio rather than by VCM: gated by VCM, its drop rose from 0.14 V cold to 0.29 V hot, since
-both the current and the on-resistance rise hot. Its drop now follows the diode's overdrive, and so the
-tails' saturation voltage. A rhigh resistor in the stack adds the margin and rises less than the current
-hot.
+the PMOS mirror. The lower device is a triode device gated by a diode at a fixed current ratio rather
+than by VCM: gated by VCM, its drop rose from 0.14 V cold to 0.29 V hot. Its drop now follows the
+diode's overdrive, and so the tails' saturation voltage; a rhigh resistor in the stack adds margin.
 
-*Kept as rows:* ``vcm_window`` (VCM and both node CMs inside the window at 1.08 V, −40 and 85 °C, every
-process) and ``vcm_window_mismatch`` (the same in each of 30 fixed-seed mismatch samples at typical,
-1.08 V). Both are met in the sign-off run of 2026-12-25 named in the README: smallest margins 37.5 mV and
-18.6 mV.
+*Kept as rows:* ``vcm_window`` (every process at 1.08 V, −40 and 85 °C), ``vcm_window_mismatch`` (each
+of 30 fixed-seed samples at typical, 1.08 V) and ``vcm_window_3sigma`` (the same samples at 3σ). In S2:
+27.05 mV, 34.66 mV and 20.3 mV.

@@ -4,20 +4,23 @@ Dalgem is analog IP for the receive baseband of a handset: a fully differential,
 low-pass filter with a 5 MHz cutoff, on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, −40 to
 85 °C). A constant-gm (beta-multiplier) reference biases every transconductor at the current density of
 its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature
-with no trim. This first cut is schematic transistors throughout; nothing is drawn yet.
+with no trim. The bias core `cgm_ref` is drawn and signed off with its wiring extracted; the rest of the
+filter is schematic transistors with an estimated wire capacitance on each net.
 
-## Block diagram
+## 1. Block diagram
+
+The blocks and the signal path are drawn below.
 
 ```
-   ┌─────────────────────── cgm_ref (constant-gm bias core) ───────────────────────┐
-   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd 88% + rhigh 12%) · 1:1 PMOS     │
+   ┌─────────────────────── cgm_ref (constant-gm bias core, drawn) ────────────────┐
+   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd 90% + rhigh 10%) · 1:1 PMOS     │
    │ mirror, diode over M2 · start-up · distribution → VBN (tail units), VBP (loads)│
    └──────────────────────────────────┬────────────────────────────────────────────┘
                                       │ VBN, VBP
    vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
                                       │
   INP ──►┌─────┐    v1     ┌─────┐   vout
-  INN ──►│ gm1 ├────●─────►│ gm2 ├────●────────────────► OUTP, OUTN
+  INN ──►│ gm1 ├────●─────►│ gm2 ├────●────────────────► OUTP, OUTN (to the next stage)
          └─────┘    │      └─────┘    │
                     ├─ C1 per side    ├─ C2 per side (cap_cmim to VSS)
          ┌─────┐    │                 │
@@ -34,113 +37,168 @@ with no trim. This first cut is schematic transistors throughout; nothing is dra
 `H(s) = gm1·gm2 / (s²·C1·C2 + s·C2·(gm4 + G1) + gm2·gm3 + …)` with DC gain gm1/gm3 = 1. C1/C2 is 0.6
 rather than the lossless 0.5 because the node losses (mostly the pairs' output conductance) are counted.
 
-## Results
+## 2. Conditions of every figure
 
-Each row's figure at each corner, as `signoff` judged it. Run: `signoff run signoff/dalgem.toml` on
-commit 674a74c (cells, benches and configuration as at 0d94ac7), 2026-12-25, on this machine (8 cores,
-24.7 s); the table is printed by `tools/results_table.py` from that run's `spec/values.csv` (`make table`).
-Where a row runs at several supplies, temperatures or mismatch samples at a corner, the worst is shown
-with the number of runs. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs;
-fast_hot = ff, 1.32 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperature there).
+Every bench drives INP and INN through 1 kΩ a side (`benches/driver.sp`) and loads OUTP and OUTN with the
+next stage (`benches/next_stage.sp`): one gm_cell input pair biased from the filter's VBN and VBP, its
+outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of Metal3 a side.
 
-| row | limit | unit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| cutoff | 4.5 to 5.5 | MHz | 5.016 | row not bound here | row not bound here |
-| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.016 | 3.89 (missed) | 6.509 (missed) |
-| drift | max 6 | % | 2.146 [3 runs] | 2.413 [3 runs] | 1.786 [3 runs] |
-| drift_tight | max 3 (stretch) | % | 2.146 [3 runs] | 2.413 [3 runs] | 1.786 [3 runs] |
-| psrr | min 35 | dB | 65.16 [30 runs] | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 8.35e-07 [3 runs] | 2.067e-06 [3 runs] | 1.45e-06 [3 runs] |
-| startup_100us | max 1 | % | 5.971e-07 [3 runs] | 2.417e-06 [3 runs] | 1.189e-06 [3 runs] |
-| hd3 | max -40 | dBc | -59.36 [3 runs] | -50.01 [3 runs] | -66.09 [3 runs] |
-| noise | max 250 | uVrms | 188.7 | 187.1 | 183.9 |
-| power | max 250 | uW | 159.3 | row not bound here | row not bound here |
-| ibias_supply | max 2 (stretch) | % | 0.8949 | 0.9567 | 0.863 |
-| model_cutoff | max 3 | % | not measured | not measured | not measured |
-| cmfb_pm | min 45 | deg | 70.22 [3 runs] | 70.43 [3 runs] | 72.44 [3 runs] |
-| vcm_window | min 0 | mV | 44.22 | 37.51 | 45.02 |
-| vcm_window_mismatch | min 0 | mV | 18.61 [30 runs] | row not bound here | row not bound here |
+- **Hazard:** the next stage's loads must share the filter's supply. Their PMOS gates (about 0.4 pF) sit
+  on VBP; on a quiet supply of their own they pin VBP, and the PSRR falls by about 15 dB ("Dalgem design
+  failures", note 18).
+- The common-mode window is judged at 1.08 V by knees of gds/Id: 1/V for the NMOS tails and 0.2/V for
+  the PMOS loads, so a load pair costs under 2% of Gm an output (section 6).
 
-- Verdict of that run: **SIGNOFF OPEN** (not signed off). Every binding row is met except
-  `model_cutoff`, whose bench and model are not built yet; it stands in `signoff/pending`.
+## 3. Results
+
+The table below gives each row's figure at each corner, as `signoff` judged it in run S2 of "Dalgem
+design review", section 2: `signoff run signoff/dalgem.toml` on commit 5ebe8fe, 2026-12-25, this
+machine's 8 cores, 46.9 s for the spec check. It is printed by `tools/results_table.py` from that run's
+`spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or mismatch samples
+at a corner, the worst is shown with the number of runs. Each figure is tagged **x** (simulated with the
+bias core `cgm_ref` extracted from its layout, the rest schematic) or **s** (all schematic); in S2 every
+figure is x. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff,
+1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own
+supplies or temperatures there).
+
+| row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| cutoff | 4.5 to 5.5 | MHz | 5.026 x | row not bound here | row not bound here | row not bound here |
+| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.026 x | 3.971 x (missed) | 6.229 x (missed) | 5.877 x (missed) |
+| drift | max 6 | % | 1.188 x [3 runs] | 1.569 x [3 runs] | 2.101 x [3 runs] | 1.51 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 1.188 x [3 runs] | 1.569 x [3 runs] | 2.101 x [3 runs] | 1.51 x [3 runs] |
+| psrr | min 35 | dB | 63.78 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| startup_1us | max 1 | % | 9.82e-07 x [3 runs] | 0.0001776 x [3 runs] | 1.541e-06 x [3 runs] | 1.404e-06 x [3 runs] |
+| startup_100us | max 1 | % | 8.219e-07 x [3 runs] | 2.907e-06 x [3 runs] | 1.319e-06 x [3 runs] | 5.097e-07 x [3 runs] |
+| hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.13 x [3 runs] | -61.43 x [3 runs] | -61.68 x [3 runs] |
+| noise | max 250 | uVrms | 170.9 x | 171.5 x | 167 x | 170.2 x |
+| power | max 250 | uW | 122.8 x | row not bound here | row not bound here | row not bound here |
+| ibias_supply | max 2 (stretch) | % | 0.8586 x | 0.9249 x | 0.8031 x | 0.9398 x |
+| model_cutoff | max 3 | % | not measured | not measured | not measured | not measured |
+| cmfb_pm | min 45 | deg | 64.2 x [3 runs] | 66.67 x [3 runs] | 60.05 x [3 runs] | 61.28 x [3 runs] |
+| vcm_window | min 0 | mV | 47.91 x | 38.62 x | 51.3 x | 27.05 x |
+| vcm_window_mismatch | min 0 | mV | 34.66 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 20.3 x [2 runs] | row not bound here | row not bound here | row not bound here |
+
+- Verdict of that run: **SIGNOFF OPEN** (not signed off). Every binding row is met at the four corners
+  except `model_cutoff`, whose bench and model are not built yet; it stands in `signoff/pending`. The
+  planted fault `mirror_image` (the reference built as its mirror image, in the netlist and the layout
+  alike) was caught: cutoff 8.05 MHz at typ.
+- The drift row is the specification's "with the bias core extracted": worst 2.10% (fast_hot, 1.08 V),
+  inside the 3% stretch bound at every corner.
 - `cutoff_spread` is the untrimmed spread of the absolute cutoff that the specification asks to be
-  reported: 3.89 to 6.51 MHz over the three corners. It is a stretch row and gates nothing; the trimmed R
+  reported: 3.97 to 6.23 MHz over the four corners. It is a stretch row and gates nothing; the trimmed R
   that follows the specification is what closes it.
-- `vcm_window` and `vcm_window_mismatch` are the project's own rows (the common-mode window of the
+- HD3 keeps 5.1 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.9 dB
+  ("Dalgem design failures", note 15).
+- `vcm_window`, `vcm_window_mismatch` and `vcm_window_3sigma` are the project's own rows (the
   architecture's "Headroom (R6)" and the second review's case 1), not the specification's.
-- The startup error is that small because the loop settles within about 2 µs of the supply reaching its
-  final value; the 100 µs ramp at slow_cold reads about 20 pA until the supply passes 0.8 V, then tracks
-  it (same run, `spec/startup/slow_cold_vdd_1.08/ramp100us.txt`).
+- The nine crossings between the locked corners (run X, outside CI) met every binding row; their table
+  is in "Dalgem design review", section 4.
 
-![Differential response at the three corners](docs/response.png)
-![Cutoff against temperature at 1.2 V](docs/drift.png)
+The two plots below are drawn by `tools/plots.py` (`make plots`, generated) from the ac and drift data of
+the same run S2.
 
-The two plots are drawn by `tools/plots.py` (`make plots`) from the same run's ac and drift data.
+![Differential response at the four corners](doc/response.png)
+![Cutoff against temperature at 1.08 V](doc/drift.png)
 
-### Supply current by block (design review R9)
+## 4. Bias core layout
 
-`signoff sim signoff/dalgem.toml budget` on commit 674a74c, 2026-12-25 (each block on its own supply
-source, mean over 30 to 50 µs of a transient from a 1 µs ramp):
+The drawn core is shown below: both decoupling caps (top), the PMOS mirror row interdigitated with
+dummies in its well (middle), and below it M2's four units in common centroid around M1
+(D M2 M2 M1 M2 M2 D) with two source straps, the cascode bias, start-up and distribution, and the rppd
+and rhigh strips beside dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells) draws it into
+`build/layout/`; `layout/render.py` (`make png`) drew the PNG from that GDS, so it is generated.
 
-| block | budget at typ | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| four gm_cell (core) | ≤ 90 µA | 83.4 µA | 44.8 µA | 152.2 µA |
-| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 23.3 µA | 14.0 µA | 36.1 µA |
-| cmfb1 (k = 3) | ≤ 24 µA | 16.2 µA | 8.6 µA | 29.8 µA |
-| cmfb2 (k = 1) | ≤ 8 µA | 5.4 µA | 2.9 µA | 9.9 µA |
-| vcm_gen | ≤ 6 µA | 4.5 µA | 2.1 µA | 8.8 µA |
-| total | ≤ 160 µA | 132.7 µA | 72.4 µA | 236.7 µA |
+![cgm_ref layout](doc/cgm_ref_layout.png)
 
-The constant-gm bias raises every current hot and at fast process as mobility falls (Iu is 3.1 µA at
-ss, −40 °C and 7.7 µA at ff, 85 °C); the power row binds typical only.
+Its figures, from run S1 (`signoff run signoff/cgm_ref.toml`) and run U (`make rules`) of "Dalgem
+design review", section 2, are listed in the table below.
 
-### Common-mode window at 1.08 V (design review R6; window bench, same run as the results table)
+| figure | value |
+|---|---|
+| area | 67.86 × 95.05 µm = 6450 µm² |
+| DRC (kit deck) | no violation |
+| LVS | 24 devices and 4 ports match |
+| extracted wiring | 218.9 fF (capacitance only) |
+| Iu of a tail unit with its drain at VBN, extracted core alone | 3.99 µA typ; 2.47 to 6.28 µA over the four corners (row 2 to 8 µA) |
+| LU.b, N+ outside a well to a substrate tie | 19.110 µm at worst (limit 20 µm) |
+| spacing beside wide metal, smallest margin | 0.110 µm (Metal4); Metal1 0.880 µm; Metal2, 3, 5 none in reach |
+| planted fault `m2_strap` (one M2 drain strap missing) | caught by LVS |
 
-| corner's process | VCM at −40 / 85 °C | lowest input CM (tails saturated) at 85 °C | highest output CM (loads saturated) at 85 °C |
-|---|---|---|---|
-| tt | 0.611 / 0.845 V | 0.751 V | 0.894 V |
-| ss | 0.632 / 0.851 V | 0.754 V | 0.899 V |
-| ff | 0.589 / 0.851 V | 0.775 V | 0.889 V |
+## 5. Supply current by block (design review R9)
 
-Saturation is judged at the knee where a unit's gds/Id falls below 1/V (replica units on VBN and VBP in
-the deck). At 85 °C the CM loops hold the node CMs 25 to 50 mV below VCM; the margins above use the node
-CMs as they are.
+The table below gives run B (`signoff sim signoff/dalgem.toml budget` on commit 5ebe8fe, 2026-12-25):
+each block on its own supply source, mean over 30 to 50 µs of a transient from a 1 µs ramp.
 
-## Set-up
+| block | budget at typ | typ | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|
+| four gm_cell (core) | ≤ 90 µA | 64.1 µA | 36.2 µA | 103.3 µA | 100.2 µA |
+| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 18.6 µA | 11.5 µA | 28.7 µA | 28.4 µA |
+| cmfb1 (k = 3) | ≤ 24 µA | 12.4 µA | 7.0 µA | 20.0 µA | 19.4 µA |
+| cmfb2 (k = 1) | ≤ 8 µA | 4.1 µA | 2.3 µA | 6.7 µA | 6.5 µA |
+| vcm_gen | ≤ 6 µA | 3.1 µA | 1.5 µA | 5.5 µA | 5.0 µA |
+| total | ≤ 160 µA | 102.3 µA | 58.6 µA | 164.1 µA | 159.5 µA |
+| next stage (bench load, own source, not in the total) | — | 17.5 µA | 10.5 µA | 27.2 µA | 25.1 µA |
 
-Tools the project needs, all on this machine's image: `signoff` (the sign-off command: **only
-SIGNOFF PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG13G2 kit under
-`$PDK_ROOT`, GNU make, and Python 3.11 with numpy and pytest (`python3 -m pip install numpy pytest`).
+The constant-gm bias raises every current hot and at fast process as mobility falls (the filter's monitored tail
+unit carries 2.9 µA at slow_cold and 7.1 µA at fast_hot); the power row binds typical only.
 
-Run the filter at typical and print its table of figures:
+## 6. Common-mode window at 1.08 V (design review R6)
 
-    make typ
+The table below gives the window bench of run S2 at each corner's process, 1.08 V, at −40 and 85 °C.
+The input CM is VCM, and its floor keeps the tails at their knee (gds/Id 1/V); the output CM is the
+higher node CM, and its ceiling keeps the loads at theirs (0.2/V). Each margin is the smaller of the two
+temperatures: the tails bind cold, the loads hot.
 
-Run the tests (the command CI runs): the measurement module's pytest cases, the whole sign-off, and the
-list of open items:
+| corner's process | VCM | lowest input CM | node CM | highest output CM | tail margin | load margin |
+|---|---|---|---|---|---|---|
+| typ (tt) | 0.549 / 0.729 V | 0.502 / 0.603 V | 0.565 / 0.729 V | 0.843 / 0.829 V | 47.9 mV | 100.2 mV |
+| slow_cold (ss, wcs) | 0.568 / 0.745 V | 0.529 / 0.623 V | 0.583 / 0.744 V | 0.846 / 0.834 V | 38.6 mV | 90.5 mV |
+| fast_hot (ff, bcs) | 0.528 / 0.707 V | 0.476 / 0.587 V | 0.544 / 0.708 V | 0.839 / 0.823 V | 51.3 mV | 114.5 mV |
+| slow_hot (ss, bcs) | 0.582 / 0.771 V | 0.555 / 0.674 V | 0.597 / 0.768 V | 0.840 / 0.820 V | 27.0 mV | 51.4 mV |
+
+The CM loops keep at least 20.0 dB of DC gain (slow_hot, 1.08 V), and the node CMs sit within 17 mV of
+VCM at every corner; the margins take the node CMs as they are. VCM rises 189 mV from −40 to 85 °C at
+slow_hot's process while the tails' floor rises 119 mV, so VCM runs away from the tails hot and towards
+the loads ("Dalgem design failures", note 16).
+
+## 7. Set-up and use
+
+Tools the project needs, all on this machine's image: `signoff` (the sign-off command: **only SIGNOFF
+PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG13G2 kit under
+`$PDK_ROOT`, Magic and netgen (called by `signoff` for extraction and LVS), KLayout with its Python
+module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNG), GNU make, and Python 3.11
+with numpy, pytest and gdstk (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
+
+Run the tests (the command CI runs): the measurement module's pytest cases, the layout and its two kit
+rules, the core's sign-off, the filter's sign-off, and the list of open items:
 
     make test
 
-`.ci/run` installs the Python packages and runs `make test`; SIGNOFF FAIL or ERROR fails it, SIGNOFF
-OPEN (everything that fails is on `signoff/pending`) passes. Measured: `.ci/run` took 38.0 s wall
-(`make test` 37 s) on a clean clone of commit 8eb2d30 with an empty HOME, 2026-12-25, on this
-machine's 8 cores. Other targets: `make bench B=ac C=slow_cold` (one bench at one corner), `make table`,
-`make plots`, `make case1`.
+`.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
+ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Other targets:
+`make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one corner),
+`make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`, `make png`,
+`make case1`.
 
-## Repository
+## 8. Repository
+
+The folders hold the following.
 
 | path | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` and `dalgem`) |
-| `benches/` | plain ngspice decks, one a figure family, and `post.py`, which turns what they write into figures |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` and `dalgem`, with the wire loads) |
+| `benches/` | plain ngspice decks, one a figure family, the driver and next-stage load, and `post.py`, which turns what they write into figures |
+| `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNG) |
 | `dalgem/measure.py` | the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin) |
-| `tests/` | pytest cases with known answers; `tests/cases/` holds the project's own test inputs |
-| `signoff/` | the sign-off configuration, the locked limits' copy and `pending`, the open items |
-| `tools/` | generators of the README's table and the datasheet's plots |
-| `docs/` | `review.md` (the design review's findings and the runs that cover them), `failures.md` (design failures, cause and fix), plots |
-| `doc/design_review.rst` | cases of the second review of the plan that held, and what was done |
+| `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
+| `signoff/` | the two sign-off configurations, the locked limits' copy and `pending`, the open items |
+| `tools/` | generators of the results table, the plots and the crossings' table; `crossings.toml`, the crossing corners |
+| `doc/` | "Dalgem design review" (findings, runs, crossings), "Dalgem design failures", and the plots |
 
-## Open items
+## 9. Open items
 
 `signoff/pending` lists what is not met or not built yet, and CI prints it: the model bench and the
-Python model (`model_cutoff`), the bias-core layout, and the three planted faults.
+Python model (`model_cutoff`), and the planted fault that must move it (`fault_rhigh_only`); both belong
+to the model issue. Files not yet restyled are listed under F8 in "Dalgem design review", section 3.

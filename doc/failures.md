@@ -1,0 +1,87 @@
+# Dalgem design failures
+
+One note a failure met while designing: what failed, its cause and its fix. Figures come from block decks
+run while designing (2026-12-25) unless a sign-off run is named; runs are named in section 2 of "Dalgem
+design review".
+
+## 1. Bias core (cgm_ref)
+
+1. **Reference current followed the supply (7.5% over 1.08 to 1.32 V).** Cause: M2's drain follows VDD
+   through the PMOS diode, and at L = 2 µm its output resistance is low. Fix: a cascode on M2; 0.93%
+   worst now.
+2. **The first cascode bias put M2 in triode when cold (drift 11%).** Cause: a weak NMOS diode (L = 8 µm)
+   as the cascode gate rose from 0.45 to 0.65 V over temperature. Fix: the cascode gate is a replica of
+   the cascode device stacked on a low-density diode, holding M2's drain near 0.32 V everywhere.
+3. **A second cascode bias failed over corners.** Cause: an M1-unit diode over an rppd resistor gives
+   Iu·R, which moves about 4x across corners and temperature. Fix: the replica stack of note 2.
+4. **The tails copied Iu 25% high at ff, 85 °C, and the cutoff rose 3.8% hot.** Cause: the first cut held
+   the VBN diode's drain with a cascode whose source fell from 0.21 V cold to 0.09 V hot, into the
+   triode edge of a weak-inversion device, while the tails rose from 0.15 to 0.24 V; the tail current
+   over 4·I(M1) went from 0.98 to 1.18 (ff, 1.32 V), and lengthening the tails alone made it 1.25 (drift
+   6.6%). Fix: a plain VBN diode (drain at VBN, 0.19 to 0.28 V) and tail units at L = 4 µm (w=16u l=4u)
+   in every block: the copy now stays within 0.91 to 1.03 of I(M1) over corners and temperature.
+5. **Gm(T) bows down at both ends, so the rppd:rhigh split only tilts it.** Cause: the core's own bow
+   and the pair's body effect in moderate inversion (pair gm over M1's gm rises 9% from −40 to 85 °C).
+   Kept: the split is set against the whole filter over all four corners (note 9).
+
+## 2. Transconductors, CM loops and VCM
+
+6. **The common-mode window closed at 1.08 V and 85 °C in the first designs.** Cause: Vgs(pair) +
+   Vdsat(tail) + Vsdsat(load) + 25 mV exceeded 1.08 V hot. Fix then: tail and load units at low density
+   (w=8u and w=16u at Iu); superseded by note 12.
+7. **Node losses come from the pairs, not the loads (G1 about 12% of Gm).** Cause: at L = 2 µm, fixed by
+   M1's density, a pair's output conductance is about 3% of its gm. Fix: C1/C2 = 0.6 instead of 0.5, so
+   Q is about 0.707 with the losses counted.
+8. **vcm_gen with its triode device gated by VCM put VCM too low cold and too high hot.** Cause: the
+   triode drop is Iu·Ron, and both rise hot. Fix: the triode device gated by a diode at a fixed current
+   ratio, plus a rhigh margin resistor.
+9. **Drift reached 5.7% at slow_cold with rhigh 30% of R (first cut).** Cause: the filter's cutoff rises
+   with temperature more than a bare pair's Gm. Fix then: rhigh 12% of R; now 10% of R, set by the drift
+   bench over the four locked corners and three supplies each.
+10. **VCM spread about 20 mV (one sigma) in the mismatch run; the window was one sigma deep (F5).**
+    Cause: small devices at Iu/4 and Iu/2 in vcm_gen and a small cmfb pair. Fix: vcm_gen's reference
+    branch two tail-unit quarters at L = 4 µm, its pair replica and the cmfb pair at four times M1's area
+    (same W/L): VCM sigma 12.5 mV, node CM sigma 14.8 mV.
+11. **The CM loops lost 25 to 50 mV to VCM at 85 °C and had 9 dB of DC gain at slow_hot (F6).** Cause: the
+    loads sat at the edge of saturation, so the loops ran out of drive. Fixed by note 12's headroom: loop
+    gains in run S2 are 20.0 dB (loop 1) and 26.9 dB (loop 2) at their lowest (slow_hot, 1.08 V), and
+    node CMs within 17 mV of VCM at the four corners. The
+    window rows take the node CMs as they are, so the remaining CM error is inside their margins; the
+    amplifier was not changed.
+
+## 3. Headroom at slow_hot (F1)
+
+12. **Drift 9.6% at ss, res bcs, 1.08 V, 85 °C (F1).** Cause: the constant-gm bias lifts the pair's Vgs
+    by about 120 mV from −40 to 85 °C (its current nearly doubles as mobility falls) and the pair sat at
+    gm/ID 7.7; at 85 °C the loads kept 0.22 V and the tails 0.23 V, both within 50 mV of their knees, and
+    the loads' output conductance took 10% of Gm per output (DC gain −1.1 dB). Fix: every NMOS at M1's
+    density at a third less density (M1 unit w=1.5u l=2u, pair w=3u): the pair's Vgs there falls from
+    0.635 to 0.51 V, loads keep 0.30 V, DC gain −0.46 dB, drift 1.12% at slow_hot. Iu falls from 5.0 to
+    4.0 µA at typ, and power from 159 to 123 µW.
+13. **With the wider unit and 12% rhigh the cutoff rose 4.4% from −40 to 85 °C.** Cause: gm·R of the
+    reference falls less steeply at the lower density, and note 4's over-copy added to it. Fix: note 4,
+    then rhigh 10% of R: worst drift 2.10% over every corner and supply (fast_hot, 1.08 V).
+14. **The window criterion passed a filter that was losing gain (F1).** Cause: a knee at gds/Id = 1/V
+    lets a load pair take about 10% of Gm. Fix: the knee is chosen per unit for the filter's figures:
+    1/V for tails (their current moves under 1% per 10 mV of CM) and 0.2/V for loads (a load pair then
+    costs under 2% of Gm an output). The weak-inversion NMOS tail at L = 4 µm never falls below 0.3/V
+    (drain-induced rise), so a common knee of 0.2/V cannot serve both.
+15. **HD3 margin at slow_cold fell from 10 dB to 5 dB.** Cause: the lower density raises gm/ID, most
+    where it is already highest (cold, slow). Kept: −45.1 dBc against −40 dBc; the architecture's
+    target of −46 dBc is missed by 0.9 dB.
+16. **VCM rises faster with temperature than the window (open).** At slow_hot's process, VCM rises
+    189 mV from −40 to 85 °C while the window's centre rises about 50 mV: the tails limit the window
+    cold and the loads hot (27 mV smallest margin at slow_hot, 18 mV at three sigma at typ). Cause: the
+    rhigh margin resistor carries Iu/2, which nearly doubles over the range. Not fixed: a flatter VCM
+    needs a constant part in its stack that this cell does not have.
+
+## 4. Benches
+
+17. **The first window criterion called cold tails unsaturated.** Cause: a 2% deficit under a line fitted
+    from 0.4 to 0.5 V reads the drain-induced rise of a weak-inversion NMOS as lost saturation. Fix: the
+    knee where gds/Id falls below a bound (note 14 for the bounds).
+18. **A quiet supply on the next-stage load lost 15 dB of PSRR.** Cause: the load cell's PMOS gates
+    (about 0.4 pF) sit on VBP; with its own supply held quiet in the PSRR run, they pin VBP instead of
+    letting it follow VDD, and the filter's loads see the ripple. Fix: the load's supply carries the same
+    AC as VDD in the psrr bench (it is the same rail in the receiver); worst sample 49.6 dB before, 65.2 dB after (63.8 dB in run S2).
+    The README states that the next stage's loads must share the filter's supply.
