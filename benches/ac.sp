@@ -2,22 +2,14 @@
 * ac.sp    Differential -3 dB cutoff of the filter (fc_mhz)
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1
-xs     vin   vcm  inp inn  driver                     ; around the VCM pin
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 .control
@@ -27,7 +19,7 @@ set wr_singlescale
 * live bias (R2)
 op
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata live.txt imon vsu
 * response
 ac dec 100 10k 100meg

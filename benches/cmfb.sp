@@ -9,16 +9,11 @@
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter from its blocks, load ---------------------------------------------------------
+* --- source, filter with its loops open, load -----------------------------------------------------
 vin    vin   0  dc 0
 xs     vin   vcm  inp inn  driver
-xcore  inp inn outp outn v1p v1n fb1g fb2g vbn vbp vdd 0  dalgem_core
-xbias  vdd 0 vbn vbp  cgm_ref
-xvcm   vcm vbn vdd 0  vcm_gen
-xcm1   v1p v1n vcm fb1 vbn vdd 0  cmfb k=3
-xcm2   outp outn vcm fb2 vbn vdd 0  cmfb k=1
-cwvcm  vcm   0  {150*cw3}                             ; VCM wire, as the top cell
-xl     outp  outn  vcm vbn vbp  vddl 0  next_stage
+xd     inp inn outp outn vcm  fb1 fb1g fb2 fb2g  vdd vdd vdd vdd vdd  0  dalgem_open
+xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
 * --- Tian probes: driving side fb*, load side fb*g ------------------------------------------------
 vp1    fb1   fb1g  dc 0 ac 0
@@ -28,7 +23,7 @@ ip2    0     fb2   dc 0 ac 0
 
 * --- bias monitor ---------------------------------------------------------------------------------
 vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  vbn 0 0  sg13_lv_nmos w=16u l=4u         ; one tail unit, Iu
+xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 .control
@@ -38,7 +33,7 @@ set wr_singlescale
 * live bias (R2)
 op
 let imon = -i(vmon)
-let vsu = v(xbias.sug) - v(xbias.sus)
+let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
 wrdata live.txt imon vsu
 * loop 1 (v1 node, cmfb1): voltage, then current injection
 alter vp1 acmag=1

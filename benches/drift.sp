@@ -2,22 +2,14 @@
 * drift.sp    Cutoff drift over -40 to 85 C (fc_drift_pct)
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- temperature witness (R12) --------------------------------------------------------------------
 irh    0     nrh  1u
@@ -32,7 +24,7 @@ foreach t -40 -15 27 55 85
   option temp=$t
   op
   let imon = -i(vmon)
-  let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+  let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
   let vrh = v(nrh)
   wrdata live_{$t}.txt imon vsu vrh
   ac dec 100 10k 100meg

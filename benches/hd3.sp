@@ -2,8 +2,7 @@
 * hd3.sp    Third harmonic at 100 mVpp out, 1 MHz
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 .param ain=0.01                                       ; resized from the AC gain
 
@@ -11,15 +10,8 @@
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1 sin(0 {ain} 1meg)
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 .option method=gear reltol=1e-5
@@ -31,7 +23,7 @@ set numdgt=15
 * live bias (R2)
 op
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata live.txt imon vsu
 * input for 50 mV peak out
 ac lin 1 1meg 1meg
@@ -43,7 +35,7 @@ reset
 tran 1n 8u 0 1n
 * The operating point is solved anew after reset: check the bias live again.
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata hd3_live.txt imon vsu
 linearize v(outp) v(outn)
 let vod = v(outp) - v(outn)

@@ -2,23 +2,15 @@
 * ibias.sp    Bias current against a slow supply sweep
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies: corner, 1.2 V reference, 1.08 V, 1.32 V --------------------------------------------
 * 20 mV/us at most: far slower than the bias loop.
 vdd    vdd   0  pwl(0 0 1u {vdd} 20u {vdd} 26u 1.2 30u 1.2 42u 1.08 46u 1.08 70u 1.32 74u 1.32)
 vddl   vddl  0  pwl(0 0 1u {vdd} 20u {vdd} 26u 1.2 30u 1.2 42u 1.08 46u 1.08 70u 1.32 74u 1.32)
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
@@ -28,7 +20,7 @@ set wr_vecnames
 set wr_singlescale
 tran 10n 74u 0 50n uic
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 let vsup = v(vdd)
 wrdata ibias.txt imon vsu vsup
 .endc

@@ -2,28 +2,20 @@
 * noise.sp    Differential output noise, 10 kHz to 5 MHz
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1
-xs     vin   vcm  inp inn  driver                     ; 1 kohm a side, noisy
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
 * --- resistor-noise witness -----------------------------------------------------------------------
 vw     nwa   0  dc 0 ac 0
 xrw    nwa   nrw 0  rppd w=1u l=10u                   ; bare rppd, 10 squares
 irw    0     nrw  1u                                  ; ideal, noiseless feed
 crw    nrw   0  0.1p
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 * Default sparse solver kept: KLU breaks .noise.
@@ -34,7 +26,7 @@ set wr_singlescale
 * live bias (R2), witness resistance
 op
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 let vrw = v(nrw)
 wrdata live.txt imon vsu vrw
 * output noise, 10 kHz to 10 MHz

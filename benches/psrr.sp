@@ -2,23 +2,15 @@
 * psrr.sp    Supply rejection at 1 MHz and output offset
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies ------------------------------------------------------------------------------------
 * The load's PMOS gates sit on VBP: a quiet load rail would pin VBP and cost about 15 dB.
 vdd    vdd   0  dc {vdd} ac 0
 vddl   vddl  0  dc {vdd} ac 0                         ; same ripple: one rail
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 0
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- analysis -------------------------------------------------------------------------------------
 .control
@@ -28,7 +20,7 @@ set wr_singlescale
 * live bias (R2), offset
 op
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 let vod = v(outp) - v(outn)
 wrdata live.txt imon vsu vod
 * Both AC runs stay in one deck run, so they share one mismatch draw (R8).

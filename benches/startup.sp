@@ -2,8 +2,7 @@
 * startup.sp    Bias current after a supply ramp, against live
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 .param tramp=1u ikick=0
 
@@ -11,18 +10,11 @@
 vdd    vdd   0  pwl(0 0 {tramp} {vdd})
 vddl   vddl  0  pwl(0 0 {tramp} {vdd})                ; next stage's own, same ramp
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- kick into M1's diode node --------------------------------------------------------------------
-ikick  0     xd.xbias.n1  pulse(0 {ikick} 2u 10n 10n 0.5u 1) ; 20 uA, third run only
+ikick  0     xd.xo.xbias.n1  pulse(0 {ikick} 2u 10n 10n 0.5u 1) ; 20 uA, third run only
 
 * --- analysis -------------------------------------------------------------------------------------
 .option method=gear reltol=1e-4
@@ -34,14 +26,14 @@ set wr_singlescale
 * run 1: 1 us ramp
 tran 10n 8u 0 20n uic
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata ramp1us.txt imon vsu
 * run 2: 100 us ramp
 alterparam tramp=100u
 reset
 tran 10n 108u 0 50n uic
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata ramp100us.txt imon vsu
 * run 3: kicked live, 200 us settling
 alterparam tramp=1u
@@ -49,7 +41,7 @@ alterparam ikick=20u
 reset
 tran 10n 203u 0 100n uic
 let imon = -i(vmon)
-let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata kicked.txt imon vsu
 .endc
 .end

@@ -2,29 +2,21 @@
 * window.sp    Common-mode headroom at -40 and 85 C (R6)
 * ==================================================================================================
 .include cells/dalgem.sp
-.include benches/driver.sp
-.include benches/next_stage.sp
+.include benches/fixture.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0
-xs     vin   vcm  inp inn  driver
-xd     inp   inn  outp outn  vcm vdd 0  dalgem
-xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
-
-* --- bias monitor ---------------------------------------------------------------------------------
-vmon   nmon  0  0.6                                   ; drain at 0.6 V
-xmon   nmon  xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; one tail unit, Iu
 
 * --- saturation replicas: drains swept from one source --------------------------------------------
-* Knee of saturation: the drain voltage above which gds/Id stays below 1/V.
+* Knee of saturation: the drain voltage above which gds/Id stays below 1/V (tail), 0.2/V (load).
 vsw    nsw   0  dc 0.5
-xrt    nsw   xd.vbn 0 0  sg13_lv_nmos w=16u l=4u      ; tail unit on VBN
+xrt    nsw   xd.xo.vbn 0 0  sg13_lv_nmos w=16u l=4u   ; tail unit on VBN
 erl    nrl   vdd  nsw 0  -1
-xrl    nrl   xd.vbp vdd vdd  sg13_lv_pmos w=16u l=2u  ; load unit on VBP
+xrl    nrl   xd.xo.vbp vdd vdd  sg13_lv_pmos w=16u l=2u ; load unit on VBP
 
 * --- analysis -------------------------------------------------------------------------------------
 .control
@@ -35,15 +27,15 @@ foreach t -40 85
   option temp=$t
   op
   let imon = -i(vmon)
-  let vsu = v(xd.xbias.sug) - v(xd.xbias.sus)
+  let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
   let vcm = v(vcm)
   let vsup = v(vdd)
-  let cm1 = (v(xd.v1p) + v(xd.v1n)) / 2
+  let cm1 = (v(xd.xo.v1p) + v(xd.xo.v1n)) / 2
   let cm2 = (v(outp) + v(outn)) / 2
-  let tail1 = v(xd.xcore.xgm1.tail)
-  let tail2 = v(xd.xcore.xgm2.tail)
-  let tail3 = v(xd.xcore.xgm3.tail)
-  let tail4 = v(xd.xcore.xgm4.tail)
+  let tail1 = v(xd.xo.xcore.xgm1.tail)
+  let tail2 = v(xd.xo.xcore.xgm2.tail)
+  let tail3 = v(xd.xo.xcore.xgm3.tail)
+  let tail4 = v(xd.xo.xcore.xgm4.tail)
   wrdata live_{$t}.txt imon vsu vcm vsup cm1 cm2 tail1 tail2 tail3 tail4
   dc vsw 0.01 0.6 0.0025
   let it = i(vsw)

@@ -38,13 +38,20 @@ cwvbn   VBN     VSS  {240*cw3}   ; 240 um, spine and seven drops
 cwvbp   VBP     VSS  {200*cw3}   ; 200 um, spine and four drops
 .ends dalgem_core
 
-*--- dalgem: filter, bias, CM reference, both CM loops closed ---------------------------------------
-.subckt dalgem INP INN OUTP OUTN VCM VDD VSS
-xcore INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS  dalgem_core
-xbias VDD VSS VBN VBP                                          cgm_ref        ; constant-gm bias
-xvcm  VCM VBN VDD VSS                                          vcm_gen        ; CM reference, VCM pin
-xcm1  V1P  V1N  VCM VCMFB1 VBN VDD VSS                         cmfb k=3       ; v1: gm1, gm3, gm4
-xcm2  OUTP OUTN VCM VCMFB2 VBN VDD VSS                         cmfb k=1       ; vout: gm2
+*--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ---------------
+* FBn is the cmfb output, FBnG the load gates: benches break a CM loop between them or meter a block.
+.subckt dalgem_open INP INN OUTP OUTN VCM FB1 FB1G FB2 FB2G VDDC VDDB VDDV VDD1 VDD2 VSS
+xcore INP INN OUTP OUTN V1P V1N FB1G FB2G VBN VBP VDDC VSS     dalgem_core
+xbias VDDB VSS VBN VBP                                         cgm_ref        ; constant-gm bias
+xvcm  VCM VBN VDDV VSS                                         vcm_gen        ; CM reference, VCM pin
+xcm1  V1P  V1N  VCM FB1 VBN VDD1 VSS                           cmfb k=3       ; v1: gm1, gm3, gm4
+xcm2  OUTP OUTN VCM FB2 VBN VDD2 VSS                           cmfb k=1       ; vout: gm2
 * wire load: vcm_gen to both cmfb and the pin
 cwvcm   VCM     VSS  {150*cw3}   ; 150 um
+.ends dalgem_open
+
+*--- dalgem: filter, bias, CM reference, both CM loops closed ---------------------------------------
+.subckt dalgem INP INN OUTP OUTN VCM VDD VSS
+*   in        out        vcm  cmfb1 loop     cmfb2 loop     supplies
+xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  VDD VDD VDD VDD VDD  VSS  dalgem_open
 .ends dalgem

@@ -16,10 +16,10 @@ xpo  VCM    PD    VDD     VDD   sg13_lv_pmos  w=8u   l=2u  ng=1 m=1   ; output, 
 xpa  A      PD    VDD     VDD   sg13_lv_pmos  w=4u   l=2u  ng=1 m=1   ; bias, Iu/4
 
 *--- triode stack ------------------------------------------------------------------------------------
-xd1  A      A     VSS     VSS   sg13_lv_nmos  w=0.6u l=4u  ng=1 m=1   ; ~3x tail density
+xd1  A      A     VSS     VSS   sg13_lv_nmos  w=0.6u l=4u  ng=1 m=1   ; Iu/4 at 7x tail density: xf's gate
 xf   S2     A     VSS     VSS   sg13_lv_nmos  w=1.8u l=4u  ng=1 m=1   ; 3x xd1 at 2x current: triode
 xrs  S      S2    VSS   rhigh   w=1u   l=80u   b=0 m=1                ; 110 kohm: margin, 0.2 V typ
 
 *--- pair replica ------------------------------------------------------------------------------------
-xrep VCM    VCM   S       VSS   sg13_lv_nmos  w=1.5u l=4u  ng=1 m=1   ; M1 density at Iu/2, 4x area (F5)
+xrep VCM    VCM   S       VSS   sg13_lv_nmos  w=1.5u l=4u  ng=1 m=1   ; M1 density at Iu/2, 2x M1 area (F5)
 .ends vcm_gen

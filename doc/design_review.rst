@@ -158,7 +158,7 @@ run that covers it with the figure it gave.
    * - F5
      - VCM window one sigma deep under mismatch
      - serious
-     - vcm_gen's pair replica and the cmfb pairs at four times M1's area; the project's row at 3σ
+     - vcm_gen's pair replica at twice M1's area, the cmfb pairs at four times; the project's row at 3σ
      - S2 ``vcm_window_3sigma`` 20.3 mV, worst of 30 samples 34.66 mV
    * - F6
      - CM loops with 9 dB of DC gain; node CMs 25 to 50 mV below VCM

@@ -1,0 +1,15 @@
+* ==================================================================================================
+* fixture.sp    Source, filter, next-stage load, bias monitor
+* ==================================================================================================
+* Top-level lines, not a subcircuit: decks probe xd.xo.* and i(vmon) by name.
+.include benches/driver.sp
+.include benches/next_stage.sp
+
+* --- source, filter, load -------------------------------------------------------------------------
+xs     vin   vcm  inp inn  driver                     ; 1 kohm a side, around the VCM pin
+xd     inp   inn  outp outn  vcm vdd 0  dalgem
+xl     outp  outn  vcm xd.xo.vbn xd.xo.vbp  vddl 0  next_stage
+
+* --- bias monitor ---------------------------------------------------------------------------------
+vmon   nmon  0  0.6                                   ; drain at 0.6 V, own source: not in power
+xmon   nmon  xd.xo.vbn 0 0  sg13_lv_nmos w=16u l=4u   ; one tail unit, Iu

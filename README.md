@@ -191,8 +191,8 @@ The folders hold the following.
 
 | path | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` and `dalgem`, with the wire loads) |
-| `benches/` | plain ngspice decks, one a figure family, the driver and next-stage load, and `post.py`, which turns what they write into figures |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply and both VCMFB nets brought out for the cmfb and budget benches; `dalgem`, which closes them) |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; and `post.py`, which turns what they write into figures |
 | `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNG) |
 | `dalgem/measure.py` | the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |

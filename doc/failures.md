@@ -40,8 +40,8 @@ design review".
    bench over the four locked corners and three supplies each.
 10. **VCM spread about 20 mV (one sigma) in the mismatch run; the window was one sigma deep (F5).**
     Cause: small devices at Iu/4 and Iu/2 in vcm_gen and a small cmfb pair. Fix: vcm_gen's reference
-    branch two tail-unit quarters at L = 4 µm, its pair replica and the cmfb pair at four times M1's area
-    (same W/L): VCM sigma 12.5 mV, node CM sigma 14.8 mV.
+    branch two tail-unit quarters at L = 4 µm, its pair replica at twice M1's area (M1's density at
+    Iu/2) and the cmfb pair at four times (M1's W/L): VCM sigma 12.5 mV, node CM sigma 14.8 mV.
 11. **The CM loops lost 25 to 50 mV to VCM at 85 °C and had 9 dB of DC gain at slow_hot (F6).** Cause: the
     loads sat at the edge of saturation, so the loops ran out of drive. Fixed by note 12's headroom: loop
     gains in run S2 are 20.0 dB (loop 1) and 26.9 dB (loop 2) at their lowest (slow_hot, 1.08 V), and
