@@ -178,9 +178,10 @@ rules, the core's sign-off, the filter's sign-off, and the list of open items:
 
 `.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
 ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit dda39a2 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 116 s wall (`make test` 114 s); both lock checks passed, `cgm_ref`
-gave SIGNOFF PASS and the filter SIGNOFF OPEN, with every figure of section 3 as in run S2. Other targets:
+clone of commit 0370f49 beside the specification's folder, with an empty HOME, 2026-12-25, on this
+machine's 8 cores: `.ci/run` took 68 s wall (`make test` 67 s); both lock checks passed, `cgm_ref`
+gave SIGNOFF PASS and the filter SIGNOFF OPEN, its values row by row those of a sign-off run of commit
+0f9c050, whose figures are run S2's. Other targets:
 `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one corner),
 `make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`, `make png`,
 `make case1`.
