@@ -263,7 +263,7 @@ def window():
     for t in (-40, 85):
         _, d = live_op(f"live_{t}.txt", f"iref_{'m' if t < 0 else ''}{abs(t)}c_ua")
         s = data(f"sat_{t}.txt")
-        sweep = s["v(nsw)"] if "v(nsw)" in s else s["v-sweep"]
+        sweep = s["v-sweep"]                                   # dc sweep scale
         vds_sat_tail = vdsat(sweep, s["it"], KNEE_TAIL)
         vsd_sat_load = vdsat(sweep, s["il"], KNEE_LOAD)
         g = {k: float(np.real(d[k][0])) for k in ("vcm", "vsup", "cm1", "cm2", "tail1", "tail2",

@@ -13,33 +13,49 @@ OUT   = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layou
 CELLS = os.path.join(os.path.dirname(os.path.abspath(OUT)), "pcells")
 
 # -----------------------------------------------------------------------------
-# Device sizes (cells/cgm_ref.sp), um
+# Device sizes: read from the subcircuit, um
 # -----------------------------------------------------------------------------
-#  name     pcell     w       l      m
-DEVICES = {
-    "xm1":  ("nmos",   1.50,   2.00,  1),
-    "xm2":  ("nmos",   1.50,   2.00,  4),
-    "xmc":  ("nmos",   2.00,   1.00,  2),
-    "xm4":  ("pmos",   8.00,   4.00,  2),
-    "xm3":  ("pmos",   8.00,   4.00,  2),
-    "xrp":  ("rppd",   0.50,  40.20,  1),
-    "xrh":  ("rhigh",  1.00,   1.46,  1),
-    "xm7":  ("pmos",   8.00,   4.00,  1),
-    "xmcr": ("nmos",   2.00,   1.00,  1),
-    "xmcb": ("nmos",   2.00,   2.00,  1),
-    "xmpu": ("pmos",   0.15,  15.00,  1),
-    "xmdn": ("nmos",   1.00,   1.00,  1),
-    "xmsu": ("nmos",   1.00,   1.00,  1),
-    "xrsu": ("rppd",   0.50,   2.00,  1),
-    "xm5":  ("pmos",   8.00,   4.00,  2),
-    "xmbn": ("nmos",  16.00,   4.00,  1),
-    "xm6":  ("nmos",   1.50,   2.00,  1),
-    "xmbp": ("pmos",  16.00,   2.00,  1),
-    "xcbp": ("cmim",  18.00,  18.00,  1),
-    "xcbn": ("cmim",  18.00,  18.00,  1),
-    "xdn":  ("nmos",   1.50,   2.00,  2),
-    "xdp":  ("pmos",   8.00,   4.00,  2),
-}
+NETLIST = os.path.join(ROOT, "cells", "cgm_ref.sp")
+PCELLS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhigh": "rhigh",
+           "cap_cmim": "cmim"}
+
+
+def read_devices(path):
+    """Instance: (pcell, w, l, m) of each device line of subckt cgm_ref."""
+    devices, inside = {}, False
+    for n, line in enumerate(open(path), 1):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == "cgm_ref"
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            devices[words[0]] = device(words, f"{path}:{n}")
+    if not devices:
+        sys.exit(f"cgm_ref.py: no subckt cgm_ref in {path}")
+    return devices
+
+
+def device(words, where):
+    model = next((w for w in words if w in PCELLS), None)
+    if not words[0].startswith("x") or model is None:
+        sys.exit(f"cgm_ref.py: {where}: no kit device in '{' '.join(words)}'")
+    p = dict(w.split("=", 1) for w in words[words.index(model) + 1:])
+    if set(p) - {"w", "l", "m", "ng", "b"} or p.get("ng", "1") != "1" or p.get("b", "0") != "0":
+        sys.exit(f"cgm_ref.py: {where}: parameters the layout does not draw: {p}")
+    try:
+        w, l = (float(p[k].removesuffix("u")) for k in ("w", "l"))
+        m = int(p.get("m", "1"))
+    except (KeyError, ValueError):
+        sys.exit(f"cgm_ref.py: {where}: w and l in um ('u') and an integer m are needed")
+    return PCELLS[model], w, l, m
+
+
+DEVICES = read_devices(NETLIST)
+
 # Layout-only strips, shorted to VSS (LVS drops them)
 DUMMIES = {
     "xrpd": "xrp",
@@ -51,13 +67,13 @@ DUMMIES = {
 # -----------------------------------------------------------------------------
 # Reference row D M2 M2 M1 M2 M2 D
 ROW_A = [
-    ("xdn",  "VSS",  "VSS",  "VSS"),
+    ("xdn1", "VSS",  "VSS",  "VSS"),
     ("xm2",  "n1",   "s2",   "d2"),
     ("xm2",  "n1",   "s2",   "d2"),
     ("xm1",  "n1",   "VSS",  "n1"),
     ("xm2",  "n1",   "s2",   "d2"),
     ("xm2",  "n1",   "s2",   "d2"),
-    ("xdn",  "VSS",  "VSS",  "VSS"),
+    ("xdn2", "VSS",  "VSS",  "VSS"),
 ]
 # Cascode bias, distribution, start-up
 ROW_B = [
@@ -73,7 +89,7 @@ ROW_B = [
 ]
 # Mirror row D M4 M3 M5 M7 M5 M3 M4 D, load diode
 ROW_P = [
-    ("xdp",  "VDD",  "VDD",  "VDD"),
+    ("xdp1", "VDD",  "VDD",  "VDD"),
     ("xm4",  "pg",   "VDD",  "pg"),
     ("xm3",  "pg",   "VDD",  "n1"),
     ("xm5",  "pg",   "VDD",  "VBN"),
@@ -81,7 +97,7 @@ ROW_P = [
     ("xm5",  "pg",   "VDD",  "VBN"),
     ("xm3",  "pg",   "VDD",  "n1"),
     ("xm4",  "pg",   "VDD",  "pg"),
-    ("xdp",  "VDD",  "VDD",  "VDD"),
+    ("xdp2", "VDD",  "VDD",  "VDD"),
     ("xmbp", "VBP",  "VDD",  "VBP"),
 ]
 # Start-up pull-up
@@ -190,6 +206,9 @@ def check_units():
         drawn[key] = drawn.get(key, 0) + 1
     for key in ("xcbp", "xcbn"):
         drawn[key] = drawn.get(key, 0) + 1
+    stray = set(drawn) - set(DEVICES) - set(DUMMIES)
+    if stray:
+        sys.exit(f"cgm_ref.py: {', '.join(sorted(stray))} placed but not in cells/cgm_ref.sp")
     for key, (_, _, _, m) in DEVICES.items():
         if drawn.get(key, 0) != m:
             sys.exit(f"cgm_ref.py: {key} has m={m} but {drawn.get(key, 0)} units are placed")

@@ -223,40 +223,24 @@ def strap_pair(layer, width, space, run=5.0, nb_width=0.2, nb_run=None):
             (layer, 0, width + space, nb_run, width + space + nb_width)]
 
 
-def test_metal2_wide_short_by_10nm_fails(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL2, 0.5, 0.23))
-    assert code == EXIT_FAIL
-    assert m == pytest.approx(-0.010, abs=1e-6)
+# Each tier at its rule and 10 nm short: layer, width, space, run, neighbour width, exit, margin
+AT_RULE = [
+    pytest.param(METAL2, 0.5,  0.23, 5.0,  0.2,  EXIT_FAIL, -0.010, id="m2_wide_short_10nm"),
+    pytest.param(METAL2, 0.5,  0.24, 5.0,  0.2,  EXIT_PASS,  0.0,   id="m2_wide_at_rule"),
+    pytest.param(METAL1, 0.4,  0.21, 5.0,  0.16, EXIT_FAIL, -0.010, id="m1_wide_short_10nm"),
+    pytest.param(METAL1, 0.4,  0.22, 5.0,  0.16, EXIT_PASS,  0.0,   id="m1_wide_at_rule"),
+    pytest.param(METAL3, 12.0, 0.59, 12.0, 0.2,  EXIT_FAIL, -0.010, id="m3_over_10um_short_10nm"),
+    pytest.param(METAL3, 12.0, 0.60, 12.0, 0.2,  EXIT_PASS,  0.0,   id="m3_over_10um_at_rule"),
+]
 
 
-def test_metal2_wide_at_rule_passes(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL2, 0.5, 0.24))
-    assert code == EXIT_PASS
-    assert m == pytest.approx(0.0, abs=1e-6)
-
-
-def test_metal1_wide_short_by_10nm_fails(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL1, 0.4, 0.21, nb_width=0.16))
-    assert code == EXIT_FAIL
-    assert m == pytest.approx(-0.010, abs=1e-6)
-
-
-def test_metal1_wide_at_rule_passes(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL1, 0.4, 0.22, nb_width=0.16))
-    assert code == EXIT_PASS
-    assert m == pytest.approx(0.0, abs=1e-6)
-
-
-def test_metal3_over_10um_short_by_10nm_fails(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL3, 12.0, 0.59, run=12.0))
-    assert code == EXIT_FAIL
-    assert m == pytest.approx(-0.010, abs=1e-6)
-
-
-def test_metal3_over_10um_at_rule_passes(kpython, tmp_path):
-    code, m, _ = wide(kpython, tmp_path, strap_pair(METAL3, 12.0, 0.60, run=12.0))
-    assert code == EXIT_PASS
-    assert m == pytest.approx(0.0, abs=1e-6)
+@pytest.mark.parametrize("layer, width, space, run_um, nb_width, exit_code, margin", AT_RULE)
+def test_wide_metal_at_rule(kpython, tmp_path, layer, width, space, run_um, nb_width,
+                            exit_code, margin):
+    shapes = strap_pair(layer, width, space, run=run_um, nb_width=nb_width)
+    code, m, _ = wide(kpython, tmp_path, shapes)
+    assert code == exit_code
+    assert m == pytest.approx(margin, abs=1e-6)
 
 
 def test_metal3_wide_but_short_run_keeps_024(kpython, tmp_path):

@@ -47,8 +47,10 @@ def drift(spec, source):
     fig, a = plt.subplots(figsize=(5.5, 3.2))
     for c in CORNERS:
         run = spec / "drift" / f"{c}_vdd_1.08"
-        fc = [m.f3db(*(lambda d: (d["frequency"], d["h"]))(m.read_wrdata(run / f"ac_{t}.txt")))
-              for t in TEMPS]
+        fc = []
+        for t in TEMPS:
+            d = m.read_wrdata(run / f"ac_{t}.txt")
+            fc.append(m.f3db(d["frequency"], d["h"]))
         fc27 = fc[TEMPS.index(27)]
         a.plot(TEMPS, [(x / fc27 - 1) * 100 for x in fc], "o-",
                label=f"{c} (27 C: {fc27 / 1e6:.2f} MHz)")

@@ -107,8 +107,9 @@ the same run S2.
 The drawn core is shown below: both decoupling caps (top), the PMOS mirror row interdigitated with
 dummies in its well (middle), and below it M2's four units in common centroid around M1
 (D M2 M2 M1 M2 M2 D) with two source straps, the cascode bias, start-up and distribution, and the rppd
-and rhigh strips beside dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells) draws it into
-`build/layout/`; `layout/render.py` (`make png`) drew the PNG from that GDS, so it is generated.
+and rhigh strips beside dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells, each
+device's w, l and m read from `cells/cgm_ref.sp`) draws it into `build/layout/`; `layout/render.py`
+(`make png`) drew the PNG from that GDS, so it is generated.
 
 ![cgm_ref layout](doc/cgm_ref_layout.png)
 
