@@ -179,8 +179,8 @@ rules, the core's sign-off, the filter's sign-off, and the list of open items:
 
 `.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
 ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit 0370f49 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 68 s wall (`make test` 67 s); both lock checks passed, `cgm_ref`
+clone of commit 2b2b731 beside the specification's folder, with an empty HOME, 2026-12-25, on this
+machine's 8 cores: `.ci/run` took 72 s wall (`make test` 70 s); both lock checks passed, `cgm_ref`
 gave SIGNOFF PASS and the filter SIGNOFF OPEN, its values row by row those of a sign-off run of commit
 0f9c050, whose figures are run S2's. Other targets:
 `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one corner),
