@@ -1,12 +1,6 @@
-"""Measurements on ngspice results for the Dalgem gm-C low-pass filter.
-
-Frequency responses are arrays (freq, h) with freq in Hz, strictly increasing and
-positive, and h complex (a real h is taken as a real transfer function).
-Interpolation between points is linear in log10(f): magnitude in dB, phase in
-degrees unwrapped from the lowest frequency.  Every malformed input raises
-MeasureError; no figure is returned from bad input.
-"""
-
+# ==================================================================================================
+# measure.py    Measurements on ngspice results for Dalgem
+# ==================================================================================================
 from __future__ import annotations
 
 import math
@@ -27,31 +21,26 @@ __all__ = [
     "phase_margin",
 ]
 
-MIN_POINTS_SWEEP = 5        # f3db and phase_margin need at least this many points
-DC_PHASE_TOL_DEG = 30.0     # a positive low-frequency gain has its phase within this of 0 deg
-HALF_POWER = 1.0 / math.sqrt(2.0)   # the -3 dB point: |h| = ref/sqrt(2) (-3.0103 dB)
-UNIFORM_STEP_SPREAD = 1e-6  # (max(dt) - min(dt)) / mean(dt) of a uniformly sampled record
-COHERENT_TOL_PERIODS = 1e-3  # record length must be a whole number of periods within this
-BAND_EDGE_RTOL = 1e-9       # printed frequencies may differ from the band edges by rounding
-NOISE_POINTS_PER_DECADE = 200  # density of the log-interpolated integration grid
+# --- tolerances -----------------------------------------------------------------------------------
+MIN_POINTS_SWEEP        = 5                       # f3db, phase_margin: fewest points
+DC_PHASE_TOL_DEG        = 30.0                    # positive gain: phase within 0 +/- this
+HALF_POWER              = 1.0 / math.sqrt(2.0)    # -3.0103 dB
+UNIFORM_STEP_SPREAD     = 1e-6                    # (max(dt) - min(dt)) / mean(dt)
+COHERENT_TOL_PERIODS    = 1e-3                    # whole periods, within this
+BAND_EDGE_RTOL          = 1e-9                    # printed band edges, rounding
+NOISE_POINTS_PER_DECADE = 200                     # integration grid
 
 
 class MeasureError(ValueError):
-    """A measurement input is malformed or holds no answer."""
+    """Malformed input, or no answer in it: no figure is returned."""
 
 
-# ----------------------------------------------------------------------------
-# ngspice wrdata files
-# ----------------------------------------------------------------------------
-
+# --- ngspice wrdata files -------------------------------------------------------------------------
 def read_wrdata(path) -> dict[str, np.ndarray]:
-    """Read a file written by ngspice `wrdata` with wr_vecnames and wr_singlescale.
+    """ngspice `wrdata` file (wr_vecnames, wr_singlescale): vectors by name, scale first.
 
-    The first header name is the scale ('frequency' or 'time'), kept under its own
-    name.  In a frequency record a name repeated in two adjacent columns is one
-    complex vector (real, imag); every other column is a real vector.  A time
-    record has no complex vectors, so a repeated name there is an error.
-    """
+    Frequency record: a name in two adjacent columns is one complex vector (real, imag).
+    Time record: a repeated name is an error."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -113,12 +102,10 @@ def _is_number(text: str) -> bool:
     return True
 
 
-# ----------------------------------------------------------------------------
-# Frequency responses
-# ----------------------------------------------------------------------------
-
+# --- frequency responses --------------------------------------------------------------------------
+# Interpolation linear in log10(f): |h| in dB, phase unwrapped from the lowest frequency.
 def _sweep(freq, h, min_points: int = 2, what: str = "h"):
-    """Validate a frequency sweep; return (freq, h) as float and complex arrays."""
+    """Checked sweep: (freq, h) as float and complex arrays."""
     freq = _array(freq, float, "freq")
     h = _array(h, complex, what)
     if freq.ndim != 1 or h.ndim != 1:
@@ -139,7 +126,7 @@ def _sweep(freq, h, min_points: int = 2, what: str = "h"):
 
 
 def _array(x, dtype, what: str) -> np.ndarray:
-    """x as a numpy array of dtype, or MeasureError."""
+    """x as an array of dtype, or MeasureError."""
     try:
         return np.asarray(x, dtype=dtype)
     except (TypeError, ValueError) as err:
@@ -147,7 +134,7 @@ def _array(x, dtype, what: str) -> np.ndarray:
 
 
 def _unwrapped_phase_deg(h) -> np.ndarray:
-    """Phase in degrees, unwrapped from the lowest frequency (starts in (-180, 180])."""
+    """Phase, deg, unwrapped from the lowest frequency."""
     return np.degrees(np.unwrap(np.angle(h)))
 
 
@@ -156,7 +143,7 @@ def _db(h) -> np.ndarray:
 
 
 def _interp_logf(freq, y, f: float) -> float:
-    """y at f, linear in log10(f) between the bracketing points."""
+    """y at f, linear in log10(f)."""
     f = float(f)
     if not math.isfinite(f) or f < freq[0] or f > freq[-1]:
         raise MeasureError(f"f = {f:g} Hz is outside the data [{freq[0]:g}, {freq[-1]:g}] Hz")
@@ -164,7 +151,7 @@ def _interp_logf(freq, y, f: float) -> float:
 
 
 def _first_down_crossing(freq, level_db, target_db: float) -> float:
-    """Frequency of the first downward crossing of target_db, in log f and dB."""
+    """First downward crossing of target_db, linear in log f and dB."""
     above = level_db >= target_db
     idx = np.flatnonzero(above[:-1] & ~above[1:])
     if idx.size == 0:
@@ -178,12 +165,9 @@ def _first_down_crossing(freq, level_db, target_db: float) -> float:
 
 
 def f3db(freq, h, ref="low") -> float:
-    """-3 dB frequency: where |h| first falls through ref/sqrt(2).
+    """-3 dB frequency: |h| first falls through ref/sqrt(2).
 
-    ref = "low" takes the gain at the lowest frequency, |h(f0)|; a float is a
-    reference magnitude.  The crossing is interpolated in log f and dB between
-    the two bracketing points.
-    """
+    ref "low": |h| at the lowest frequency; a float: the reference magnitude."""
     freq, h = _sweep(freq, h, MIN_POINTS_SWEEP)
     if isinstance(ref, str):
         if ref != "low":
@@ -198,13 +182,13 @@ def f3db(freq, h, ref="low") -> float:
 
 
 def phase_at(freq, h, f) -> float:
-    """Phase of h in degrees at f, unwrapped from the lowest frequency, linear in log f."""
+    """Phase at f, deg, unwrapped from the lowest frequency."""
     freq, h = _sweep(freq, h)
     return _interp_logf(freq, _unwrapped_phase_deg(h), f)
 
 
 def gain_at(freq, h, f) -> complex:
-    """h at f: |h| in dB and the unwrapped phase, each linear in log f."""
+    """h at f: dB and unwrapped phase, each linear in log f."""
     freq, h = _sweep(freq, h)
     hit = np.flatnonzero(freq == float(f))
     if hit.size:
@@ -215,12 +199,9 @@ def gain_at(freq, h, f) -> complex:
 
 
 def lowpass_check(freq, h, fc, tol_deg: float = 30.0) -> None:
-    """Raise MeasureError unless h is a left-half-plane second-order low-pass.
+    """Left-half-plane low-pass or MeasureError: positive DC gain, phase at fc -90 +/- tol_deg.
 
-    Needs a positive low-frequency gain (phase at the lowest frequency within
-    +/-30 deg of 0) and a phase at fc within -90 +/- tol_deg.  A right-half-plane
-    pole pair has the same |h| but the phase goes to +90 deg at fc.
-    """
+    A right-half-plane pole pair has the same |h|, with +90 deg at fc."""
     freq, h = _sweep(freq, h)
     phase = _unwrapped_phase_deg(h)
     if abs(phase[0]) > DC_PHASE_TOL_DEG:
@@ -232,17 +213,12 @@ def lowpass_check(freq, h, fc, tol_deg: float = 30.0) -> None:
                            f"not -90 +/- {tol_deg:g} deg (right-half-plane poles or wrong order?)")
 
 
-# ----------------------------------------------------------------------------
-# Distortion
-# ----------------------------------------------------------------------------
-
+# --- distortion -----------------------------------------------------------------------------------
 def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
-    """Amplitudes (peak) of harmonics 1..n of f0 from a coherent, uniform record.
+    """Peak amplitudes of harmonics 1..n of f0.
 
-    The record must be uniformly sampled and hold a whole number M of periods:
-    t[-1] - t[0] + dt = M / f0.  With the mean removed and no window, harmonic k
-    sits in FFT bin k*M and its amplitude is A_k = 2 |V[k*M]| / N.
-    """
+    Coherent record only: uniform steps, whole periods M, t[-1] - t[0] + dt = M / f0.
+    No window: A_k = 2 |V[k*M]| / N."""
     t = _array(t, float, "t")
     v = _array(v, float, "v")
     f0 = float(f0)
@@ -282,7 +258,7 @@ def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
 
 
 def hd_dbc(t, v, f0, k: int = 3) -> float:
-    """Harmonic distortion of order k in dBc: 20 log10(A_k / A_1)."""
+    """HD of order k, dBc: 20 log10(A_k / A_1)."""
     if int(k) != k or k < 2:
         raise MeasureError(f"k must be an integer >= 2, not {k!r}")
     a = harmonics(t, v, f0, int(k))
@@ -293,18 +269,12 @@ def hd_dbc(t, v, f0, k: int = 3) -> float:
     return 20.0 * math.log10(a[-1] / a[0])
 
 
-# ----------------------------------------------------------------------------
-# Noise
-# ----------------------------------------------------------------------------
-
+# --- noise ----------------------------------------------------------------------------------------
 def integrate_noise(freq, density, f_lo, f_hi) -> float:
-    """RMS voltage over [f_lo, f_hi] from a noise density in V/sqrt(Hz).
+    """RMS voltage over [f_lo, f_hi] from a density in V/sqrt(Hz).
 
-    v_rms = sqrt( integral of density(f)^2 df ).  Between the data points the
-    density is interpolated as log(density) linear in log(f) (a power law per
-    interval) on a grid of NOISE_POINTS_PER_DECADE points per decade, clipped at
-    the band edges; density^2 is integrated on that grid with the trapezoid rule.
-    """
+    Power law between points (log density linear in log f), NOISE_POINTS_PER_DECADE a decade;
+    density^2 by the trapezoid rule."""
     freq = _array(freq, float, "freq")
     density = _array(density, float, "density")
     f_lo, f_hi = float(f_lo), float(f_hi)
@@ -327,7 +297,7 @@ def integrate_noise(freq, density, f_lo, f_hi) -> float:
                            f"[{freq[0]:g}, {freq[-1]:g}] Hz")
     f_lo, f_hi = max(f_lo, freq[0]), min(f_hi, freq[-1])
 
-    # Band edges plus the data points strictly inside, then each interval refined.
+    # band edges, inner points, refined
     inside = freq[(freq > f_lo) & (freq < f_hi)]
     nodes = np.log10(np.concatenate(([f_lo], inside, [f_hi])))
     pieces = [np.linspace(a, b, max(2, math.ceil((b - a) * NOISE_POINTS_PER_DECADE) + 1))[:-1]
@@ -336,25 +306,18 @@ def integrate_noise(freq, density, f_lo, f_hi) -> float:
     log_d = np.interp(log_f, np.log10(freq), np.log10(density))
 
     f = 10.0 ** log_f
-    psd = 10.0 ** (2.0 * log_d)    # density^2, V^2/Hz
+    psd = 10.0 ** (2.0 * log_d)    # V^2/Hz
     power = float(np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(f)))
     return math.sqrt(power)
 
 
-# ----------------------------------------------------------------------------
-# Loop stability
-# ----------------------------------------------------------------------------
-
+# --- loop stability -------------------------------------------------------------------------------
 def phase_margin(freq, loop) -> dict:
-    """Phase margin of a negative-feedback loop from its return ratio T(jw).
+    """Phase margin from the return ratio T: PM = 180 + phase(T) at the first |T| = 1.
 
-    Convention: the closed loop is T/(1+T); a healthy loop has T real and
-    positive at DC (phase 0 deg there).  The phase of T is unwrapped from the
-    lowest frequency, and PM = 180 + phase(T) at the first |T| = 1 crossing
-    (interpolated in log f and dB).  Returns pm_deg, f_cross_hz and dc_gain
-    (T at the lowest frequency, complex: the sign of its real part is the DC sign
-    of the loop; a negative one means positive feedback and PM is meaningless).
-    """
+    Closed loop T/(1+T): a healthy loop has T real and positive at DC. Phase unwrapped from
+    the lowest frequency. dc_gain is T there; a negative real part is positive feedback, and
+    PM then means nothing."""
     freq, loop = _sweep(freq, loop, MIN_POINTS_SWEEP, what="loop")
     f_cross = _first_down_crossing(freq, _db(loop), 0.0)
     phase = _interp_logf(freq, _unwrapped_phase_deg(loop), f_cross)

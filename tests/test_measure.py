@@ -1,5 +1,6 @@
-"""Known-answer and malformed-input cases for dalgem.measure."""
-
+# ==================================================================================================
+# test_measure.py    Known answers and malformed inputs for dalgem.measure
+# ==================================================================================================
 import math
 from pathlib import Path
 
@@ -19,9 +20,10 @@ from dalgem.measure import (
     read_wrdata,
 )
 
+# --- known answers --------------------------------------------------------------------------------
 CASES = Path(__file__).parent / "cases"
-FC = 5e6                          # Dalgem's cut-off frequency, Hz
-W0 = 2 * math.pi * FC
+FC    = 5e6                       # Dalgem's cutoff, Hz
+W0    = 2 * math.pi * FC
 
 
 def sweep(f_start=1e3, f_stop=1e9, per_decade=50):
@@ -31,16 +33,13 @@ def sweep(f_start=1e3, f_stop=1e9, per_decade=50):
 
 
 def butterworth2(freq, rhp=False):
-    """H(s) = w0^2 / (s^2 +/- sqrt(2) w0 s + w0^2); rhp=True mirrors the poles."""
+    """H(s) = w0^2 / (s^2 +/- sqrt(2) w0 s + w0^2); rhp: poles mirrored."""
     s = 2j * math.pi * freq
     sign = -1.0 if rhp else 1.0
     return W0**2 / (s**2 + sign * math.sqrt(2) * W0 * s + W0**2)
 
 
-# ----------------------------------------------------------------------------
-# Butterworth low-pass at 5 MHz
-# ----------------------------------------------------------------------------
-
+# --- Butterworth low-pass at 5 MHz ----------------------------------------------------------------
 def test_butterworth_f3db():
     freq = sweep()
     assert f3db(freq, butterworth2(freq)) == pytest.approx(FC, rel=1e-3)
@@ -93,16 +92,13 @@ def test_lowpass_check_rejects_negative_gain():
         lowpass_check(freq, -butterworth2(freq), FC)
 
 
-# ----------------------------------------------------------------------------
-# Harmonic distortion
-# ----------------------------------------------------------------------------
-
-F0 = 1e6
+# --- harmonic distortion --------------------------------------------------------------------------
+F0      = 1e6
 HD3_DBC = -45.0
 
 
 def sine_record(periods=10, samples_per_period=64, t0=3e-6):
-    """1 V sine at F0 with HD3 = -45 dBc and a DC offset, sampled uniformly."""
+    """1 V sine at F0, HD3 -45 dBc, DC offset, uniform steps."""
     n = periods * samples_per_period
     t = t0 + np.arange(n) / (F0 * samples_per_period)
     a3 = 10 ** (HD3_DBC / 20)
@@ -146,10 +142,7 @@ def test_harmonic_above_nyquist_raises():
         harmonics(t, v, F0, n=5)
 
 
-# ----------------------------------------------------------------------------
-# Noise integration
-# ----------------------------------------------------------------------------
-
+# --- noise integration ----------------------------------------------------------------------------
 def test_white_noise():
     freq = sweep(1e3, 1e8, per_decade=10)
     density = np.full(freq.size, 1e-7)
@@ -195,12 +188,9 @@ def test_noise_too_few_points_raises():
         integrate_noise([1e4], [1e-7], 1e4, 1e4)
 
 
-# ----------------------------------------------------------------------------
-# Loop phase margin
-# ----------------------------------------------------------------------------
-
+# --- loop phase margin ----------------------------------------------------------------------------
 def test_two_pole_phase_margin():
-    """T = A0 / ((1 + s/p1)(1 + s/p2)); exact crossing from a quadratic in w^2."""
+    """T = A0 / ((1 + s/p1)(1 + s/p2)); crossing exact, quadratic in w^2."""
     a0, p1, p2 = 1e4, 2 * math.pi * 1e3, 2 * math.pi * 20e6
     # |T|^2 = 1  <=>  x^2/(p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - a0^2 = 0, x = w^2
     qa, qb, qc = 1 / (p1 * p2) ** 2, 1 / p1**2 + 1 / p2**2, 1 - a0**2
@@ -225,10 +215,7 @@ def test_phase_margin_no_crossing_raises():
         phase_margin(freq, 0.5 * butterworth2(freq))
 
 
-# ----------------------------------------------------------------------------
-# Malformed frequency responses
-# ----------------------------------------------------------------------------
-
+# --- malformed frequency responses ----------------------------------------------------------------
 def test_no_3db_crossing_raises():
     freq = sweep(1e3, 1e6)                     # stops far below fc
     with pytest.raises(MeasureError, match="never falls"):
@@ -274,10 +261,7 @@ def test_phase_outside_data_raises():
         phase_at(freq, butterworth2(freq), FC)
 
 
-# ----------------------------------------------------------------------------
-# ngspice wrdata files
-# ----------------------------------------------------------------------------
-
+# --- ngspice wrdata files -------------------------------------------------------------------------
 def test_read_wrdata_ac_case():
     data = read_wrdata(CASES / "ac_small.txt")
     assert list(data) == ["frequency", "v(outp,outn)", "vdb(outp)", "v(xd.n1)"]
@@ -300,7 +284,7 @@ def test_read_wrdata_tran_case():
 
 
 HEADER = " frequency       v(out)          v(out)          v(in)           v(in)\n"
-ROW = " 1.00000000e+03  9.99960523e-01 -6.28293727e-03  1.00000000e+00  0.00000000e+00\n"
+ROW    = " 1.00000000e+03  9.99960523e-01 -6.28293727e-03  1.00000000e+00  0.00000000e+00\n"
 
 
 @pytest.mark.parametrize("text, message", [

@@ -2,10 +2,7 @@
 # =====================================================================================================
 # crossings_table.py  --  review table of the crossing corners
 # =====================================================================================================
-# python3 tools/crossings_table.py [build/crossings]; prints the RST table of "Dalgem design review",
-# section 4, from each crossing's spec/values.csv and log (make crossings writes both).
-# fc, DC gain and window at 1.08 V; drift, HD3, CM PM, start-up worst of 1.08, 1.2 and 1.32 V.
-# cutoff binds only at typ and cutoff_spread is reported, so neither is listed as a miss here.
+# python3 tools/crossings_table.py [build/crossings]; make crossings writes its input.
 import csv
 import re
 import sys
@@ -23,6 +20,7 @@ CROSSINGS = (
     ("x_fs_cold",       "fs, -40 C"),
 )
 # column: row name, reduce, format
+# fc, DC gain, window: runs at 1.08 V; drift, HD3, CM PM, start-up: worst of 1.08, 1.2, 1.32 V
 COLUMNS = (
     ("fc MHz",          "cutoff",             max, "{:.2f}"),
     ("drift %",         "drift",              max, "{:.2f}"),
@@ -32,7 +30,7 @@ COLUMNS = (
     ("window 3s mV",    "vcm_window_3sigma",  min, "{:.1f}"),
     ("start-up %",      "startup_1us",        max, "{:.1e}"),
 )
-UNBOUND = {"cutoff", "cutoff_spread"}   # typ only; spread reported
+UNBOUND = {"cutoff", "cutoff_spread"}   # typ only; spread reported: never a miss here
 
 
 def one(folder, name):

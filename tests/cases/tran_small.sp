@@ -1,7 +1,11 @@
-* Regenerates tran_small.txt (read_wrdata case): ngspice -b tran_small.sp
+* ==================================================================================================
+* tran_small.sp    read_wrdata case: real transient vectors
+* ==================================================================================================
+* --- 1 MHz sine into a 1 MHz RC -------------------------------------------------------------------
 vin in 0 dc 0 sin(0 1 1meg)
 r1 in out 1k
 c1 out 0 159p
+* --- analysis: ngspice -b tran_small.sp writes tran_small.txt -------------------------------------
 .control
 set wr_vecnames
 set wr_singlescale
