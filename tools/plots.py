@@ -2,11 +2,14 @@
 # =====================================================================================================
 # plots.py  --  datasheet curves from a sign-off run
 # =====================================================================================================
-# python3 tools/plots.py [build/signoff/dalgem]; writes doc/response.png and doc/drift.png (generated).
+# python3 tools/plots.py [folder [source [plot ...]]]; writes doc/<plot>.png (generated).
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -18,6 +21,12 @@ from dalgem import measure as m  # noqa: E402
 CORNERS = ("typ", "slow_cold", "fast_hot", "slow_hot")
 TEMPS   = (-40, -15, 27, 55, 85)
 OUT     = Path("doc")
+LIMITS  = ("signoff/dalgem.limits.toml", "signoff/dalgem.toml")
+
+F_PSRR     = 1e6          # judged frequency
+BAND       = (10e3, 5e6)  # noise band
+SETTLED_AT = 193e-6       # kicked run, as post.py
+SETTLE_TOL = 0.01         # within 1%
 
 
 # --- response at every corner ------------------------------------------------------------------------
@@ -66,8 +75,130 @@ def drift(spec, source):
     fig.savefig(OUT / "drift.png", dpi=80)
 
 
+# --- supply rejection over the mismatch samples ------------------------------------------------------
+def spec_row(name):
+    for f in LIMITS:
+        for r in tomllib.loads(Path(f).read_text()).get("spec", []):
+            if r["name"] == name:
+                return r
+    raise KeyError(f"no [[spec]] row {name!r} in {', '.join(LIMITS)}")
+
+
+def samples(bench, n):
+    """Sample folders 1..n, each present."""
+    found = {}
+    for d in bench.glob("typ_sample_*"):
+        k = re.fullmatch(r"typ_sample_(\d+)", d.name)
+        if not k:
+            raise m.MeasureError(f"{d}: not a typ_sample_N folder")
+        found[int(k[1])] = d
+    if set(found) != set(range(1, n + 1)):
+        raise m.MeasureError(f"{bench}: samples {sorted(set(range(1, n + 1)) - set(found))} missing, "
+                             f"{sorted(set(found) - set(range(1, n + 1)))} extra, of 1..{n}")
+    return [found[k] for k in range(1, n + 1)]
+
+
+def psrr(spec, source):
+    row = spec_row("psrr")
+    lim = float(row["min"])
+    runs = samples(spec / "psrr", row["samples"])
+    fig, a = plt.subplots(figsize=(5.5, 3.2))
+    worst = None
+    for n, run in enumerate(runs, start=1):
+        s, i = m.read_wrdata(run / "supply.txt"), m.read_wrdata(run / "signal.txt")
+        f = s["frequency"]
+        if not np.array_equal(f, i["frequency"]):
+            raise m.MeasureError(f"{run}: supply and signal runs on different frequency grids")
+        db = 20 * np.log10(np.abs(i["hi"]) / np.abs(s["hs"]))
+        at = 20 * np.log10(abs(m.gain_at(f, i["hi"], F_PSRR)) / abs(m.gain_at(f, s["hs"], F_PSRR)))
+        a.plot(f / 1e6, db, color="grey", lw=0.6, label=f"{len(runs)} samples" if n == 1 else None)
+        if worst is None or at < worst[1]:
+            worst = (n, at, f, db)
+    n, at, f, db = worst
+    a.plot(f / 1e6, db, color="C0", lw=1.2)
+    a.plot(F_PSRR / 1e6, at, "o", color="C0", label=f"worst, sample {n}: {at:.1f} dB at 1 MHz")
+    a.axhline(lim, color="C3", ls="--", lw=0.8, label=f"limit {lim:g} dB")
+    a.axhspan(0, lim, color="C3", alpha=0.06)
+    a.set_ylim(lim - 5, 90)
+    a.set_xticks(f / 1e6)
+    a.set_xlabel("frequency (MHz)")
+    a.set_ylabel("PSRR, |signal| / |supply| (dB)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7, loc="lower right")
+    a.set_title(f"PSRR at typ, 1.2 V, {len(runs)} mismatch samples, psrr bench ({source})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "psrr.png", dpi=80)
+
+
+# --- output noise at 85 C ----------------------------------------------------------------------------
+def noise(spec, source):
+    fig, a = plt.subplots(figsize=(5.5, 3.2))
+    for c in CORNERS:
+        d = m.read_wrdata(spec / "noise" / f"{c}_temp_85" / "noise.txt")
+        f, vn = d["frequency"], d["onoise_spectrum"]
+        vrms = m.integrate_noise(f, vn, *BAND)
+        a.loglog(f, vn * 1e9, label=f"{c}: {vrms * 1e6:.1f} uVrms")
+    for edge in BAND:
+        a.axvline(edge, color="grey", ls="--", lw=0.8)
+    a.axvspan(*BAND, color="green", alpha=0.05)
+    a.set_xlabel("frequency (Hz)")
+    a.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    a.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    a.set_yticks([20, 50, 100, 200, 300])
+    a.set_ylabel("output noise (nV/sqrt(Hz))")
+    a.grid(True, which="both", lw=0.3)
+    a.legend(fontsize=7, loc="lower left", title="10 kHz - 5 MHz", title_fontsize=7)
+    a.set_title(f"Differential output noise at 85 C, noise bench ({source})", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(OUT / "noise.png", dpi=80)
+
+
+# --- bias current through the supply ramps -----------------------------------------------------------
+def settle(t, i, live):
+    """First instant after which |i/live - 1| stays within SETTLE_TOL."""
+    out = np.flatnonzero(np.abs(i / live - 1) > SETTLE_TOL)
+    if len(out) == 0 or out[-1] == len(t) - 1:
+        raise m.MeasureError("the current is never, or not finally, within the settled band")
+    return float(t[out[-1] + 1])
+
+
+def startup(spec, source):
+    run = spec / "startup" / "typ_vdd_1.2"
+    k = m.read_wrdata(run / "kicked.txt")
+    if np.count_nonzero(k["time"] >= SETTLED_AT) < 10:
+        raise m.MeasureError(f"{run}/kicked.txt: too few points after {SETTLED_AT * 1e6:.0f} us")
+    live = float(np.mean(k["imon"][k["time"] >= SETTLED_AT]))
+    fig, axes = plt.subplots(1, 2, figsize=(5.5, 3.2), sharey=True)
+    for a, (name, ramp) in zip(axes, (("1us", 1e-6), ("100us", 100e-6))):
+        d = m.read_wrdata(run / f"ramp{name}.txt")
+        t, i = d["time"], d["imon"]
+        if t[-1] < ramp + 5e-6:
+            raise m.MeasureError(f"{run}/ramp{name}.txt ends before the ramp end + 5 us")
+        ts = settle(t, i, live)
+        a.axvspan(0, ramp * 1e6, color="grey", alpha=0.1, label="supply ramp")
+        a.plot(t * 1e6, i * 1e6, lw=1.0, color="C0", label="imon")
+        a.axhline(live * 1e6, color="C2", ls="--", lw=0.8, label=f"settled {live * 1e6:.2f} uA")
+        a.axvline((ramp + 5e-6) * 1e6, color="C3", ls=":", lw=1.0, label="ramp end + 5 us")
+        a.set_xlim(0, t[-1] * 1e6)
+        a.set_xlabel("time from ramp start (us)")
+        a.set_title(f"{name[:-2]} us ramp: within {SETTLE_TOL:.0%} at {ts * 1e6:.2f} us", fontsize=8)
+        a.grid(True, lw=0.3)
+    # The uic first step reads about 90 uA at 0.1 ns: left off scale.
+    axes[0].set_ylim(-0.3, 1.3 * live * 1e6)
+    axes[0].set_ylabel("tail-unit current (uA)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    fig.suptitle(f"Bias start-up at typ, 1.2 V, startup bench ({source})", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(OUT / "startup.png", dpi=80)
+
+
+PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup)}
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")
     source = sys.argv[2] if len(sys.argv) > 2 else "cgm_ref extracted"
-    response(folder / "spec", source)
-    drift(folder / "spec", source)
+    names  = sys.argv[3:] or list(PLOTS)
+    if not set(names) <= set(PLOTS):
+        sys.exit(f"usage: plots.py [folder [source [{{{','.join(PLOTS)}}} ...]]]")
+    for name in names:
+        PLOTS[name](folder / "spec", source)
