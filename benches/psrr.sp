@@ -1,5 +1,5 @@
 * ==================================================================================================
-* psrr.sp    Supply rejection at 1 MHz and output offset
+* psrr.sp    Supply rejection over frequency and output offset
 * ==================================================================================================
 .include cells/dalgem.sp
 .include benches/fixture.sp
@@ -28,14 +28,14 @@ wrdata live.txt imon vsu vod
 alter vdd acmag=1
 alter vddl acmag=1
 alter vin acmag=0
-ac lin 3 0.9meg 1.1meg
+ac dec 20 10k 100meg
 let hs = v(outp) - v(outn)
 wrdata supply.txt hs
 * input to output
 alter vdd acmag=0
 alter vddl acmag=0
 alter vin acmag=1
-ac lin 3 0.9meg 1.1meg
+ac dec 20 10k 100meg
 let hi = v(outp) - v(outn)
 wrdata signal.txt hi
 .endc

@@ -4,7 +4,7 @@
 * Stable form: PMOS diode M4 over M2 and R; M3 feeds the diode M1 ("The case of the constant-gm
 * circuit", "Two possible configurations?"). The mirror image has loop gain above one.
 * Typical: Iu = 4.0 uA a branch, gm/ID(M1) = 10, R = 22.9 kohm, supply 18.6 uA (tt, 1.2 V, 27 C).
-* Probed inner nets: n1 (M1 diode), sug (start-up gate), sus (start-up source).
+* Hazard: benches probe n1, sug and sus by name, so the layout labels them (F9).
 .subckt cgm_ref VDD VSS VBN VBP
 
 *--- beta multiplier ----------------------------------------------------------------------------------

@@ -3,6 +3,8 @@
 # plots.py  --  datasheet curves from a sign-off run
 # =====================================================================================================
 # python3 tools/plots.py [folder [source [plot ...]]]; writes doc/<plot>.png (generated).
+import dataclasses
+import importlib.util
 import re
 import sys
 import tomllib
@@ -15,8 +17,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from dalgem import measure as m  # noqa: E402
+from dalgem import model as md  # noqa: E402
 
 CORNERS = ("typ", "slow_cold", "fast_hot", "slow_hot")
 TEMPS   = (-40, -15, 27, 55, 85)
@@ -27,6 +31,16 @@ F_PSRR     = 1e6          # judged frequency
 BAND       = (10e3, 5e6)  # noise band
 SETTLED_AT = 193e-6       # kicked run, as post.py
 SETTLE_TOL = 0.01         # within 1%
+
+
+# --- figures ---------------------------------------------------------------------------------------
+def panel():
+    return plt.subplots(figsize=(5.5, 3.2))
+
+
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(OUT / f"{name}.png", dpi=80)
 
 
 # --- response at every corner ------------------------------------------------------------------------
@@ -47,13 +61,12 @@ def response(spec, source):
     for a in (a1, a2):
         a.grid(True, which="both", lw=0.3)
     fig.suptitle(f"Differential response, ac bench ({source})", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(OUT / "response.png", dpi=80)
+    save(fig, "response")
 
 
 # --- cutoff against temperature ----------------------------------------------------------------------
 def drift(spec, source):
-    fig, a = plt.subplots(figsize=(5.5, 3.2))
+    fig, a = panel()
     for c in CORNERS:
         run = spec / "drift" / f"{c}_vdd_1.08"
         fc = []
@@ -71,8 +84,7 @@ def drift(spec, source):
     a.grid(True, lw=0.3)
     a.legend(fontsize=8)
     a.set_title(f"Cutoff drift at 1.08 V, drift bench ({source})", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(OUT / "drift.png", dpi=80)
+    save(fig, "drift")
 
 
 # --- supply rejection over the mismatch samples ------------------------------------------------------
@@ -102,7 +114,7 @@ def psrr(spec, source):
     row = spec_row("psrr")
     lim = float(row["min"])
     runs = samples(spec / "psrr", row["samples"])
-    fig, a = plt.subplots(figsize=(5.5, 3.2))
+    fig, a = panel()
     worst = None
     for n, run in enumerate(runs, start=1):
         s, i = m.read_wrdata(run / "supply.txt"), m.read_wrdata(run / "signal.txt")
@@ -111,28 +123,26 @@ def psrr(spec, source):
             raise m.MeasureError(f"{run}: supply and signal runs on different frequency grids")
         db = 20 * np.log10(np.abs(i["hi"]) / np.abs(s["hs"]))
         at = 20 * np.log10(abs(m.gain_at(f, i["hi"], F_PSRR)) / abs(m.gain_at(f, s["hs"], F_PSRR)))
-        a.plot(f / 1e6, db, color="grey", lw=0.6, label=f"{len(runs)} samples" if n == 1 else None)
+        a.semilogx(f, db, color="grey", lw=0.6, label=f"{len(runs)} samples" if n == 1 else None)
         if worst is None or at < worst[1]:
             worst = (n, at, f, db)
     n, at, f, db = worst
-    a.plot(f / 1e6, db, color="C0", lw=1.2)
-    a.plot(F_PSRR / 1e6, at, "o", color="C0", label=f"worst, sample {n}: {at:.1f} dB at 1 MHz")
+    a.semilogx(f, db, color="C0", lw=1.2)
+    a.plot(F_PSRR, at, "o", color="C0", label=f"worst, sample {n}: {at:.1f} dB at 1 MHz")
     a.axhline(lim, color="C3", ls="--", lw=0.8, label=f"limit {lim:g} dB")
     a.axhspan(0, lim, color="C3", alpha=0.06)
-    a.set_ylim(lim - 5, 90)
-    a.set_xticks(f / 1e6)
-    a.set_xlabel("frequency (MHz)")
+    a.set_ylim(lim - 5, 100)
+    a.set_xlabel("frequency (Hz)")
     a.set_ylabel("PSRR, |signal| / |supply| (dB)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7, loc="lower right")
+    a.grid(True, which="both", lw=0.3)
+    a.legend(fontsize=7, loc="lower left")
     a.set_title(f"PSRR at typ, 1.2 V, {len(runs)} mismatch samples, psrr bench ({source})", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(OUT / "psrr.png", dpi=80)
+    save(fig, "psrr")
 
 
 # --- output noise at 85 C ----------------------------------------------------------------------------
 def noise(spec, source):
-    fig, a = plt.subplots(figsize=(5.5, 3.2))
+    fig, a = panel()
     for c in CORNERS:
         d = m.read_wrdata(spec / "noise" / f"{c}_temp_85" / "noise.txt")
         f, vn = d["frequency"], d["onoise_spectrum"]
@@ -149,8 +159,7 @@ def noise(spec, source):
     a.grid(True, which="both", lw=0.3)
     a.legend(fontsize=7, loc="lower left", title="10 kHz - 5 MHz", title_fontsize=7)
     a.set_title(f"Differential output noise at 85 C, noise bench ({source})", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(OUT / "noise.png", dpi=80)
+    save(fig, "noise")
 
 
 # --- bias current through the supply ramps -----------------------------------------------------------
@@ -188,11 +197,101 @@ def startup(spec, source):
     axes[0].set_ylabel("tail-unit current (uA)")
     axes[1].legend(fontsize=7, loc="lower right")
     fig.suptitle(f"Bias start-up at typ, 1.2 V, startup bench ({source})", fontsize=10)
-    fig.tight_layout()
-    fig.savefig(OUT / "startup.png", dpi=80)
+    save(fig, "startup")
 
 
-PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup)}
+# --- model: the model bench's block runs at each corner ----------------------------------------------
+LOADS_PF = np.linspace(0, 1.0, 51)   # added a side
+SWING_MV = np.linspace(20, 400, 77)  # mVpp differential
+
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def corners():
+    """Each locked corner's temperature and supply."""
+    rows = tomllib.loads(Path(LIMITS[0]).read_text())["corner"]
+    found = {r["name"]: (int(r["temp"]), float(r["vdd"])) for r in rows}
+    if set(found) != set(CORNERS):
+        raise KeyError(f"{LIMITS[0]}: corners {sorted(found)}, plots expect {sorted(CORNERS)}")
+    return found
+
+
+def model_at(spec, corner, t):
+    """The corner's biquad at t and its cell's (c1, c3), from the model bench's files."""
+    mb = bench_module()
+    run = spec / "model" / corner
+    bq = mb.biquad(m.read_wrdata(run / f"blocks_{mb.tag(t)}_ac.txt"), t)
+    dc = m.read_wrdata(run / f"blocks_{mb.tag(t)}_dc.txt")
+    return bq, md.fit_cubic(dc["v-sweep"], dc["idiff"], mb.HD3_SPAN)
+
+
+def fc_load(spec, source):
+    fig, a = panel()
+    for c, (t, vdd) in corners().items():
+        bq, _ = model_at(spec, c, t)
+        fc = [md.cutoff(dataclasses.replace(bq, node2=dataclasses.replace(
+            bq.node2, c_load=bq.node2.c_load + x * 1e-12))) for x in LOADS_PF]
+        a.plot(LOADS_PF, np.array(fc) / 1e6, label=f"{c} ({t} C, {vdd:g} V)")
+    for x in (0.2, 0.5):
+        a.axvline(x, color="grey", ls=":", lw=0.8)
+    a.set_xlabel("load added to the bench's next stage, a side (pF)")
+    a.set_ylabel("fc (MHz)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7)
+    a.set_title(f"Cutoff against added output load, model bench (model; {source})", fontsize=9)
+    save(fig, "fc_load")
+
+
+def hd3_swing(spec, source):
+    fig, a = panel()
+    for n, (c, (t, vdd)) in enumerate(corners().items()):
+        bq, (c1, c3) = model_at(spec, c, t)
+        hd3 = [md.hd3_dbc(bq, c3 / c1, vout_pk=v / 2e3) for v in SWING_MV]
+        a.plot(SWING_MV, hd3, color=f"C{n}", label=f"{c} ({t} C, {vdd:g} V)")
+        log = (spec / "hd3" / f"{c}_vdd_{vdd:g}" / "post.log").read_text()
+        hit = re.search(r"^hd3_dbc = (\S+)$", log, re.M)
+        if not hit:
+            raise m.MeasureError(f"hd3 bench at {c}, {vdd:g} V printed no hd3_dbc")
+        a.plot(100, float(hit[1]), "o", color=f"C{n}")
+    lim = float(spec_row("hd3")["max"])
+    a.axhline(lim, color="C3", ls="--", lw=0.8, label=f"limit {lim:g} dBc at 100 mVpp")
+    a.axvline(100, color="grey", ls=":", lw=0.8)
+    a.set_xlabel("differential output swing at 1 MHz (mVpp)")
+    a.set_ylabel("HD3 (dBc)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7, title="lines: model; dots: hd3 bench", title_fontsize=7)
+    a.set_title(f"HD3 against output swing, model and hd3 benches ({source})", fontsize=9)
+    save(fig, "hd3_swing")
+
+
+def model_error(spec, source):
+    mb = bench_module()
+    fig, a = panel()
+    for c in CORNERS:
+        err = []
+        for t in TEMPS:
+            d = m.read_wrdata(spec / "model" / c / f"filter_ac_{t}.txt")
+            bq = mb.biquad(m.read_wrdata(spec / "model" / c / f"blocks_{mb.tag(t)}_ac.txt"), t)
+            err.append((md.cutoff(bq) / m.f3db(d["frequency"], d["h"]) - 1) * 100)
+        a.plot(TEMPS, err, "o-", label=c)
+    lim = float(spec_row("model_cutoff")["max"])
+    a.axhspan(-lim, lim, color="green", alpha=0.06)
+    a.set_ylim(-0.5, 0.5)
+    a.set_xlabel("temperature (C)")
+    a.set_ylabel("fc(model) / fc(transistors) - 1 (%)")
+    a.grid(True, lw=0.3)
+    a.legend(fontsize=7)
+    a.set_title(f"Model cutoff against the whole filter, model bench ({source})", fontsize=9)
+    save(fig, "model_error")
+
+
+PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load, hd3_swing,
+                                 model_error)}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")

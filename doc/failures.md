@@ -85,3 +85,12 @@ design review".
     letting it follow VDD, and the filter's loads see the ripple. Fix: the load's supply carries the same
     AC as VDD in the psrr bench (it is the same rail in the receiver); worst sample 49.6 dB before, 65.2 dB after (63.8 dB in run S2).
     The README states that the next stage's loads must share the filter's supply.
+
+## 5. Model
+
+19. **The first model read the cutoff 0.74 to 0.80% low at typical.** Cause: each cell's Gm was taken
+    as the real part of its forward admittance at 5 MHz, leaving out the pair's transcapacitance
+    (about 15 fF: Im(Y21) = −0.52 µS against Gm = 80.7 µS at typical, 27 °C), a phase lag of
+    0.37° that raises Q. Fix: Gm(s) = gm − s·c_m in the model, c_m from the same two-port run; the
+    error is now 0.10% at typical and at most 0.115% at the four corners (model bench runs while
+    designing, `signoff sim signoff/dalgem.toml model`).
