@@ -129,9 +129,8 @@ def block_runs(t, op, node_pass):
     for f in ("blocks_op.txt", "blocks_ac.txt", "blocks_noise.txt", "blocks_dc.txt"):
         (run / f).rename(run / f.replace("blocks_", f"blocks_{tag(t)}_"))
     b = data(f"blocks_{tag(t)}_op.txt")
-    iu = post.check_live(b["iu"][0], b["vsu"][0], f"blocks, {t} C", f"iu_{tag(t)}_ua")
-    return iu, data(f"blocks_{tag(t)}_ac.txt"), data(f"blocks_{tag(t)}_noise.txt"), \
-        data(f"blocks_{tag(t)}_dc.txt")
+    post.check_live(b["iu"][0], b["vsu"][0], f"blocks, {t} C", f"iu_{tag(t)}_ua")
+    return [data(f"blocks_{tag(t)}_{k}.txt") for k in ("ac", "noise", "dc")]
 
 
 def biquad(y, t):
@@ -167,13 +166,12 @@ def main():
     node_pass = passives()
     fc_md, err = {}, {}
     for t in TEMPS:
-        iu, y, noise, dc = block_runs(t, op[t], node_pass)
+        y, noise, dc = block_runs(t, op[t], node_pass)
         bq = biquad(y, t)
         fc_md[t] = md.cutoff(bq)
         err[t] = fc_md[t] / fc_tr[t] - 1
         k = tag(t)
         fig(f"gm_{k}_us", bq.gm1.gm * 1e6)
-        fig(f"gmid_{k}_v", bq.gm1.gm / (2 * iu))          # pair device at 2 Iu
         fig(f"c1_{k}_pf", bq.c1 * 1e12)
         fig(f"c2_{k}_pf", bq.c2 * 1e12)
         fig(f"g1_{k}_us", bq.g1 * 1e6)

@@ -16,11 +16,10 @@ vvcm   vcm   0  @VCM@                                 ; VCM pin
 vfb1   fb1   0  @FB1@                                 ; VCMFB1
 vfb2   fb2   0  @FB2@                                 ; VCMFB2
 
-* --- bias: cgm_ref and one tail unit on VBN -------------------------------------------------------
+* --- bias: cgm_ref and the benches' monitor -------------------------------------------------------
 xbias  vdd   0  vbn vbp  cgm_ref
-emon   nmon  0    vbn  0  1                           ; drain follows VBN
-vmon   nmon  nmi  0                                   ; ammeter
-xmon   nmi   vbn  0 0  sg13_lv_nmos w=16u l=4u        ; tail unit, Iu
+vmon   nmon  0  0.6                                   ; drain at 0.6 V, as benches/fixture.sp
+xmon   nmon  vbn 0 0  sg13_lv_nmos w=16u l=4u         ; one tail unit, Iu
 
 * --- two-port probes, differential: +-0.5 V a side ------------------------------------------------
 .subckt yfwd CMI CMO FB VBN VBP VDD
@@ -87,7 +86,7 @@ set wr_vecnames
 set wr_singlescale
 option temp=@TEMP@
 op
-let iu = i(vmon)
+let iu = -i(vmon)
 let vsu = v(xbias.sug) - v(xbias.sus)
 let vbn = v(vbn)
 let vbp = v(vbp)

@@ -3,8 +3,11 @@
 # =============================================================================
 # The kit's PCells load only in $PYTHON_EXE, KLayout's Python.
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 # -----------------------------------------------------------------------------
 # Kit paths
@@ -12,6 +15,11 @@ import sys
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.insert(0, os.path.join(KIT, "python"))
 sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
+
+# Hazard: the kit's PCell library writes and removes fixed names in the temp folder, so layouts
+# built at once (the planted faults) race on them; each process takes a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db    # noqa: E402
 import sg13g2_pycell_lib   # noqa: E402,F401  registers SG13_dev

@@ -2,7 +2,8 @@
 # =====================================================================================================
 # results_table.py  --  README results table from a sign-off run
 # =====================================================================================================
-# python3 tools/results_table.py [build/signoff/dalgem]; reads spec/values.csv and the limits.
+# python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the limits,
+# or with --model the model bench's printed figures.
 # Worst figure at a corner over its supplies, temperatures and samples.
 # Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic.
 # The run's values.csv says "schematic" for both, since the top cell has no layout of its own.
@@ -66,5 +67,47 @@ def main(folder):
         print(f"| {name} | {bound(r)} | {r.get('unit', '')} | " + " | ".join(cells) + " |")
 
 
+# --- model against the transistors -----------------------------------------------------------------
+MODEL = (  # label, transistor figure, model figure, unit
+    ("cutoff at 27 C", "fc_tr_27c_mhz", "fc_model_27c_mhz", "MHz"),
+    ("largest cutoff error, -40 to 85 C", None, "fc_err_pct", "%"),
+    ("drift, -40 to 85 C", "tr_fc_drift_pct", "fc_drift_pct", "%"),
+    ("noise at 85 C, 10 kHz to 5 MHz", "tr_vn_uvrms", "vn_uvrms", "uVrms"),
+    ("HD3 at 100 mVpp, 1 MHz", "hd3 bench", "hd3_dbc", "dBc"),
+)
+
+
+def printed(log):
+    """name = value lines of a command log; any other non-empty line is an error."""
+    out = {}
+    for line in Path(log).read_text().splitlines():
+        if not line.strip():
+            continue
+        name, eq, value = line.partition(" = ")
+        if not eq:
+            raise ValueError(f"{log}: unparsed line {line!r}")
+        out[name.strip()] = float(value)
+    return out
+
+
+def model_table(folder):
+    spec = Path(folder) / "spec"
+    got = {c: printed(spec / "model" / c / "command.log") for c in CORNERS}
+    # the hd3 bench at the corner's own supply
+    vdd = {r["name"]: r["vdd"] for r in tomllib.loads(Path(LIMITS[0]).read_text())["corner"]}
+    for c in CORNERS:
+        got[c]["hd3 bench"] = printed(spec / "hd3" / f"{c}_vdd_{vdd[c]:g}" / "post.log")["hd3_dbc"]
+    print("| figure | unit | " + " | ".join(CORNERS) + " |")
+    print("|---|---|" + "---|" * len(CORNERS))
+    for label, tr, mod, unit in MODEL:
+        cells = [f"{got[c][mod]:.4g}" + (f" ({got[c][tr]:.4g})" if tr else "") for c in CORNERS]
+        print(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+
+
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")
+    args = [a for a in sys.argv[1:] if a != "--model"]
+    folder = args[0] if args else "build/signoff/dalgem"
+    if "--model" in sys.argv:
+        model_table(folder)
+    else:
+        main(folder)
