@@ -16,7 +16,8 @@ Design failures met while building, each with its cause and fix, are kept in "Da
 Every figure below comes from one of these runs, all on 2026-12-25 on this machine (8 cores). S1, S2 and
 U are one ``make test`` in a clean clone of commit 5ebe8fe outside the project folder, so no lock copy
 sat beside it and both lock checks read "not applicable" there; the lock is compared in the CI run that
-the README records.
+the README records. Run D sat beside the specification's folder, and both its lock checks passed. The
+circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 and D share is equal.
 
 .. list-table::
    :header-rows: 1
@@ -42,6 +43,12 @@ the README records.
    * - K
      - ``make case1``, same clone
      - the plan's vcm_gen against the project's (section 5)
+   * - D
+     - a clean clone of commit 63677ec: ``make layout``, ``signoff run signoff/cgm_ref.toml``,
+       ``signoff run signoff/dalgem.toml``, ``layout/rules.py`` on the drawn core
+     - both SIGNOFF PASS: 14 of 14 spec items of the filter met at the four corners, ``model_cutoff``
+       at most 0.115%; faults ``mirror_image``, ``rhigh_only`` (on drift and on the model's drift) and
+       ``m2_strap`` caught; core figures as S1; rules as U
    * - X
      - ``make crossings``: ``tools/crossings.toml``, circuits and configuration of commit 5ebe8fe
      - nine crossings, every binding row met (section 4); the first crossing ran through the target,
@@ -83,14 +90,17 @@ run that covers it with the figure it gave.
    * - R4
      - the model's ω0 is not the −3 dB point of the lossy biquad
      - serious
-     - C1/C2 = 0.6 with the losses counted; fc measured at −3 dB. Open: the model belongs to the model
-       issue
-     - ``model_cutoff`` on ``signoff/pending``
+     - C1/C2 = 0.6 with the losses counted; fc measured at −3 dB; the model solves the lossy biquad
+       for its −3 dB point, each cell's Gm(s) = gm − s·c_m with its transcapacitance
+     - D ``model_cutoff``: at most 0.115% at the four corners; pytest ``test_lossless_matches_closed_form``,
+       ``test_lossy_cutoff_is_half_power_point``
    * - R5
      - the planted drift fault moves drift by only 1 to 5%
      - serious
-     - open: R drawn wholly in rhigh comes with the model it must move
-     - ``fault_rhigh_only`` on ``signoff/pending``
+     - fault ``rhigh_only``: R drawn wholly in rhigh at the same 22.9 kΩ, netlist and layout, listed on
+       ``spec:drift`` and on the project's ``model_drift``
+     - D: caught by drift (12.47 to 14.67%, 12 of 12 runs outside) and by the model's drift (12.66 to
+       14.68%, 4 of 4 corners outside); clean drift at most 2.10%, model drift at most 1.73%
    * - R6
      - the input CM window closes hot at fast process and 1.08 V
      - serious
@@ -174,20 +184,24 @@ run that covers it with the figure it gave.
    * - F8
      - no ruled banners; long comments
      - minor
-     - every file touched here restyled. Not yet: the ``dalgem`` package, ``tests/test_measure.py``,
-       ``pyproject.toml`` and the small read-back cases, left for the datasheet issue
-     - reading each file touched
+     - every source file restyled: ruled banner with name and a short description, ruled section
+       titles, label comments. The ngspice data files of the read-back cases keep no banner, since
+       ``read_wrdata`` takes their first line as the vector names; the locked limits file is the
+       specification owner's
+     - reading the opening of every tracked source file; pytest on the restyled modules
    * - F9
      - a core fault patches the netlist only; inner nets renamed
      - serious
      - fault patches cover ``cells/cgm_ref.sp`` and ``layout/cgm_ref.py`` with ``build = "make layout"``;
        n1, sug, sus labelled
-     - S2 faults: ``mirror_image`` caught by spec:cutoff, 8.05 MHz (limit 5.5 MHz)
+     - D faults: ``mirror_image`` caught by spec:cutoff, 8.05 MHz (limit 5.5 MHz); ``rhigh_only``
+       caught by spec:drift and spec:model_drift
    * - F10
      - a model fed from one cell at VCM misses slow_hot
      - serious
-     - open: the model issue takes each cell at its node CM
-     - ``model_cutoff`` on ``signoff/pending``
+     - each cell's two-port run at its own node CMs from the whole filter's operating point in the same
+       bench and temperature; C2 counts the next stage's input (60 to 67 fF a side)
+     - D ``model_cutoff`` at slow_hot 0.112%, at most 0.115% anywhere
    * - F11
      - the load cell floats; its current lands in the power row
      - moderate
@@ -201,9 +215,10 @@ run that covers it with the figure it gave.
    * - F13
      - a fault aimed at a failing row proves nothing
      - moderate
-     - the mirror fault is aimed at cutoff, met clean; the rhigh fault waits for the model with drift met
-       at every corner
-     - S2: cutoff 5.026 MHz clean, 8.05 MHz with the fault; drift met at all four corners
+     - the mirror fault is aimed at cutoff, met clean; the rhigh fault at drift and the model's drift,
+       both met clean at every corner
+     - D: cutoff 5.026 MHz clean, 8.05 MHz with the mirror fault; drift at most 2.10% and model drift at
+       most 1.73% clean, above 12% with the rhigh fault
 
 4. Crossings
 ============

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =====================================================================================================
-# results_table.py  --  README results table from a sign-off run
+# results_table.py  --  results tables from a sign-off run
 # =====================================================================================================
 # python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the limits,
 # or with --model the model bench's printed figures.

@@ -5,7 +5,8 @@ low-pass filter with a 5 MHz cutoff, on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08
 85 °C). A constant-gm (beta-multiplier) reference biases every transconductor at the current density of
 its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature
 with no trim. The bias core `cgm_ref` is drawn and signed off with its wiring extracted; the rest of the
-filter is schematic transistors with an estimated wire capacitance on each net.
+filter is schematic transistors with an estimated wire capacitance on each net. A Python model, fed
+from block runs at each corner, predicts the cutoff within 0.12% of the transistors.
 
 ## 1. Block diagram
 
@@ -51,15 +52,15 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run S2 of "Dalgem
-design review", section 2: `signoff run signoff/dalgem.toml` on commit 5ebe8fe, 2026-12-25, this
-machine's 8 cores, 46.9 s for the spec check. It is printed by `tools/results_table.py` from that run's
-`spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or mismatch samples
-at a corner, the worst is shown with the number of runs. Each figure is tagged **x** (simulated with the
-bias core `cgm_ref` extracted from its layout, the rest schematic) or **s** (all schematic); in S2 every
-figure is x. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff,
-1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own
-supplies or temperatures there).
+The table below gives each row's figure at each corner, as `signoff` judged it in run D of "Dalgem
+design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit 63677ec,
+2026-12-25, this machine's 8 cores, 33 s for the spec check. It is printed by `tools/results_table.py`
+from that run's `spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or
+mismatch samples at a corner, the worst is shown with the number of runs. Each figure is tagged **x**
+(simulated with the bias core `cgm_ref` extracted from its layout, the rest schematic) or **s** (all
+schematic); in run D every figure is x. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V,
+−40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap
+bcs (rows with `at` run their own supplies or temperatures there).
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
@@ -74,33 +75,36 @@ supplies or temperatures there).
 | noise | max 250 | uVrms | 170.9 x | 171.5 x | 167 x | 170.2 x |
 | power | max 250 | uW | 122.8 x | row not bound here | row not bound here | row not bound here |
 | ibias_supply | max 2 (stretch) | % | 0.8586 x | 0.9249 x | 0.8031 x | 0.9398 x |
-| model_cutoff | max 3 | % | not measured | not measured | not measured | not measured |
+| model_cutoff | max 3 | % | 0.1035 x | 0.096 x | 0.1149 x | 0.1122 x |
 | cmfb_pm | min 45 | deg | 64.2 x [3 runs] | 66.67 x [3 runs] | 60.05 x [3 runs] | 61.28 x [3 runs] |
 | vcm_window | min 0 | mV | 47.91 x | 38.62 x | 51.3 x | 27.05 x |
 | vcm_window_mismatch | min 0 | mV | 34.66 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | vcm_window_3sigma | min 0 (3sigma) | mV | 20.3 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| model_drift | max 6 | % | 0.9786 x | 1.577 x | 1.728 x | 1.515 x |
 
-- Verdict of that run: **SIGNOFF OPEN** (not signed off). Every binding row is met at the four corners
-  except `model_cutoff`, whose bench and model are not built yet; it stands in `signoff/pending`. The
-  planted fault `mirror_image` (the reference built as its mirror image, in the netlist and the layout
-  alike) was caught: cutoff 8.05 MHz at typ.
+- Verdict of that run: **SIGNOFF PASS** for the filter, and for the core `cgm_ref` in the same clone.
+  Every binding row is met at the four corners, and every planted fault was caught: `mirror_image`
+  (the reference as its mirror image) by the cutoff, 8.05 MHz at typ; `rhigh_only` (R drawn wholly in
+  rhigh) by the drift, 12.47 to 14.67%, and again by the model's drift, 12.66 to 14.68%; `m2_strap`
+  (one M2 drain strap missing) by the core's LVS.
 - The drift row is the specification's "with the bias core extracted": worst 2.10% (fast_hot, 1.08 V),
   inside the 3% stretch bound at every corner.
+- `model_cutoff`: the model's cutoff lies within 0.115% of the whole filter's at every corner and
+  temperature (limit 3%, aim 1%); `model_drift` is the project's row holding the model's drift to the
+  drift limit, so that the rhigh fault must move the model as it moves the transistors.
 - `cutoff_spread` is the untrimmed spread of the absolute cutoff that the specification asks to be
-  reported: 3.97 to 6.23 MHz over the four corners. It is a stretch row and gates nothing; the trimmed R
-  that follows the specification is what closes it.
+  reported: 3.97 to 6.23 MHz over the four corners. It is a stretch row and gates nothing; the trimmed
+  R that follows the specification is what closes it.
 - HD3 keeps 5.1 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.9 dB
   ("Dalgem design failures", note 15).
-- `vcm_window`, `vcm_window_mismatch` and `vcm_window_3sigma` are the project's own rows (the
-  architecture's "Headroom (R6)" and the second review's case 1), not the specification's.
-- The nine crossings between the locked corners (run X, outside CI) met every binding row; their table
-  is in "Dalgem design review", section 4.
+- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma` and `model_drift` are the project's own
+  rows, not the specification's.
+- The nine crossings between the locked corners (run X, outside CI, on commit 5ebe8fe) met every
+  binding row; their table is in "Dalgem design review", section 4.
 
-The two plots below are drawn by `tools/plots.py` (`make plots`, generated) from the ac and drift data of
-the same run S2.
-
-![Differential response at the four corners](doc/response.png)
-![Cutoff against temperature at 1.08 V](doc/drift.png)
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the model
+beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`, generated) from
+run D.
 
 ## 4. Bias core layout
 
@@ -113,8 +117,8 @@ device's w, l and m read from `cells/cgm_ref.sp`) draws it into `build/layout/`;
 
 ![cgm_ref layout](doc/cgm_ref_layout.png)
 
-Its figures, from run S1 (`signoff run signoff/cgm_ref.toml`) and run U (`make rules`) of "Dalgem
-design review", section 2, are listed in the table below.
+Its figures, from run D (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
+of "Dalgem design review", section 2, are listed in the table below.
 
 | figure | value |
 |---|---|
@@ -172,38 +176,42 @@ PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG1
 module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNG), GNU make, and Python 3.11
 with numpy, pytest and gdstk (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
-Run the tests (the command CI runs): the measurement module's pytest cases, the layout and its two kit
-rules, the core's sign-off, the filter's sign-off, and the list of open items:
+Run the tests (the command CI runs): the pytest cases of the measurement module, the model and the
+layout rules, the layout and its two kit rules, the core's sign-off, the filter's sign-off (the model
+bench and the planted faults included), and the list of open items:
 
     make test
 
 `.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
-ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit 2b2b731 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 72 s wall (`make test` 70 s); both lock checks passed, `cgm_ref`
-gave SIGNOFF PASS and the filter SIGNOFF OPEN, its values row by row those of a sign-off run of commit
-0f9c050, whose figures are run S2's. Other targets:
-`make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one corner),
-`make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`, `make png`,
-`make case1`.
+ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. CI_TIME_SENTENCE
+Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
+corner), `make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`,
+`make png`, `make case1`.
 
-## 8. Repository
+## 8. Logic
+
+The specification asks for no logic, so Dalgem has none: no SystemVerilog, no OpenROAD flow and no
+planted logic fault. The trimmed R that follows the specification brings the first logic, its trim
+register, with its own flow and fault.
+
+## 9. Repository
 
 The folders hold the following.
 
 | path | what |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply and both VCMFB nets brought out for the cmfb and budget benches; `dalgem`, which closes them) |
-| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; and `post.py`, which turns what they write into figures |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; `post.py`, which turns what they write into figures; `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp` |
 | `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNG) |
-| `dalgem/measure.py` | the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin) |
+| `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits' copy and `pending`, the open items |
-| `tools/` | generators of the results table, the plots and the crossings' table; `crossings.toml`, the crossing corners |
-| `doc/` | "Dalgem design review" (findings, runs, crossings), "Dalgem design failures", and the plots |
+| `tools/` | generators of the results tables, the plots and the crossings' table; `crossings.toml`, the crossing corners |
+| `doc/` | the datasheet, "Dalgem design review" (findings, runs, crossings), "Dalgem design failures", and the plots |
 
-## 9. Open items
+## 10. Open items
 
-`signoff/pending` lists what is not met or not built yet, and CI prints it: the model bench and the
-Python model (`model_cutoff`), and the planted fault that must move it (`fault_rhigh_only`); both belong
-to the model issue. Files not yet restyled are listed under F8 in "Dalgem design review", section 3.
+`signoff/pending` is empty: every binding row is met at the four corners, the model bench is built and
+every planted fault is caught (run D). CI prints the list all the same. Reported and not met: the
+stretch row `cutoff_spread` (the untrimmed spread) and the architecture's HD3 target of −46 dBc at
+slow_cold (a target, not a limit).

@@ -94,3 +94,16 @@ design review".
     0.37° that raises Q. Fix: Gm(s) = gm − s·c_m in the model, c_m from the same two-port run; the
     error is now 0.10% at typical and at most 0.115% at the four corners (model bench runs while
     designing, `signoff sim signoff/dalgem.toml model`).
+20. **The model's drift row could not catch the rhigh fault at slow_cold.** Cause: the block deck
+    judged its bias by a tail unit with its drain at VBN, which reads about 16% below the benches'
+    monitor (drain at 0.6 V); with R wholly rhigh it read 1.69 µA at −40 °C, under the 2 µA floor,
+    so the bench refused to print and the fault counted as no catch. Fix: the block deck uses the
+    benches' monitor, so its guard judges what every other bench's does; the model then reads 14.68%
+    drift there (transistors 14.67%).
+
+## 6. Layout build
+
+21. **A planted fault's layout build failed with a missing `/tmp/rfnmos_code_pre.py`.** Cause: the
+    kit's PCell library writes and removes fixed file names in the temp folder, and the three core
+    faults build their layouts at once. Fix: `layout/pcell.py` gives each process a temp folder of its
+    own.
