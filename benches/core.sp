@@ -8,7 +8,7 @@ vdd    vdd   0  pwl(0 0 1u {vdd})
 * --- core under test ------------------------------------------------------------------------------
 xbias  vdd   0  vbn vbp  cgm_ref
 
-* --- monitor: one tail unit on VBN, drain at V(VBN) like the diode xmbn -----------------------------
+* --- monitor: one tail unit on VBN, drain at V(VBN) like the diode xmbn ---------------------------
 emon   nmon  0    vbn  0  1                           ; drain follows VBN
 vmon   nmon  nmi  0                                   ; ammeter
 xmon   nmi   vbn  0 0  sg13_lv_nmos w=16u l=4u        ; tail unit, Iu

@@ -143,7 +143,8 @@ def biquad(y, t):
         return complex(y[name][0])
 
     cells = [md.Cell(gm=one(f"gm{k}").real, go=one(f"yo{k}").real, c_out=one(f"yo{k}").imag / w,
-                     c_in=one(f"yi{k}").imag / w, c_m=-one(f"gm{k}").imag / w) for k in (1, 2, 3, 4)]
+                     c_in=one(f"yi{k}").imag / w, c_m=-one(f"gm{k}").imag / w)
+             for k in (1, 2, 3, 4)]
     ys1, ys2, yl = one("ys1"), one("ys2"), one("yl")
     node1 = md.Node(c_cap=one("yp1").imag / w, c_sense=ys1.imag / w, g_sense=ys1.real)
     node2 = md.Node(c_cap=one("yp2").imag / w, c_sense=ys2.imag / w, g_sense=ys2.real,
@@ -154,8 +155,7 @@ def biquad(y, t):
 # ==================================================================================================
 # Bench
 # ==================================================================================================
-def fig(name, value):
-    post.figure(name, value)
+fig = post.figure
 
 
 def main():

@@ -1,12 +1,12 @@
 * ==================================================================================================
 * model_blocks.sp    Block runs for the model, one temperature
 * ==================================================================================================
-* The model bench puts the corner's header and cells above this deck and fills each marked value from the
-* whole filter's operating point at the same temperature (F10).
+* The model bench puts the corner's header and cells above this deck and fills each marked value
+* from the whole filter's operating point at the same temperature (F10).
 .include cells/dalgem.sp
 .include benches/next_stage.sp
 
-* --- supplies and node CMs -------------------------------------------------------------------------
+* --- supplies and node CMs ------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}
 vcmi   cmi   0  @CMIN@                                ; input CM
@@ -21,22 +21,14 @@ xbias  vdd   0  vbn vbp  cgm_ref
 vmon   nmon  0  0.6                                   ; drain at 0.6 V, as benches/fixture.sp
 xmon   nmon  vbn 0 0  sg13_lv_nmos w=16u l=4u         ; one tail unit, Iu
 
-* --- two-port probes, differential: +-0.5 V a side ------------------------------------------------
-.subckt yfwd CMI CMO FB VBN VBP VDD
-vip    ip    CMI  dc 0 ac 0.5                         ; inputs driven
-vin    in    CMI  dc 0 ac 0.5 180
-vop    op    CMO  dc 0                                ; outputs held
-von    on    CMO  dc 0
+* --- two-port probes, differential: ai, ao volts a side -------------------------------------------
+.subckt ytwo CMI CMO FB VBN VBP VDD ai=0 ao=0
+vip    ip    CMI  dc 0 ac {ai}                        ; inputs
+vin    in    CMI  dc 0 ac {ai} 180
+vop    op    CMO  dc 0 ac {ao}                        ; outputs
+von    on    CMO  dc 0 ac {ao} 180
 x      ip in op on FB VBN VBP VDD 0  gm_cell
-.ends yfwd
-
-.subckt yout CMI CMO FB VBN VBP VDD
-vip    ip    CMI  dc 0                                ; inputs held
-vin    in    CMI  dc 0
-vop    op    CMO  dc 0 ac 0.5                         ; outputs driven
-von    on    CMO  dc 0 ac 0.5 180
-x      ip in op on FB VBN VBP VDD 0  gm_cell
-.ends yout
+.ends ytwo
 
 .subckt ysense CMO VCM VBN VDD k=1
 vop    op    CMO  dc 0 ac 0.5
@@ -51,15 +43,16 @@ x      op on VCM VBN VBP VDD 0  next_stage
 .ends yload
 
 * --- the four cells, each at its node CMs ---------------------------------------------------------
-*      in    out   vcmfb
-xf1    cmi   cm1   fb1   vbn vbp vdd  yfwd              ; gm1: input -> v1
-xf2    cm1   cm2   fb2   vbn vbp vdd  yfwd              ; gm2: v1 -> vout
-xf3    cm2   cm1   fb1   vbn vbp vdd  yfwd              ; gm3: vout -> v1
-xf4    cm1   cm1   fb1   vbn vbp vdd  yfwd              ; gm4: v1 -> v1
-xo1    cmi   cm1   fb1   vbn vbp vdd  yout
-xo2    cm1   cm2   fb2   vbn vbp vdd  yout
-xo3    cm2   cm1   fb1   vbn vbp vdd  yout
-xo4    cm1   cm1   fb1   vbn vbp vdd  yout
+*      in    out   vcmfb                 inputs driven, outputs held: Gm, input admittance
+xf1    cmi   cm1   fb1   vbn vbp vdd  ytwo ai=0.5       ; gm1: input -> v1
+xf2    cm1   cm2   fb2   vbn vbp vdd  ytwo ai=0.5       ; gm2: v1 -> vout
+xf3    cm2   cm1   fb1   vbn vbp vdd  ytwo ai=0.5       ; gm3: vout -> v1
+xf4    cm1   cm1   fb1   vbn vbp vdd  ytwo ai=0.5       ; gm4: v1 -> v1
+*                                        outputs driven, inputs held: output admittance
+xo1    cmi   cm1   fb1   vbn vbp vdd  ytwo ao=0.5
+xo2    cm1   cm2   fb2   vbn vbp vdd  ytwo ao=0.5
+xo3    cm2   cm1   fb1   vbn vbp vdd  ytwo ao=0.5
+xo4    cm1   cm1   fb1   vbn vbp vdd  ytwo ao=0.5
 
 * --- node passives, sense and load ----------------------------------------------------------------
 @PASSIVES@

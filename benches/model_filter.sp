@@ -12,7 +12,7 @@ vddl   vddl  0  {vdd}                                 ; next stage's own
 * --- input ----------------------------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1
 
-* --- analysis: node CMs and response at each temperature, noise at 85 C -----------------------------
+* --- analysis: node CMs and response at each temperature, noise at 85 C ---------------------------
 .control
 set num_threads=1
 set wr_vecnames

@@ -79,7 +79,7 @@ class Biquad:
     r_src: float = 1e3    # ohm a side, the driver
     temp:  float = 27.0   # C
 
-    # --- node totals --------------------------------------------------------------------------------
+    # --- node totals ------------------------------------------------------------------------------
     @property
     def c1(self):
         n = self.node1
@@ -101,7 +101,7 @@ class Biquad:
         n = self.node2
         return n.g_sense + n.g_load + self.gm2.go
 
-    # --- transfer -----------------------------------------------------------------------------------
+    # --- transfer ---------------------------------------------------------------------------------
     # (sC1 + gm4 + G1) v1   = gm1 vin - gm3 vout
     # (sC2 + G2)       vout = gm2 v1
     def den(self, f):

@@ -48,7 +48,9 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/dalgem.toml``, ``layout/rules.py`` on the drawn core
      - both SIGNOFF PASS: 14 of 14 spec items of the filter met at the four corners, ``model_cutoff``
        at most 0.115%; faults ``mirror_image``, ``rhigh_only`` (on drift and on the model's drift) and
-       ``m2_strap`` caught; core figures as S1; rules as U
+       ``m2_strap`` caught; core figures as S1; rules as U. Repeated on the same commit after the
+       review mends, to redraw the plots: both verdicts, both results tables and every PNG but the
+       restyled drift plot came out the same
    * - X
      - ``make crossings``: ``tools/crossings.toml``, circuits and configuration of commit 5ebe8fe
      - nine crossings, every binding row met (section 4); the first crossing ran through the target,

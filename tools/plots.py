@@ -43,6 +43,16 @@ def save(fig, name):
     fig.savefig(OUT / f"{name}.png", dpi=80)
 
 
+def finish(fig, a, name, heading, xlabel, ylabel, **legend):
+    """Labels, grid, legend and title of a one-panel plot; then saved."""
+    a.set_xlabel(xlabel)
+    a.set_ylabel(ylabel)
+    a.grid(True, which="both", lw=0.3)
+    a.legend(**{"fontsize": 7, **legend})
+    a.set_title(heading, fontsize=9)
+    save(fig, name)
+
+
 # --- response at every corner ------------------------------------------------------------------------
 def response(spec, source):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
@@ -79,12 +89,8 @@ def drift(spec, source):
     a.axhspan(-6, 6, color="green", alpha=0.06)
     a.axhspan(-3, 3, color="green", alpha=0.06)
     a.set_ylim(-7, 7)
-    a.set_xlabel("temperature (C)")
-    a.set_ylabel("fc / fc(27 C) - 1 (%)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=8)
-    a.set_title(f"Cutoff drift at 1.08 V, drift bench ({source})", fontsize=10)
-    save(fig, "drift")
+    finish(fig, a, "drift", f"Cutoff drift at 1.08 V, drift bench ({source})",
+           "temperature (C)", "fc / fc(27 C) - 1 (%)")
 
 
 # --- supply rejection over the mismatch samples ------------------------------------------------------
@@ -104,9 +110,10 @@ def samples(bench, n):
         if not k:
             raise m.MeasureError(f"{d}: not a typ_sample_N folder")
         found[int(k[1])] = d
-    if set(found) != set(range(1, n + 1)):
-        raise m.MeasureError(f"{bench}: samples {sorted(set(range(1, n + 1)) - set(found))} missing, "
-                             f"{sorted(set(found) - set(range(1, n + 1)))} extra, of 1..{n}")
+    want = set(range(1, n + 1))
+    if set(found) != want:
+        raise m.MeasureError(f"{bench}: samples {sorted(want - set(found))} missing, "
+                             f"{sorted(set(found) - want)} extra, of 1..{n}")
     return [found[k] for k in range(1, n + 1)]
 
 
@@ -132,12 +139,9 @@ def psrr(spec, source):
     a.axhline(lim, color="C3", ls="--", lw=0.8, label=f"limit {lim:g} dB")
     a.axhspan(0, lim, color="C3", alpha=0.06)
     a.set_ylim(lim - 5, 100)
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("PSRR, |signal| / |supply| (dB)")
-    a.grid(True, which="both", lw=0.3)
-    a.legend(fontsize=7, loc="lower left")
-    a.set_title(f"PSRR at typ, 1.2 V, {len(runs)} mismatch samples, psrr bench ({source})", fontsize=9)
-    save(fig, "psrr")
+    finish(fig, a, "psrr",
+           f"PSRR at typ, 1.2 V, {len(runs)} mismatch samples, psrr bench ({source})",
+           "frequency (Hz)", "PSRR, |signal| / |supply| (dB)", loc="lower left")
 
 
 # --- output noise at 85 C ----------------------------------------------------------------------------
@@ -151,15 +155,12 @@ def noise(spec, source):
     for edge in BAND:
         a.axvline(edge, color="grey", ls="--", lw=0.8)
     a.axvspan(*BAND, color="green", alpha=0.05)
-    a.set_xlabel("frequency (Hz)")
     a.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     a.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     a.set_yticks([20, 50, 100, 200, 300])
-    a.set_ylabel("output noise (nV/sqrt(Hz))")
-    a.grid(True, which="both", lw=0.3)
-    a.legend(fontsize=7, loc="lower left", title="10 kHz - 5 MHz", title_fontsize=7)
-    a.set_title(f"Differential output noise at 85 C, noise bench ({source})", fontsize=9)
-    save(fig, "noise")
+    finish(fig, a, "noise", f"Differential output noise at 85 C, noise bench ({source})",
+           "frequency (Hz)", "output noise (nV/sqrt(Hz))", loc="lower left",
+           title="10 kHz - 5 MHz", title_fontsize=7)
 
 
 # --- bias current through the supply ramps -----------------------------------------------------------
@@ -190,7 +191,8 @@ def startup(spec, source):
         a.axvline((ramp + 5e-6) * 1e6, color="C3", ls=":", lw=1.0, label="ramp end + 5 us")
         a.set_xlim(0, t[-1] * 1e6)
         a.set_xlabel("time from ramp start (us)")
-        a.set_title(f"{name[:-2]} us ramp: within {SETTLE_TOL:.0%} at {ts * 1e6:.2f} us", fontsize=8)
+        a.set_title(f"{name[:-2]} us ramp: within {SETTLE_TOL:.0%} at {ts * 1e6:.2f} us",
+                    fontsize=8)
         a.grid(True, lw=0.3)
     # The uic first step reads about 90 uA at 0.1 ns: left off scale.
     axes[0].set_ylim(-0.3, 1.3 * live * 1e6)
@@ -239,12 +241,8 @@ def fc_load(spec, source):
         a.plot(LOADS_PF, np.array(fc) / 1e6, label=f"{c} ({t} C, {vdd:g} V)")
     for x in (0.2, 0.5):
         a.axvline(x, color="grey", ls=":", lw=0.8)
-    a.set_xlabel("load added to the bench's next stage, a side (pF)")
-    a.set_ylabel("fc (MHz)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7)
-    a.set_title(f"Cutoff against added output load, model bench (model; {source})", fontsize=9)
-    save(fig, "fc_load")
+    finish(fig, a, "fc_load", f"Cutoff against added output load, model bench (model; {source})",
+           "load added to the bench's next stage, a side (pF)", "fc (MHz)")
 
 
 def hd3_swing(spec, source):
@@ -261,12 +259,9 @@ def hd3_swing(spec, source):
     lim = float(spec_row("hd3")["max"])
     a.axhline(lim, color="C3", ls="--", lw=0.8, label=f"limit {lim:g} dBc at 100 mVpp")
     a.axvline(100, color="grey", ls=":", lw=0.8)
-    a.set_xlabel("differential output swing at 1 MHz (mVpp)")
-    a.set_ylabel("HD3 (dBc)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7, title="lines: model; dots: hd3 bench", title_fontsize=7)
-    a.set_title(f"HD3 against output swing, model and hd3 benches ({source})", fontsize=9)
-    save(fig, "hd3_swing")
+    finish(fig, a, "hd3_swing", f"HD3 against output swing, model and hd3 benches ({source})",
+           "differential output swing at 1 MHz (mVpp)", "HD3 (dBc)",
+           title="lines: model; dots: hd3 bench", title_fontsize=7)
 
 
 def model_error(spec, source):
@@ -282,12 +277,9 @@ def model_error(spec, source):
     lim = float(spec_row("model_cutoff")["max"])
     a.axhspan(-lim, lim, color="green", alpha=0.06)
     a.set_ylim(-0.5, 0.5)
-    a.set_xlabel("temperature (C)")
-    a.set_ylabel("fc(model) / fc(transistors) - 1 (%)")
-    a.grid(True, lw=0.3)
-    a.legend(fontsize=7)
-    a.set_title(f"Model cutoff against the whole filter, model bench ({source})", fontsize=9)
-    save(fig, "model_error")
+    finish(fig, a, "model_error",
+           f"Model cutoff against the whole filter, model bench ({source})",
+           "temperature (C)", "fc(model) / fc(transistors) - 1 (%)")
 
 
 PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load, hd3_swing,

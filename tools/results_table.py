@@ -2,8 +2,8 @@
 # =====================================================================================================
 # results_table.py  --  results tables from a sign-off run
 # =====================================================================================================
-# python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the limits,
-# or with --model the model bench's printed figures.
+# python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the
+# limits, or with --model the model bench's printed figures.
 # Worst figure at a corner over its supplies, temperatures and samples.
 # Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic.
 # The run's values.csv says "schematic" for both, since the top cell has no layout of its own.
