@@ -184,10 +184,10 @@ bench and the planted faults included), and the list of open items:
 
 `.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
 ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit 55a2742 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 84 s wall (`make test` 83 s); 97 pytest cases passed, both lock
+clone of commit d2d4a00 beside the specification's folder, with an empty HOME, 2026-12-25, on this
+machine's 8 cores: `.ci/run` took 84 s wall (`make test` 82 s); 97 pytest cases passed, both lock
 checks passed, `cgm_ref` and the filter each gave SIGNOFF PASS with every planted fault caught, and
-both runs' values equal run D's row by row.
+the filter's results and model tables equal run D's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`,
 `make png`, `make case1`.
