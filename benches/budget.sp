@@ -16,7 +16,9 @@ vddl   vddl  0  pwl(0 0 1u {vdd})                     ; next stage: not in the t
 * --- source, filter on its block supplies, load ---------------------------------------------------
 vin    vin   0  dc 0
 xs     vin   vcm  inp inn  driver
-xd     inp inn outp outn vcm  fb1 fb1 fb2 fb2  vddc vddb vddv vdd1 vdd2  0  dalgem_open
+xd     inp inn outp outn vcm  fb1 fb1 fb2 fb2  t0 t1 t2 t3 t4 t5
++      vddc vddb vddv vdd1 vdd2  0  dalgem_open
+xt     t0 t1 t2 t3 t4 t5  vddb 0  trim_reset          ; reset code, on the core's supply
 xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
 * --- bias monitor ---------------------------------------------------------------------------------

@@ -12,7 +12,9 @@ vddl   vddl  0  {vdd}                                 ; next stage's own
 * --- source, filter with its loops open, load -----------------------------------------------------
 vin    vin   0  dc 0
 xs     vin   vcm  inp inn  driver
-xd     inp inn outp outn vcm  fb1 fb1g fb2 fb2g  vdd vdd vdd vdd vdd  0  dalgem_open
+xd     inp inn outp outn vcm  fb1 fb1g fb2 fb2g  t0 t1 t2 t3 t4 t5
++      vdd vdd vdd vdd vdd  0  dalgem_open
+xt     t0 t1 t2 t3 t4 t5  vdd 0  trim_reset           ; reset code
 xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
 * --- Tian probes: driving side fb*, load side fb*g ------------------------------------------------

@@ -2,11 +2,14 @@
 * core.sp    Bias core alone: reference current after a supply ramp
 * ==================================================================================================
 
+.include cells/trim_reset.sp
+
 * --- supply: 1 us ramp from zero ------------------------------------------------------------------
 vdd    vdd   0  pwl(0 0 1u {vdd})
 
 * --- core under test ------------------------------------------------------------------------------
-xbias  vdd   0  vbn vbp  cgm_ref
+xbias  vdd   0  vbn vbp  t0 t1 t2 t3 t4 t5  cgm_ref
+xt     t0 t1 t2 t3 t4 t5  vdd 0  trim_reset           ; reset code, tie cells
 
 * --- monitor: one tail unit on VBN, drain at V(VBN) like the diode xmbn ---------------------------
 emon   nmon  0    vbn  0  1                           ; drain follows VBN

@@ -17,7 +17,8 @@ vfb1   fb1   0  @FB1@                                 ; VCMFB1
 vfb2   fb2   0  @FB2@                                 ; VCMFB2
 
 * --- bias: cgm_ref and the benches' monitor -------------------------------------------------------
-xbias  vdd   0  vbn vbp  cgm_ref
+xbias  vdd   0  vbn vbp  t0 t1 t2 t3 t4 t5  cgm_ref
+xt     t0 t1 t2 t3 t4 t5  vdd 0  trim_reset           ; reset code
 vmon   nmon  0  0.6                                   ; drain at 0.6 V, as benches/fixture.sp
 xmon   nmon  vbn 0 0  sg13_lv_nmos w=16u l=4u         ; one tail unit, Iu
 

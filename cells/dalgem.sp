@@ -5,6 +5,7 @@
 *   sC1*v1   = gm1*vin - gm3*vout - (gm4 + G1)*v1
 *   sC2*vout = gm2*v1  - G2*vout
 * Leaf cells come from sign-off; benches .include this file.
+.include cells/trim_reset.sp
 
 *--- wire loads (estimated, nets not drawn) ----------------------------------------------------------
 * Metal3 over the cells, 0.183 fF/um: the kit's LibreLane configuration, "Used for parasitics
@@ -40,9 +41,10 @@ cwvbp   VBP     VSS  {200*cw3}   ; 200 um, spine and four drops
 
 *--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ---------------
 * FBn is the cmfb output, FBnG the load gates: benches break a CM loop between them or meter a block.
-.subckt dalgem_open INP INN OUTP OUTN VCM FB1 FB1G FB2 FB2G VDDC VDDB VDDV VDD1 VDD2 VSS
+.subckt dalgem_open INP INN OUTP OUTN VCM FB1 FB1G FB2 FB2G T0 T1 T2 T3 T4 T5
++                   VDDC VDDB VDDV VDD1 VDD2 VSS
 xcore INP INN OUTP OUTN V1P V1N FB1G FB2G VBN VBP VDDC VSS     dalgem_core
-xbias VDDB VSS VBN VBP                                         cgm_ref        ; constant-gm bias
+xbias VDDB VSS VBN VBP T0 T1 T2 T3 T4 T5                       cgm_ref        ; constant-gm bias
 xvcm  VCM VBN VDDV VSS                                         vcm_gen        ; CM reference, VCM pin
 xcm1  V1P  V1N  VCM FB1 VBN VDD1 VSS                           cmfb k=3       ; v1: gm1, gm3, gm4
 xcm2  OUTP OUTN VCM FB2 VBN VDD2 VSS                           cmfb k=1       ; vout: gm2
@@ -50,8 +52,17 @@ xcm2  OUTP OUTN VCM FB2 VBN VDD2 VSS                           cmfb k=1       ; 
 cwvcm   VCM     VSS  {150*cw3}   ; 150 um
 .ends dalgem_open
 
-*--- dalgem: filter, bias, CM reference, both CM loops closed ---------------------------------------
+*--- dalgem_analog: the analog top, trim code on its pins --------------------------------------------
+.subckt dalgem_analog INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+*   in        out        vcm  cmfb1 loop     cmfb2 loop     trim code                        supplies
+xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++   VDD VDD VDD VDD VDD  VSS  dalgem_open
+.ends dalgem_analog
+
+*--- dalgem: the analog top at the reset code ------------------------------------------------------
 .subckt dalgem INP INN OUTP OUTN VCM VDD VSS
-*   in        out        vcm  cmfb1 loop     cmfb2 loop     supplies
-xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  VDD VDD VDD VDD VDD  VSS  dalgem_open
+*   in        out        vcm  cmfb1 loop     cmfb2 loop     trim code          supplies
+xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  T0 T1 T2 T3 T4 T5
++   VDD VDD VDD VDD VDD  VSS  dalgem_open
+xt  T0 T1 T2 T3 T4 T5  VDD VSS  trim_reset                              ; tie cells, code 100000
 .ends dalgem
