@@ -3,13 +3,8 @@
 # model.py    Model bench: block runs, model against the filter
 # ==================================================================================================
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,69 +12,24 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dalgem import measure as m  # noqa: E402
 from dalgem import model as md  # noqa: E402
 import post  # noqa: E402  live-bias guard, cutoff
+from command import BenchError, data, deck, env, ngspice  # noqa: E402
 
 # --- conditions -----------------------------------------------------------------------------------
 TEMPS      = (-40, -15, 27, 55, 85)
 NOISE_TEMP = 85           # C, the noise row's
 F_FIT      = 5e6          # Hz, admittances taken here
 HD3_SPAN   = 0.1          # V, cubic fit range
-NGSPICE_S  = 900          # s, one deck at most
 TOP        = ROOT / "cells" / "dalgem.sp"
 NODES      = {"V1P": "C1", "OUTP": "C2"}
-
-
-class BenchError(RuntimeError):
-    """A simulation failed or left no data."""
 
 
 def tag(t):
     return f"{'m' if t < 0 else ''}{abs(t)}c"
 
 
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run under signoff")
-    return value
-
-
 # ==================================================================================================
 # Decks
 # ==================================================================================================
-def deck(template, title, values=None):
-    """Title, the corner's header and cells, then the template with each @NAME@ filled."""
-    text = (ROOT / "benches" / template).read_text()
-    for k, v in (values or {}).items():
-        text = text.replace(f"@{k}@", v)
-    left = re.findall(r"@[A-Z0-9_]+@", text)
-    if left:
-        raise BenchError(f"{template}: unfilled {sorted(set(left))}")
-    return (f"* {title}\n.include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
-            + text)
-
-
-def ngspice(name, text):
-    """Run one deck in the run folder; any ngspice error fails the bench."""
-    run = Path(env("SIGNOFF_DIR"))
-    (run / name).write_text(text)
-    log = run / f"{Path(name).stem}.log"
-    try:
-        p = subprocess.run(["ngspice", "-b", name], cwd=run, capture_output=True, text=True,
-                           timeout=NGSPICE_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran past {NGSPICE_S} s") from None
-    log.write_text(p.stdout + p.stderr)
-    bad = [ln for ln in (p.stdout + p.stderr).splitlines()
-           if re.match(r"\s*(error|fatal)", ln, re.I) or "aborted" in ln.lower()
-           or "timestep too small" in ln.lower()]
-    if p.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {p.returncode}; {bad[:3]} (see {log.name})")
-
-
-def data(name):
-    return m.read_wrdata(Path(env("SIGNOFF_DIR")) / name)
-
-
 def passives(top=TOP):
     """Each node's cap_cmim and wire lines, a side, as the top cell draws them."""
     body, inside = [], False
