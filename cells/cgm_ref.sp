@@ -16,39 +16,38 @@ xmc  pg     vcas  d2      VSS   sg13_lv_nmos  w=2u   l=1u   ng=1 m=2   ; M2 casc
 xm4  pg     pg    VDD     VDD   sg13_lv_pmos  w=8u   l=4u   ng=1 m=2   ; mirror diode over M2
 xm3  n1     pg    VDD     VDD   sg13_lv_pmos  w=8u   l=4u   ng=1 m=2   ; mirror output, 1:1
 *    a      b     body  model   w      l
-xrp  s2     rm    VSS   rppd    w=0.5u l=24.54u b=0 m=1                ; 12.6 kohm fixed, +170 ppm/K
-xrh  rm     r5    VSS   rhigh   w=1u   l=1.46u  b=0 m=1                ; 2.3 kohm, -2300 ppm/K: 10% of R
+xrp  s2     rm    VSS   rppd    w=0.5u l=17.54u b=0 m=1                ; 9.05 kohm fixed, +170 ppm/K
+xrh  rm     r5    VSS   rhigh   w=1u   l=2.99u  b=0 m=1                ; 4.58 kohm, -2300 ppm/K: 20% of R
 * The rhigh share nulls the filter's drift over all four corners (drift bench); it is not a free knob.
-* At the reset code R = 12.6k + 2.3k + 31 dR + Ron(sw5) = 22.9 kohm, today's nominal.
+* At the reset code R = 9.05k + 4.58k + 31 dR + Ron(sw5) = 22.9 kohm, the untrimmed nominal.
 
 *--- trimmed R: six binary segments, unit strip 4 dR ----------------------------------------------
-* dR = 256 ohm (1.12% of R). All rppd: rhigh at a unit's 10% (102 ohm) is below its end resistance.
-* Range 0.66 to 1.36 of R: ff, bcs needs 1.34 for 7% reach; below 0.63 the cells' headroom
-* compresses the cutoff at ss, bcs, and the sweep turns back.
+* dR = 298 ohm (1.3% of R): range 0.60 to 1.42 of R (T1). All rppd: rhigh at a unit's 20%
+* (238 ohm) is below its end resistance. Units 1u wide: half the mismatch of 0.5u strips (carry steps).
 *    a      b     body  model   w      l
-xs5a r5     a51   VSS   rppd    w=0.5u l=1.74u  b=0 m=1                ; unit: 1.02 kohm = 4 dR
-xs5b a51    a52   VSS   rppd    w=0.5u l=1.74u  b=0 m=1                ; seg5: 8 in series, 32 dR
-xs5c a52    a53   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs5d a53    a54   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs5e a54    a55   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs5f a55    a56   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs5g a56    a57   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs5h a57    r4    VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs4a r4     a41   VSS   rppd    w=0.5u l=1.74u  b=0 m=1                ; seg4: 4 in series, 16 dR
-xs4b a41    a42   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs4c a42    a43   VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs4d a43    r3    VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs3a r3     a31   VSS   rppd    w=0.5u l=1.74u  b=0 m=1                ; seg3: 2 in series, 8 dR
-xs3b a31    r2    VSS   rppd    w=0.5u l=1.74u  b=0 m=1
-xs2  r2     r1    VSS   rppd    w=0.5u l=1.74u  b=0 m=1                ; seg2: 1 unit, 4 dR
-xs1  r1     r0    VSS   rppd    w=0.5u l=1.74u  b=0 m=2                ; seg1: 2 in parallel, 2 dR
-xs0  r0     VSS   VSS   rppd    w=0.5u l=1.74u  b=0 m=4                ; seg0: 4 in parallel, dR
+xs5a r5     a51   VSS   rppd    w=1u   l=4.36u  b=0 m=1                ; unit: 1.19 kohm = 4 dR
+xs5b a51    a52   VSS   rppd    w=1u   l=4.36u  b=0 m=1                ; seg5: 8 in series, 32 dR
+xs5c a52    a53   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs5d a53    a54   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs5e a54    a55   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs5f a55    a56   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs5g a56    a57   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs5h a57    r4    VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs4a r4     a41   VSS   rppd    w=1u   l=4.36u  b=0 m=1                ; seg4: 4 in series, 16 dR
+xs4b a41    a42   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs4c a42    a43   VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs4d a43    r3    VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs3a r3     a31   VSS   rppd    w=1u   l=4.36u  b=0 m=1                ; seg3: 2 in series, 8 dR
+xs3b a31    r2    VSS   rppd    w=1u   l=4.36u  b=0 m=1
+xs2  r2     r1    VSS   rppd    w=1u   l=4.36u  b=0 m=1                ; seg2: 1 unit, 4 dR
+xs1  r1     r0    VSS   rppd    w=1u   l=4.36u  b=0 m=2                ; seg1: 2 in parallel, 2 dR
+xs0  r0     VSS   VSS   rppd    w=1u   l=4.36u  b=0 m=4                ; seg0: 4 in parallel, dR
 
 *--- trim switches: TRIM[k] = 1 shorts segment k ---------------------------------------------------
 *    drain  gate   source bulk  model         w      l      ng   m
 xw5  r5     TRIM5  r4     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1  ; Ron 22 ohm, < dR/4 (T3)
 xw4  r4     TRIM4  r3     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1  ; 28 ohm at ss, 1.08 V, -40 C
-xw3  r3     TRIM3  r2     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1  ; six on: 0.9% of R at code 63
+xw3  r3     TRIM3  r2     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1  ; six on: 0.95% of R at code 63
 xw2  r2     TRIM2  r1     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1
 xw1  r1     TRIM1  r0     VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1
 xw0  r0     TRIM0  VSS    VSS   sg13_lv_nmos  w=32u  l=0.13u ng=4 m=1
