@@ -21,7 +21,7 @@ PCELLS  = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rhig
 
 
 def read_devices(path):
-    """Instance: (pcell, w, l, m) of each device line of subckt cgm_ref."""
+    """Instance: (pcell, w, l, m, ng) of each device line of subckt cgm_ref."""
     devices, inside = {}, False
     for n, line in enumerate(open(path), 1):
         words = line.split(";")[0].split()
@@ -44,14 +44,16 @@ def device(words, where):
     if not words[0].startswith("x") or model is None:
         sys.exit(f"cgm_ref.py: {where}: no kit device in '{' '.join(words)}'")
     p = dict(w.split("=", 1) for w in words[words.index(model) + 1:])
-    if set(p) - {"w", "l", "m", "ng", "b"} or p.get("ng", "1") != "1" or p.get("b", "0") != "0":
+    if set(p) - {"w", "l", "m", "ng", "b"} or p.get("b", "0") != "0":
         sys.exit(f"cgm_ref.py: {where}: parameters the layout does not draw: {p}")
     try:
         w, l = (float(p[k].removesuffix("u")) for k in ("w", "l"))
-        m = int(p.get("m", "1"))
+        m, ng = int(p.get("m", "1")), int(p.get("ng", "1"))
     except (KeyError, ValueError):
-        sys.exit(f"cgm_ref.py: {where}: w and l in um ('u') and an integer m are needed")
-    return PCELLS[model], w, l, m
+        sys.exit(f"cgm_ref.py: {where}: w and l in um ('u'), integer m and ng are needed")
+    if ng < 1 or (ng > 1 and PCELLS[model] not in ("nmos", "pmos")):
+        sys.exit(f"cgm_ref.py: {where}: ng={ng} on a {PCELLS[model]}")
+    return PCELLS[model], w, l, m, ng
 
 
 DEVICES = read_devices(NETLIST)
@@ -60,11 +62,46 @@ DEVICES = read_devices(NETLIST)
 DUMMIES = {
     "xrpd": "xrp",
     "xrhd": "xrh",
+    "xsd1": "xs2",
+    "xsd2": "xs2",
 }
 
 # -----------------------------------------------------------------------------
 # Rows: unit, gate, source, drain (resistor: "", bottom end, top end)
 # -----------------------------------------------------------------------------
+# Trim row: unit strips D seg5 seg4 seg3 seg2 seg1 seg0 D, then the switches.
+# A strip's nets are bottom, top; a net shared by neighbours on one side is a Metal1 jumper.
+ROW_S = [
+    ("xsd1", "",      "VSS",  "VSS"),
+    ("xs5a", "",      "r5",   "a51"),
+    ("xs5b", "",      "a52",  "a51"),
+    ("xs5c", "",      "a52",  "a53"),
+    ("xs5d", "",      "a54",  "a53"),
+    ("xs5e", "",      "a54",  "a55"),
+    ("xs5f", "",      "a56",  "a55"),
+    ("xs5g", "",      "a56",  "a57"),
+    ("xs5h", "",      "r4",   "a57"),
+    ("xs4a", "",      "r4",   "a41"),
+    ("xs4b", "",      "a42",  "a41"),
+    ("xs4c", "",      "a42",  "a43"),
+    ("xs4d", "",      "r3",   "a43"),
+    ("xs3a", "",      "r3",   "a31"),
+    ("xs3b", "",      "r2",   "a31"),
+    ("xs2",  "",      "r2",   "r1"),
+    ("xs1",  "",      "r0",   "r1"),
+    ("xs1",  "",      "r0",   "r1"),
+    ("xs0",  "",      "r0",   "VSS"),
+    ("xs0",  "",      "r0",   "VSS"),
+    ("xs0",  "",      "r0",   "VSS"),
+    ("xs0",  "",      "r0",   "VSS"),
+    ("xsd2", "",      "VSS",  "VSS"),
+    ("xw5",  "TRIM5", "r4",   "r5"),
+    ("xw4",  "TRIM4", "r3",   "r4"),
+    ("xw3",  "TRIM3", "r2",   "r3"),
+    ("xw2",  "TRIM2", "r1",   "r2"),
+    ("xw1",  "TRIM1", "r0",   "r1"),
+    ("xw0",  "TRIM0", "VSS",  "r0"),
+]
 # Reference row D M2 M2 M1 M2 M2 D
 ROW_A = [
     ("xdn1", "VSS",  "VSS",  "VSS"),
@@ -107,7 +144,7 @@ ROW_Q = [
 # Resistor strips, bottom up: strip, left end, right end
 STRIPS = [
     ("xrhd", "VSS",  "VSS"),
-    ("xrh",  "VSS",  "rm"),
+    ("xrh",  "r5",   "rm"),
     ("xrp",  "s2",   "rm"),
     ("xrpd", "VSS",  "VSS"),
 ]
@@ -117,13 +154,17 @@ STRIPS = [
 # -----------------------------------------------------------------------------
 # Strap order: nearest the devices first
 TRACKS = {
+    "S": {"below": ["VSS", "r0", "r1", "r2", "r3", "r4", "r5"],
+          "above": ["TRIM0", "TRIM2", "TRIM4", "TRIM1", "TRIM3", "TRIM5"]},     # alternate: labels apart
     "A": {"below": ["VSS", "s2", "d2"],                 "above": ["n1"]},
     "B": {"below": ["VSS", "d2", "pg", "VBP", "sus"],   "above": ["cb", "vcas", "VBN", "n1", "sug"]},
     "P": {"below": ["VDD", "n1", "VBN", "vcas"],        "above": ["pg", "VBP"]},
     "Q": {"below": ["VDD", "sug"],                      "above": ["VSS"]},
 }
-SPINES = ["VSS", "VDD", "s2", "d2", "n1", "pg", "vcas", "VBN", "VBP", "sug"]
-LABELS = ["VDD", "VSS", "VBN", "VBP", "n1", "sug", "sus"]
+SPINES = ["VSS", "VDD", "s2", "d2", "n1", "pg", "vcas", "VBN", "VBP", "sug", "r5"]
+TRIMS  = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
+LABELS = ["VDD", "VSS", "VBN", "VBP", "n1", "sug", "sus"] + TRIMS
+EDGE   = TRIMS    # straps out to the right edge
 # Cap terminals: Metal4 strap level above the ntap ring
 CAP_LEVELS = {"VSS": 1.6, "VBN": 2.4, "VDD": 3.2, "VBP": 4.0}
 
@@ -133,6 +174,7 @@ CAP_LEVELS = {"VSS": 1.6, "VBN": 2.4, "VDD": 3.2, "VBP": 4.0}
 GRID      = 0.005
 GAP       = 0.90    # activ to activ
 RES_GAP   = 1.20    # resistor to activ
+UNIT_GAP  = 0.90    # strip to strip in a row
 TRACK     = 0.60    # strap pitch
 STRAP_W   = 0.30
 RISER_W   = 0.20    # Metal1 riser
@@ -202,14 +244,14 @@ def kind_of(key):
 # -----------------------------------------------------------------------------
 def check_units():
     drawn = {}
-    for key, *_ in ROW_A + ROW_B + ROW_P + ROW_Q + STRIPS:
+    for key, *_ in ROW_S + ROW_A + ROW_B + ROW_P + ROW_Q + STRIPS:
         drawn[key] = drawn.get(key, 0) + 1
     for key in ("xcbp", "xcbn"):
         drawn[key] = drawn.get(key, 0) + 1
     stray = set(drawn) - set(DEVICES) - set(DUMMIES)
     if stray:
         sys.exit(f"cgm_ref.py: {', '.join(sorted(stray))} placed but not in cells/cgm_ref.sp")
-    for key, (_, _, _, m) in DEVICES.items():
+    for key, (_, _, _, m, _) in DEVICES.items():
         if drawn.get(key, 0) != m:
             sys.exit(f"cgm_ref.py: {key} has m={m} but {drawn.get(key, 0)} units are placed")
 
@@ -218,13 +260,13 @@ def check_units():
 # Kit PCells, one at a time
 # -----------------------------------------------------------------------------
 def pcell_args(key):
-    kind, w, l, _ = DEVICES[key]
+    kind, w, l, _, ng = DEVICES[key]
     size = [f"w={w:g}u", f"l={l:g}u"]
     if kind == "cmim":
         return kind, size
     if kind in RESISTORS:
         return kind, size + ["b=0"]
-    return kind, size + ["ng=1"]
+    return kind, size + [f"ng={ng}"]
 
 
 def draw_pcells(lib):
@@ -237,6 +279,7 @@ def draw_pcells(lib):
     for key in DEVICES:
         kind, args = pcell_args(key)
         name = (kind + "_" + "_".join(a.split("=")[1] for a in args[:2])).replace(".", "p")
+        name += f"_ng{DEVICES[key][4]}" if DEVICES[key][4] > 1 else ""
         names[key] = name
         if name in cells:
             continue
@@ -308,10 +351,10 @@ def body_origin(cell, kind):
 # Device rows
 # -----------------------------------------------------------------------------
 def gate_pad(d, dev):
-    """Poly head, contact and Metal1 pad over the gate."""
+    """Poly head, contact and Metal1 pad over the gate; one bar across all fingers."""
     gx0, _, gx1, gy1 = hull(dev.poly)
     gc = snap((gx0 + gx1) / 2)
-    pw = min(gx1 - gx0, 1.0)
+    pw = gx1 - gx0 if len(dev.metal) > 2 else min(gx1 - gx0, 1.0)
     d.rect(POLY, gc - pw / 2, gy1 - 0.05, gc + pw / 2, gy1 + 0.30)
     d.rect(CONT, gc - 0.08, gy1 + 0.07, gc + 0.08, gy1 + 0.23)
     pad = (gc - 0.20, gy1 + 0.02, gc + 0.20, gy1 + 0.28)
@@ -319,48 +362,118 @@ def gate_pad(d, dev):
     return gc, pad
 
 
-def riser(d, net, x, y_from, y_strap):
-    d.rect(M1, x - RISER_W / 2, y_from, x + RISER_W / 2, y_strap)
+def riser(d, net, x, y_from, y_strap, width=RISER_W):
+    d.rect(M1, x - width / 2, y_from, x + width / 2, y_strap)
     d.via1(x, y_strap)
     d.end(net, y_strap, x)
 
 
+def spacing(prev, kind):
+    """Space before a device: activ, strip or mixed neighbours."""
+    if prev is None:
+        return RES_GAP - GAP if kind in RESISTORS else 0.0
+    if prev in RESISTORS and kind in RESISTORS:
+        return UNIT_GAP
+    return RES_GAP if prev in RESISTORS or kind in RESISTORS else GAP
+
+
 def draw_row(d, cells, row, tracks, x0, base):
     """Row with activ bottoms at base; returns the top of its highest strap."""
-    placed, x = [], x0
+    placed, x, prev = [], x0, None
     for key, *_ in row:
-        kind = DEVICES[key][0]
-        x += RES_GAP - GAP if kind in RESISTORS else 0
-        ox, oy = body_origin(cells[key], kind)
-        dev = Placed(key, cells[key], x + ox, base + oy)
+        kind = kind_of(key)
+        x += spacing(prev, kind)
+        cell = cells[DUMMIES.get(key, key)]
+        ox, oy = body_origin(cell, kind)
+        dev = Placed(key, cell, x + ox, base + oy)
         d.top.add(dev.ref)
         placed.append(dev)
-        x = dev.box[2] + (RES_GAP if kind in RESISTORS else GAP)
+        x, prev = dev.box[2], kind
     top = max(dev.metal[-1][3] if dev.kind in RESISTORS else hull(dev.poly)[3] + 0.28 for dev in placed)
     strap = {net: ("below", snap(base - FIRST - TRACK * i)) for i, net in enumerate(tracks["below"])}
     strap |= {net: ("above", snap(top + ABOVE + TRACK * i)) for i, net in enumerate(tracks["above"])}
 
     for dev, (key, gate, source, drain) in zip(placed, row):
         if dev.kind in RESISTORS:
-            for pad, net, side in ((dev.metal[0], source, "below"), (dev.metal[-1], drain, "above")):
-                if net:
-                    assert strap[net][0] == side, f"{key}: {net} must be strapped {side}"
-                    riser(d, net, (pad[0] + pad[2]) / 2, (pad[1] + pad[3]) / 2, strap[net][1])
             continue
-        s_col, d_col = dev.metal[0], dev.metal[-1]
+        cols = dev.metal
         gc, pad = gate_pad(d, dev)
         if gate == source == drain:
             # dummy: gate to source in Metal1
+            s_col = cols[0]
             d.rect(M1, s_col[0], pad[1], pad[2], pad[3])
             d.rect(M1, s_col[0], s_col[3] - 0.1, s_col[2], pad[3])
         elif gate:
             assert strap[gate][0] == "above", f"{key}: gate {gate} must be strapped above"
             riser(d, gate, gc, pad[1], strap[gate][1])
-        for col, net in ((s_col, source), (d_col, drain)):
+        # fingers: source, drain, source, ... columns
+        for i, col in enumerate(cols):
+            net = source if i % 2 == 0 else drain
             if net:
                 side, y = strap[net]
                 riser(d, net, (col[0] + col[2]) / 2, col[1] + 0.1 if side == "below" else col[3] - 0.1, y)
+    strip_nets(d, placed, row, strap)
     return max(y for _, y in strap.values()) + TRACK / 2
+
+
+def strip_nets(d, placed, row, strap):
+    """Strip ends: jumpers between neighbours, one riser per joined net."""
+    pads = {}                         # (index, side): (pad, net)
+    for i, (dev, (_, _, bottom, top)) in enumerate(zip(placed, row)):
+        if dev.kind in RESISTORS:
+            pads[(i, "below")] = (dev.metal[0], bottom)
+            pads[(i, "above")] = (dev.metal[-1], top)
+    group = {k: k for k in pads}
+
+    def root(k):
+        while group[k] != k:
+            k = group[k]
+        return k
+
+    # jumpers: one net on the same side of neighbouring strips
+    jumped = set()
+    for (i, side), (pad, net) in pads.items():
+        other = pads.get((i + 1, side))
+        if net and other and other[1] == net:
+            d.rect(M1, pad[2], pad[1], other[0][0], pad[3])
+            group[root((i + 1, side))] = root((i, side))
+            jumped.add((i, side))
+    # one riser per joined net: on its strap's side, else down the gap beside it
+    done, gaps = set(), set()
+    for k in sorted(pads):
+        pad, net = pads[k]
+        if not net or root(k) in done:
+            continue
+        members = sorted(m for m in pads if root(m) == root(k))
+        if net not in strap:
+            assert len(members) > 1, f"{row[k[0]][0]}: {net} joins nothing"
+            done.add(root(k))
+            continue
+        side, y = strap[net]
+        near = [m for m in members if m[1] == side]
+        if near:
+            p = pads[near[0]][0]
+            cy = (p[1] + p[3]) / 2
+            riser(d, net, (p[0] + p[2]) / 2, cy, y, LAND)     # no notch under the pad
+            done.add(root(k))
+            continue
+        far = "above" if side == "below" else "below"
+        for i, _ in members:
+            for j in (i, i - 1):      # gap right of strip i, then left
+                if (j, side) in jumped or j in gaps or (j, side) not in pads or (j + 1, side) not in pads:
+                    continue
+                p, q = pads[(i, far)][0], (pads[(j, side)][0], pads[(j + 1, side)][0])
+                gx = snap((q[0][2] + q[1][0]) / 2)
+                cy = (p[1] + p[3]) / 2
+                x_pad = p[2] if gx > p[2] else p[0]
+                d.rect(M1, x_pad, p[1], gx, p[3])
+                riser(d, net, gx, cy, y)
+                gaps.add(j)
+                done.add(root(k))
+                break
+            if root(k) in done:
+                break
+        assert root(k) in done, f"no free gap for {net} in the strip row"
 
 
 def row_base(bottom, tracks):
@@ -394,25 +507,29 @@ def draw_strips(d, cells, right, y):
 
 
 # -----------------------------------------------------------------------------
-# Tap rings
+# Tap rings and bars
 # -----------------------------------------------------------------------------
+def tap(d, ax, ay, bx, by, ptap):
+    """One tap side: Activ, Metal1, a line of contacts."""
+    d.rect(ACTIV, ax, ay, bx, by)
+    d.rect(M1, ax, ay, bx, by)
+    if ptap:
+        d.rect(PSD, ax - 0.03, ay - 0.03, bx + 0.03, by + 0.03)
+    pitch, along_x = 0.36, bx - ax > by - ay
+    length = (bx - ax) if along_x else (by - ay)
+    n = int((length - 0.4) / pitch) + 1
+    start = (length - (n - 1) * pitch) / 2
+    for i in range(n):
+        t = start + i * pitch
+        cx, cy = (ax + t, (ay + by) / 2) if along_x else ((ax + bx) / 2, ay + t)
+        d.square(CONT, cx, cy, 0.16)
+
+
 def ring(d, x0, y0, x1, y1, ptap):
     w = RING_W
     sides = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0 + w, x0 + w, y1 - w), (x1 - w, y0 + w, x1, y1 - w)]
-    for s in sides:
-        d.rect(ACTIV, *s)
-        d.rect(M1, *s)
-        if ptap:
-            d.rect(PSD, s[0] - 0.03, s[1] - 0.03, s[2] + 0.03, s[3] + 0.03)
-    pitch = 0.36
-    for (ax, ay, bx, by), along_x in zip(sides, (True, True, False, False)):
-        length = (bx - ax) if along_x else (by - ay)
-        n = int((length - 0.4) / pitch) + 1
-        start = (length - (n - 1) * pitch) / 2
-        for i in range(n):
-            t = start + i * pitch
-            cx, cy = (ax + t, ay + w / 2) if along_x else (ax + w / 2, ay + t)
-            d.square(CONT, cx, cy, 0.16)
+    for side in sides:
+        tap(d, *side, ptap)
 
 
 # -----------------------------------------------------------------------------
@@ -446,14 +563,15 @@ def draw_caps(d, cells, x, base, levels):
 # -----------------------------------------------------------------------------
 # Straps to spines, ring taps, labels
 # -----------------------------------------------------------------------------
-def draw_straps(d, spine_x, rings):
+def draw_straps(d, spine_x, rings, right):
     for net, ends in d.ends.items():
         lines = {}
         for y, x, metal in ends:
             lines.setdefault((y, metal), []).append(x)
         for (y, metal), xs in lines.items():
             left = spine_x[net] - SPINE_W / 2 if net in spine_x else min(xs) - LAND / 2
-            d.rect(metal, left, y - STRAP_W / 2, max(xs) + LAND / 2, y + STRAP_W / 2)
+            end = right if net in EDGE else max(xs) + LAND / 2
+            d.rect(metal, left, y - STRAP_W / 2, end, y + STRAP_W / 2)
             if net in spine_x:
                 d.square(V3 if metal == M4 else V2, spine_x[net], y, VIA)
                 d.spine.setdefault(net, []).append(y)
@@ -483,9 +601,12 @@ def build():
     inner = RING_W + RING_GAP
     spine_x = {net: snap(-(inner + SPINE_P * (len(SPINES) - i))) for i, net in enumerate(SPINES)}
 
-    # NMOS region: strips, reference row, bias row
+    # NMOS region: strips, trim row, tie bar, reference row, bias row
     y = draw_strips(d, cells, inner + 0.5 + DEVICES["xrp"][2], inner)
-    y = draw_row(d, cells, ROW_A, TRACKS["A"], inner, row_base(y + RING_GAP, TRACKS["A"]))
+    y = draw_row(d, cells, ROW_S, TRACKS["S"], inner, row_base(y + RING_GAP, TRACKS["S"]))
+    bar = snap(y - TRACK / 2 + RING_GAP)
+    y = bar + RING_W + RING_GAP - TRACK / 2
+    y = draw_row(d, cells, ROW_A, TRACKS["A"], inner, row_base(y, TRACKS["A"]))
     y = draw_row(d, cells, ROW_B, TRACKS["B"], inner, row_base(y + ROW_GAP - TRACK, TRACKS["B"]))
     p_top = snap(y - TRACK / 2 + RING_GAP + RING_W)
 
@@ -498,6 +619,7 @@ def build():
     # Rings as wide as the widest row or strip
     right = snap(max(x for ends in d.ends.values() for _, x, _ in ends) + inner)
     ring(d, 0.0, 0.0, right, p_top, ptap=True)
+    tap(d, RING_W, bar, right - RING_W, bar + RING_W, ptap=True)     # LU.b: ties within 20 um
     ring(d, 0.0, n_bottom, right, n_top, ptap=False)
     d.rect(NWELL, -0.31, n_bottom - 0.31, right + 0.31, n_top + 0.31)
 
@@ -505,7 +627,7 @@ def build():
     levels = {net: snap(n_top + dy) for net, dy in CAP_LEVELS.items()}
     draw_caps(d, cells, 1.0, snap(max(levels.values()) + 2.45), levels)
 
-    draw_straps(d, spine_x, {"VSS": (0.0, p_top), "VDD": (n_bottom, n_top)})
+    draw_straps(d, spine_x, {"VSS": (0.0, p_top), "VDD": (n_bottom, n_top)}, right)
 
     os.makedirs(os.path.dirname(os.path.abspath(OUT)), exist_ok=True)
     lib.write_gds(OUT)
