@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# trim.py    Trim bench: cutoff against code, searched code, band
+# ==================================================================================================
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from dalgem import measure as m  # noqa: E402
+from dalgem import trim as tr  # noqa: E402
+import post  # noqa: E402  live-bias guard, cutoff
+from command import BenchError, data, deck, ngspice  # noqa: E402
+
+# --- conditions -----------------------------------------------------------------------------------
+AIM        = 5.00e6       # Hz, centre of the trimmed band
+CENTRE_PCT = -0.34        # %, typical band centre against its 27 C, 1.2 V cutoff (run T1)
+TRIM_T     = 27           # C, production trim
+TRIM_V     = 1.2          # V
+TEMPS      = (-40, -15, 27, 55, 85)
+SUPPLIES   = (1.08, 1.2, 1.32)
+AC         = "ac dec 100 10k 100meg"
+SAME_REL   = 1e-4         # sweep and band decks agree at the searched code
+fig = post.figure
+
+
+# ==================================================================================================
+# Runs
+# ==================================================================================================
+def run(tag, code, t, v):
+    """One operating point and AC at a code, temperature and supply."""
+    lines = [f"option temp={t}", f"alter vdd dc={v}", f"alter vddl dc={v}"]
+    lines += [f"alter vt{k} dc={v if b else 0}" for k, b in enumerate(tr.bits(code))]
+    lines += ["op",
+              "let imon = -i(vmon)",
+              "let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)",
+              f"wrdata {tag}_op.txt imon vsu",
+              AC,
+              "let h = v(outp) - v(outn)",
+              f"wrdata {tag}_ac.txt h",
+              "destroy all"]
+    return lines
+
+
+def simulate(name, title, runs):
+    """One deck for a list of (tag, code, temperature, supply); cutoff of each, bias guarded."""
+    body = [line for r in runs for line in run(*r)]
+    ngspice(name, deck("trim.sp", title, {"RUNS": "\n".join(body)}))
+    ops = [data(f"{tag}_op.txt") for tag, *_ in runs]
+    low = min(range(len(runs)), key=lambda i: float(ops[i]["imon"][0]))
+    high = max(range(len(runs)), key=lambda i: float(ops[i]["vsu"][0]))
+    stem = Path(name).stem
+    post.check_live(ops[low]["imon"][0], ops[high]["vsu"][0], f"{stem}, worst run",
+                    f"{stem}_iref_min_ua")
+    fc = []
+    for tag, *_ in runs:
+        a = data(f"{tag}_ac.txt")
+        fc.append(post.cutoff(a["frequency"], a["h"]))
+    return fc
+
+
+# ==================================================================================================
+# Bench
+# ==================================================================================================
+def main():
+    target = tr.target(AIM, CENTRE_PCT)
+    fc = simulate("trim_sweep.sp", "trim bench: every code",
+                  [(f"c{c:02d}", c, TRIM_T, TRIM_V) for c in range(tr.CODES)])
+    for c, f in enumerate(fc):
+        fig(f"fc_c{c:02d}_mhz", f / 1e6)
+    s = tr.search(fc, target)
+    fig("target_mhz", target / 1e6)
+    fig("code", s.code)
+    fig("fc_mhz", s.fc / 1e6)
+    fig("err_pct", s.err_pct)
+    fig("step_max_pct", s.step_max)
+    fig("msb_step_pct", s.msb_step)
+    fig("reversals", s.reversals)
+    fig("reach_lo_pct", s.reach_lo)
+    fig("reach_hi_pct", s.reach_hi)
+
+    runs = [(f"t{t + 40:03d}_v{round(v * 100)}", s.code, t, v) for t in TEMPS for v in SUPPLIES]
+    band = simulate("trim_band.sp", f"trim bench: code {s.code} over temperature and supply", runs)
+    again = band[runs.index(next(r for r in runs if r[2] == TRIM_T and r[3] == TRIM_V))]
+    if abs(again / s.fc - 1) > SAME_REL:
+        raise BenchError(f"code {s.code}: the band deck gives {again:.6g} Hz at the trim condition, "
+                         f"the sweep {s.fc:.6g} Hz (not one mismatch draw)")
+    lo, hi = tr.band_pct(band, AIM)
+    fig("band_centre_pct", ((min(band) + max(band)) / 2 / s.fc - 1) * 100)
+    fig("band_lo_pct", lo)
+    fig("band_hi_pct", hi)
+    fig("band_err_pct", max(-lo, hi))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, m.MeasureError, tr.TrimError, KeyError, OSError) as e:
+        print(f"no figure: {type(e).__name__}: {e}")
+        sys.exit(1)
