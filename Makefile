@@ -4,7 +4,7 @@
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
 CROSS      := tools/crossings.toml
-BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model budget
+BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget
 CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_hot \
               x_sf_hot x_sf_cold x_fs_hot x_fs_cold
 PYTHON     ?= python3
