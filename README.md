@@ -3,8 +3,10 @@
 Dalgem is analog IP for the receive baseband of a handset: a fully differential, second-order gm-C
 low-pass filter with a 5 MHz cutoff, on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, −40 to
 85 °C). A constant-gm (beta-multiplier) reference biases every transconductor at the current density of
-its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature
-with no trim. The bias core `cgm_ref` is drawn and signed off with its wiring extracted; the rest of the
+its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature.
+R carries a 6-bit trim: the reset code 100000 holds the untrimmed nominal, and a production trim at
+27 °C and 1.2 V puts the cutoff within 0.33% of its target at every corner. The bias core `cgm_ref`,
+trim segments and switches included, is drawn and signed off with its wiring extracted; the rest of the
 filter is schematic transistors with an estimated wire capacitance on each net. A Python model, fed
 from block runs at each corner, predicts the cutoff within 0.12% of the transistors.
 
@@ -14,9 +16,10 @@ The blocks and the signal path are drawn below.
 
 ```
    ┌─────────────────────── cgm_ref (constant-gm bias core, drawn) ────────────────┐
-   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd 90% + rhigh 10%) · 1:1 PMOS     │
-   │ mirror, diode over M2 · start-up · distribution → VBN (tail units), VBP (loads)│
-   └──────────────────────────────────┬────────────────────────────────────────────┘
+   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 20%, 6-bit trim) · 1:1 │
+   │ PMOS mirror over M2 · start-up · distribution → VBN (tails), VBP (loads)      │
+   └──────────────────────────────────┬─────────────────────────┬──────────────────┘
+                                      │                         └◄── TRIM0..5 (tie cells: 100000)
                                       │ VBN, VBP
    vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
                                       │
@@ -52,121 +55,150 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run D of "Dalgem
-design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit 63677ec,
-2026-12-25, this machine's 8 cores, 33 s for the spec check. It is printed by `tools/results_table.py`
-from that run's `spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or
-mismatch samples at a corner, the worst is shown with the number of runs. Each figure is tagged **x**
-(simulated with the bias core `cgm_ref` extracted from its layout, the rest schematic) or **s** (all
-schematic); in run D every figure is x. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V,
-−40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap
-bcs (rows with `at` run their own supplies or temperatures there).
+The table below gives each row's figure at each corner, as `signoff` judged it in run T2 of "Dalgem
+design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit b33e5d3,
+2026-12-25, this machine's 8 cores, 3 min 6 s for the spec check. It is printed by
+`tools/results_table.py` from that run's `spec/values.csv` (`make table`). Where a row runs at several
+supplies, temperatures or mismatch samples at a corner, the worst is shown with the number of runs.
+Each figure is tagged **x** (simulated with the bias core `cgm_ref` extracted from its layout, the rest
+schematic) or **s** (all schematic); in run T2 every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
+slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss,
+1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
+run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| cutoff | 4.5 to 5.5 | MHz | 5.026 x | row not bound here | row not bound here | row not bound here |
-| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.026 x | 3.971 x (missed) | 6.229 x (missed) | 5.877 x (missed) |
-| drift | max 6 | % | 1.188 x [3 runs] | 1.569 x [3 runs] | 2.101 x [3 runs] | 1.51 x [3 runs] |
-| drift_tight | max 3 (stretch) | % | 1.188 x [3 runs] | 1.569 x [3 runs] | 2.101 x [3 runs] | 1.51 x [3 runs] |
-| psrr | min 35 | dB | 63.78 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 9.82e-07 x [3 runs] | 0.0001776 x [3 runs] | 1.541e-06 x [3 runs] | 1.404e-06 x [3 runs] |
-| startup_100us | max 1 | % | 8.219e-07 x [3 runs] | 2.907e-06 x [3 runs] | 1.319e-06 x [3 runs] | 5.097e-07 x [3 runs] |
-| hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.13 x [3 runs] | -61.43 x [3 runs] | -61.68 x [3 runs] |
-| noise | max 250 | uVrms | 170.9 x | 171.5 x | 167 x | 170.2 x |
-| power | max 250 | uW | 122.8 x | row not bound here | row not bound here | row not bound here |
-| ibias_supply | max 2 (stretch) | % | 0.8586 x | 0.9249 x | 0.8031 x | 0.9398 x |
-| model_cutoff | max 3 | % | 0.1035 x | 0.096 x | 0.1149 x | 0.1122 x |
-| cmfb_pm | min 45 | deg | 64.2 x [3 runs] | 66.67 x [3 runs] | 60.05 x [3 runs] | 61.28 x [3 runs] |
-| vcm_window | min 0 | mV | 47.91 x | 38.62 x | 51.3 x | 27.05 x |
-| vcm_window_mismatch | min 0 | mV | 34.66 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| vcm_window_3sigma | min 0 (3sigma) | mV | 20.3 x [2 runs] | row not bound here | row not bound here | row not bound here |
-| model_drift | max 6 | % | 0.9786 x | 1.577 x | 1.728 x | 1.515 x |
+| cutoff | 4.5 to 5.5 | MHz | 5.028 x | row not bound here | row not bound here | row not bound here |
+| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.028 x | 4.02 x (missed) | 6.29 x (missed) | 6.014 x (missed) |
+| drift | max 6 | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| psrr | min 35 | dB | 61.59 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| startup_1us | max 1 | % | 2.266e-06 x [3 runs] | 9.063e-05 x [3 runs] | 1.076e-06 x [3 runs] | 9.72e-07 x [3 runs] |
+| startup_100us | max 1 | % | 9.289e-07 x [3 runs] | 2.334e-06 x [3 runs] | 7.262e-07 x [3 runs] | 7.994e-07 x [3 runs] |
+| hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.41 x [3 runs] | -61.71 x [3 runs] | -62.11 x [3 runs] |
+| noise | max 250 | uVrms | 171.3 x | 171.9 x | 166.8 x | 168.8 x |
+| power | max 250 | uW | 122.9 x | row not bound here | row not bound here | row not bound here |
+| ibias_supply | max 2 (stretch) | % | 0.8652 x | 0.9362 x | 0.7938 x | 0.9666 x |
+| model_cutoff | max 3 | % | 0.1018 x | 0.09557 x | 0.113 x | 0.1132 x |
+| cmfb_pm | min 45 | deg | 64.53 x [3 runs] | 67.74 x [3 runs] | 60.31 x [3 runs] | 62.02 x [3 runs] |
+| trim_logic_failures | max 0 | count | not measured | not measured | not measured | not measured |
+| trim_reset_unknown | max 0 | count | not measured | not measured | not measured | not measured |
+| trim_route_violations | max 0 | count | not measured | not measured | not measured | not measured |
+| trim_slack_slow | min 0 | ns | not measured | not measured | not measured | not measured |
+| trim_slack_fast | min 0 | ns | not measured | not measured | not measured | not measured |
+| vcm_window | min 0 | mV | 66.96 x | 86.72 x | 50.53 x | 35.94 x |
+| vcm_window_mismatch | min 0 | mV | 54.92 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 45.41 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
+| trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
+| trim_step | max 2.5 | % | 1.946 x | 1.86 x | 2.028 x | 1.859 x |
+| trim_step_mismatch | max 2.5 | % | 2.11 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
+| trim_reach_lo | min 7 | % | 27.47 x | 40.75 x | 9.329 x | 11.14 x |
+| trim_reach_hi | min 7 | % | 59.88 x | 27.95 x | 104.8 x | 93.46 x |
+| model_drift | max 6 | % | 0.8704 x | 0.4514 x | 1.516 x | 1.771 x |
 
-- Verdict of that run: **SIGNOFF PASS** for the filter, and for the core `cgm_ref` in the same clone.
-  Every binding row is met at the four corners, and every planted fault was caught: `mirror_image`
-  (the reference as its mirror image) by the cutoff, 8.05 MHz at typ; `rhigh_only` (R drawn wholly in
-  rhigh) by the drift, 12.47 to 14.67%, and again by the model's drift, 12.66 to 14.68%; `m2_strap`
-  (one M2 drain strap missing) by the core's LVS.
-- The drift row is the specification's "with the bias core extracted": worst 2.10% (fast_hot, 1.08 V),
-  inside the 3% stretch bound at every corner.
-- `model_cutoff`: the model's cutoff lies within 0.115% of the whole filter's at every corner and
+- Verdict of that run: **SIGNOFF OPEN** for the filter: every row is met at the four corners but the
+  five rows of the trim register, which has no bench yet and stands on `signoff/pending` (section 10).
+  The core `cgm_ref` gave **SIGNOFF PASS** in the same clone. Every planted fault was caught:
+  `mirror_image` (the reference as its mirror image) by the cutoff, 9.71 MHz at typ; `rhigh_only` (R
+  drawn wholly in rhigh) by the drift, 10.19 to 10.81% in 12 of 12 runs, and again by the model's
+  drift, 10.20 to 10.79%; `m2_strap` (one M2 drain strap missing) by the core's LVS.
+- Every locked row is judged at the reset code 100000, held by the kit's tie cells.
+- The drift row is the specification's "with the bias core extracted": worst 1.77% (slow_hot,
+  1.08 V), inside the 3% stretch bound at every corner.
+- `model_cutoff`: the model's cutoff lies within 0.114% of the whole filter's at every corner and
   temperature (limit 3%, aim 1%); `model_drift` is the project's row holding the model's drift to the
   drift limit, so that the rhigh fault must move the model as it moves the transistors.
 - `cutoff_spread` is the untrimmed spread of the absolute cutoff that the specification asks to be
-  reported: 3.97 to 6.23 MHz over the four corners. It is a stretch row and gates nothing; the trimmed
-  R that follows the specification is what closes it.
-- HD3 keeps 5.1 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.9 dB
+  reported: 4.02 to 6.29 MHz over the four corners at the reset code. It is a stretch row and gates
+  nothing. The trim closes it: the searched codes are 32 (typ), 48 (slow_cold), 11 (fast_hot) and
+  13 (slow_hot), giving 5.024 to 5.034 MHz at 27 °C and 1.2 V, and over −40 to 85 °C and 1.08 to
+  1.32 V the trimmed cutoff stays within 3.15% of 5.00 MHz (fast_hot; limit 4%).
+- The trim rows are the project's own (the architecture's "Trimmed cutoff"): error from the target
+  at most 0.33% at the corners and 0.59% over 30 mismatch samples at typ (limit 1.5%); steps at most
+  2.03% at the corners and 2.11% over the samples (limit 2.5%), none falling; the end codes reach at
+  least 9.3% beyond the target on each side (limit 7%).
+- HD3 keeps 5.4 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.6 dB
   ("Dalgem design failures", note 15).
-- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma` and `model_drift` are the project's own
-  rows, not the specification's.
+- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift` and the trim rows are the
+  project's own rows, not the specification's.
 - The nine crossings between the locked corners (run X, outside CI, on commit 5ebe8fe) met every
-  binding row; their table is in "Dalgem design review", section 4.
+  binding row; their table is in "Dalgem design review", section 4. They were not run again on the
+  trimmed core or on the present vcm_gen.
 
-The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the model
-beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`, generated) from
-run D.
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
+model beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`,
+generated) from run T2.
 
 ## 4. Bias core layout
 
 The drawn core is shown below: both decoupling caps (top), the PMOS mirror row interdigitated with
-dummies in its well (middle), and below it M2's four units in common centroid around M1
-(D M2 M2 M1 M2 M2 D) with two source straps, the cascode bias, start-up and distribution, and the rppd
-and rhigh strips beside dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells, each
-device's w, l and m read from `cells/cgm_ref.sp`) draws it into `build/layout/`; `layout/render.py`
-(`make png`) drew the PNG from that GDS, so it is generated.
+dummies in its well, then M2's four units in common centroid around M1 (D M2 M2 M1 M2 M2 D) with two
+source straps, the cascode bias, start-up and distribution; at the bottom the trim row (21 unit strips
+of the six segments between two dummy strips, all upright, seg5 to seg0 from the left) with its six
+switches and their TRIM labels to the right, and the rppd and rhigh strips of R's fixed part beside
+dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells, each device's w, l, ng and
+m read from `cells/cgm_ref.sp`) draws it into `build/layout/`; `layout/render.py` (`make png`) drew the
+PNG from that GDS, so it is generated.
 
 ![cgm_ref layout](doc/cgm_ref_layout.png)
 
-Its figures, from run D (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
+Its figures, from run T2 (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
 of "Dalgem design review", section 2, are listed in the table below.
 
 | figure | value |
 |---|---|
-| area | 67.86 × 95.05 µm = 6450 µm² |
+| area | 78.60 × 114.71 µm = 9016 µm² |
 | DRC (kit deck) | no violation |
-| LVS | 24 devices and 4 ports match |
-| extracted wiring | 218.9 fF (capacitance only) |
-| Iu of a tail unit with its drain at VBN, extracted core alone | 3.99 µA typ; 2.47 to 6.28 µA over the four corners (row 2 to 8 µA) |
-| LU.b, N+ outside a well to a substrate tie | 19.110 µm at worst (limit 20 µm) |
-| spacing beside wide metal, smallest margin | 0.110 µm (Metal4); Metal1 0.880 µm; Metal2, 3, 5 none in reach |
+| LVS | 47 devices and 10 ports match |
+| extracted wiring | 330.0 fF (capacitance only) |
+| Iu of a tail unit with its drain at VBN, extracted core alone | 3.99 µA typ; 2.36 to 6.56 µA over the four corners (row 2 to 8 µA) |
+| LU.b, N+ outside a well to a substrate tie | 15.060 µm at worst (limit 20 µm) |
+| spacing beside wide metal, smallest margin | 0.110 µm (Metal4); Metal1 0.900 µm; Metal2, 3, 5 none in reach |
 | planted fault `m2_strap` (one M2 drain strap missing) | caught by LVS |
 
 ## 5. Supply current by block (design review R9)
 
-The table below gives run B (`signoff sim signoff/dalgem.toml budget` on commit 5ebe8fe, 2026-12-25):
-each block on its own supply source, mean over 30 to 50 µs of a transient from a 1 µs ramp.
+The table below gives run B2 (`signoff sim signoff/dalgem.toml budget` in run T2's clone of commit
+b33e5d3, 2026-12-25): each block on its own supply source at the reset code, mean over 30 to 50 µs of
+a transient from a 1 µs ramp.
 
 | block | budget at typ | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| four gm_cell (core) | ≤ 90 µA | 64.1 µA | 36.2 µA | 103.3 µA | 100.2 µA |
-| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 18.6 µA | 11.5 µA | 28.7 µA | 28.4 µA |
-| cmfb1 (k = 3) | ≤ 24 µA | 12.4 µA | 7.0 µA | 20.0 µA | 19.4 µA |
-| cmfb2 (k = 1) | ≤ 8 µA | 4.1 µA | 2.3 µA | 6.7 µA | 6.5 µA |
-| vcm_gen | ≤ 6 µA | 3.1 µA | 1.5 µA | 5.5 µA | 5.0 µA |
-| total | ≤ 160 µA | 102.3 µA | 58.6 µA | 164.1 µA | 159.5 µA |
-| next stage (bench load, own source, not in the total) | — | 17.5 µA | 10.5 µA | 27.2 µA | 25.1 µA |
+| four gm_cell (core) | ≤ 90 µA | 64.1 µA | 37.3 µA | 104.8 µA | 104.9 µA |
+| cgm_ref (reference, start-up, distribution, tie cells) | ≤ 32 µA | 18.6 µA | 11.0 µA | 29.9 µA | 29.7 µA |
+| cmfb1 (k = 3) | ≤ 24 µA | 12.4 µA | 7.2 µA | 20.3 µA | 20.3 µA |
+| cmfb2 (k = 1) | ≤ 8 µA | 4.1 µA | 2.4 µA | 6.8 µA | 6.8 µA |
+| vcm_gen | ≤ 6 µA | 3.1 µA | 1.4 µA | 5.7 µA | 5.2 µA |
+| total | ≤ 160 µA | 102.4 µA | 59.3 µA | 167.6 µA | 167.0 µA |
+| next stage (bench load, own source, not in the total) | — | 17.5 µA | 9.9 µA | 28.5 µA | 26.1 µA |
 
-The constant-gm bias raises every current hot and at fast process as mobility falls (the filter's monitored tail
-unit carries 2.9 µA at slow_cold and 7.1 µA at fast_hot); the power row binds typical only.
+The constant-gm bias raises every current hot and at fast process as mobility falls (the filter's
+monitored tail unit carries 2.8 µA at slow_cold and 7.4 µA at fast_hot); the power row binds typical
+only. A trimmed part runs at the current its code sets: the slow_cold part at code 48 carries about
+5.5 µA a unit at 27 °C, where its reset code gives about 3.9 µA ("Dalgem design failures", note 23).
 
 ## 6. Common-mode window at 1.08 V (design review R6)
 
-The table below gives the window bench of run S2 at each corner's process, 1.08 V, at −40 and 85 °C.
+The table below gives the window bench of run T2 at each corner's process, 1.08 V, at −40 and 85 °C.
 The input CM is VCM, and its floor keeps the tails at their knee (gds/Id 1/V); the output CM is the
 higher node CM, and its ceiling keeps the loads at theirs (0.2/V). Each margin is the smaller of the two
 temperatures: the tails bind cold, the loads hot.
 
 | corner's process | VCM | lowest input CM | node CM | highest output CM | tail margin | load margin |
 |---|---|---|---|---|---|---|
-| typ (tt) | 0.549 / 0.729 V | 0.502 / 0.603 V | 0.565 / 0.729 V | 0.843 / 0.829 V | 47.9 mV | 100.2 mV |
-| slow_cold (ss, wcs) | 0.568 / 0.745 V | 0.529 / 0.623 V | 0.583 / 0.744 V | 0.846 / 0.834 V | 38.6 mV | 90.5 mV |
-| fast_hot (ff, bcs) | 0.528 / 0.707 V | 0.476 / 0.587 V | 0.544 / 0.708 V | 0.839 / 0.823 V | 51.3 mV | 114.5 mV |
-| slow_hot (ss, bcs) | 0.582 / 0.771 V | 0.555 / 0.674 V | 0.597 / 0.768 V | 0.840 / 0.820 V | 27.0 mV | 51.4 mV |
+| typ (tt) | 0.642 / 0.663 V | 0.512 / 0.596 V | 0.650 / 0.670 V | 0.843 / 0.828 V | 67.0 mV | 158.0 mV |
+| slow_cold (ss, wcs) | 0.698 / 0.704 V | 0.544 / 0.618 V | 0.702 / 0.708 V | 0.847 / 0.834 V | 86.7 mV | 126.1 mV |
+| fast_hot (ff, bcs) | 0.595 / 0.632 V | 0.485 / 0.581 V | 0.606 / 0.641 V | 0.840 / 0.821 V | 50.5 mV | 179.1 mV |
+| slow_hot (ss, bcs) | 0.742 / 0.786 V | 0.577 / 0.684 V | 0.743 / 0.782 V | 0.840 / 0.818 V | 101.8 mV | 35.9 mV |
 
-The CM loops keep at least 20.0 dB of DC gain (slow_hot, 1.08 V), and the node CMs sit within 17 mV of
-VCM at every corner; the margins take the node CMs as they are. VCM rises 189 mV from −40 to 85 °C at
-slow_hot's process while the tails' floor rises 119 mV, so VCM runs away from the tails hot and towards
-the loads ("Dalgem design failures", note 16).
+The CM loops keep at least 19.5 dB of DC gain (loop 1, slow_hot, 1.08 V), and the node CMs sit within
+11 mV of VCM at every corner; the margins take the node CMs as they are. VCM now moves at most 44 mV
+from −40 to 85 °C (slow_hot's process), where it rose 189 mV before vcm_gen's margin became a
+weak-inversion diode ("Dalgem design failures", note 24). The window binds at the loads at slow_hot and
+at the tails elsewhere.
 
 ## 7. Set-up and use
 
@@ -194,9 +226,10 @@ corner), `make layout`, `make rules`, `make crossings` (outside CI), `make table
 
 ## 8. Logic
 
-The specification asks for no logic, so Dalgem has none: no SystemVerilog, no OpenROAD flow and no
-planted logic fault. The trimmed R that follows the specification brings the first logic, its trim
-register, with its own flow and fault.
+Dalgem has no logic yet. The trimmed R's code comes from the kit's tie cells at the reset code 100000
+(`cells/trim_reset.sp`, the kit's stdcell SPICE included by sign-off from `$PDK_ROOT`); the serial trim
+register that will load it, its SystemVerilog, its run of the kit's stock OpenROAD flow and its planted
+logic fault are the next issue. Its five locked rows stand on `signoff/pending` until then.
 
 ## 9. Repository
 
@@ -204,10 +237,10 @@ The folders hold the following.
 
 | path | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref`, `gm_cell`, `cmfb`, `vcm_gen`, and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply and both VCMFB nets brought out for the cmfb and budget benches; `dalgem`, which closes them) |
-| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; `post.py`, which turns what they write into figures; `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp` |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `cmfb`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells), and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem`, the same at the reset code) |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its deck `trim.sp` |
 | `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNG) |
-| `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3) |
+| `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits' copy and `pending`, the open items |
 | `tools/` | generators of the results tables, the plots and the crossings' table; `crossings.toml`, the crossing corners |
@@ -215,7 +248,9 @@ The folders hold the following.
 
 ## 10. Open items
 
-`signoff/pending` is empty: every binding row is met at the four corners, the model bench is built and
-every planted fault is caught (run D). CI prints the list all the same. Reported and not met: the
-stretch row `cutoff_spread` (the untrimmed spread) and the architecture's HD3 target of −46 dBc at
-slow_cold (a target, not a limit).
+`signoff/pending` holds the five rows of the trim register (`trim_logic_failures`, `trim_reset_unknown`,
+`trim_route_violations`, `trim_slack_slow`, `trim_slack_fast`): the register is the next issue, so their
+benches do not exist yet. Every other row is met at the four corners and every planted fault is caught
+(run T2). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
+spread, which the trim closes) and the architecture's HD3 target of −46 dBc at slow_cold (a target, not
+a limit). The crossings (run X) were not run again on the trimmed core.
