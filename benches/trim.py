@@ -15,7 +15,7 @@ from command import BenchError, data, deck, ngspice  # noqa: E402
 
 # --- conditions -----------------------------------------------------------------------------------
 AIM        = 5.00e6       # Hz, centre of the trimmed band
-CENTRE_PCT = -0.34        # %, typical band centre against its 27 C, 1.2 V cutoff (run T1)
+CENTRE_PCT = -0.34        # %, typical band centre against its 27 C, 1.2 V cutoff (run G)
 TRIM_T     = 27           # C, production trim
 TRIM_V     = 1.2          # V
 TEMPS      = (-40, -15, 27, 55, 85)

@@ -9,6 +9,12 @@ This document holds every finding of the reviews of Dalgem and what covers it he
 "Dalgem design review of the first plan", case 1 of the second review of the plan, F1 to F8 of "Review
 of the first cut" and F9 to F13 of "Review of the plan for the drawn core, the faults and the model".
 Design failures met while building, each with its cause and fix, are kept in "Dalgem design failures".
+The fifth review, "Review of the plan for the trimmed cutoff", adds T1 to T5; T1 to T3 and T5 are
+covered here, and T4 (the register's netlist built from its source) comes with the register. After the
+trimmed R, vcm_gen's margin and R's rhigh share changed ("Dalgem design failures", notes 24 and 25), so
+run H repeats every row's run on the present circuit; the rows below name the run that covered each
+finding when it was closed, and H's figure where the change moved it.
+
 
 2. Runs
 =======
@@ -51,6 +57,25 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``m2_strap`` caught; core figures as S1; rules as U. Repeated on the same commit after the
        review mends, to redraw the plots: both verdicts, both results tables and every PNG but the
        restyled drift plot came out the same
+   * - G
+     - a clean clone of commit b76e3f5 beside the specification's folder: ``make layout``,
+       ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml``
+     - core SIGNOFF PASS; filter SIGNOFF OPEN with only the five trim-register rows open; typical band
+       centre of the trim bench −0.33%, the constant of its target; fault ``rhigh_only`` (then R's fixed
+       part only) caught by drift at 6.07%, slow_cold alone ("Dalgem design failures", note 27)
+   * - H
+     - a clean clone of commit b33e5d3 beside the specification's folder: ``make layout``, pytest,
+       ``layout/rules.py`` on the drawn core, ``signoff run signoff/cgm_ref.toml``,
+       ``signoff run signoff/dalgem.toml`` (3 min 6 s)
+     - 119 pytest cases passed; rules PASS (LU.b 15.060 µm, wide-metal margin 0.110 µm); core SIGNOFF
+       PASS (DRC no violation, LVS 47 devices and 10 ports, 330.0 fF of wiring, ``iu`` 2.36 to 6.56 µA,
+       ``m2_strap`` caught); filter SIGNOFF OPEN: every row met at the four corners but the five
+       trim-register rows on ``signoff/pending``; faults ``mirror_image`` (9.71 MHz), ``rhigh_only``
+       (drift 10.19 to 10.81%) and ``rhigh_only_model`` (10.20 to 10.79%) caught; results table equal
+       to G's
+   * - B2
+     - ``signoff sim signoff/dalgem.toml budget`` at the four corners, H's clone
+     - supply current by block (README, section 5)
    * - X
      - ``make crossings``: ``tools/crossings.toml``, circuits and configuration of commit 5ebe8fe
      - nine crossings, every binding row met (section 4); the first crossing ran through the target,
@@ -221,6 +246,38 @@ run that covers it with the figure it gave.
        both met clean at every corner
      - D: cutoff 5.026 MHz clean, 8.05 MHz with the mirror fault; drift at most 2.10% and model drift at
        most 1.73% clean, above 12% with the rhigh fault
+   * - T1
+     - five bits give neither the range nor a 2.5% step
+     - serious
+     - six bits, ΔR = 1.3% of R (298 Ω) from 1 µm wide 1.19 kΩ unit strips, reset 100000 at nominal R,
+       range 0.60 to 1.42 of R; vcm_gen's margin made flat so the top codes keep the loads' headroom
+       ("Dalgem design failures", notes 22 to 24, 26); reach counted in percent of cutoff
+     - H trim: steps at most 2.03% at the corners and 2.11% over 30 samples at typ, no step falling,
+       reach at least 9.33% below (fast_hot) and 27.95% above (slow_cold) the target, error at the
+       searched code at most 0.33% at the corners and 0.59% over the samples; pytest
+       ``tests/test_trim.py``
+   * - T2
+     - the trimmed band is one-sided: an ff die trimmed to 5.00 MHz lands at −4.2% hot at 1.08 V
+     - serious
+     - target 5.00 MHz moved by the typical band's centre (−0.34%, run G): 5.017 MHz; the band judged at
+       the searched code over −40 to 85 °C and 1.08 to 1.32 V; segments all rppd, since rhigh at a
+       unit's share is below its end resistance, so R's rhigh share is 20% at the reset code and moves
+       with the code; rhigh re-set with the drift and trim benches (note 25)
+     - H ``trim_band``: 1.99% (typ), 2.02% (slow_cold), 3.15% (fast_hot), 2.80% (slow_hot), limit
+       4%; trimmed slow part 6.63% before note 24
+   * - T3
+     - long or narrow switches break the MSB step and add Ron's temperature coefficient
+     - serious
+     - switches sg13_lv_nmos w=32u l=0.13u ng=4: Ron about 22 Ω at typ and 28 Ω at ss, 1.08 V, −40 °C
+       (ΔR/4 = 75 Ω); six on 0.95% of R at code 63; the MSB step printed on its own
+     - H trim: MSB step 1.46 to 1.59% at the corners, every step rising; core LVS matches the ng=4
+       switches
+   * - T5
+     - the model would read the trim bench's result
+     - moderate
+     - the model stays at the reset code with its own whole-filter comparison; the trim bench shares
+       no file with it (``benches/command.py`` holds only the shared deck and ngspice code)
+     - H ``model_cutoff`` at most 0.113% at the four corners; ``model_drift`` at most 1.77%
 
 4. Crossings
 ============

@@ -55,13 +55,13 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run T2 of "Dalgem
+The table below gives each row's figure at each corner, as `signoff` judged it in run H of "Dalgem
 design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit b33e5d3,
 2026-12-25, this machine's 8 cores, 3 min 6 s for the spec check. It is printed by
 `tools/results_table.py` from that run's `spec/values.csv` (`make table`). Where a row runs at several
 supplies, temperatures or mismatch samples at a corner, the worst is shown with the number of runs.
 Each figure is tagged **x** (simulated with the bias core `cgm_ref` extracted from its layout, the rest
-schematic) or **s** (all schematic); in run T2 every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
+schematic) or **s** (all schematic); in run H every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
 slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss,
 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
 run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
@@ -130,7 +130,7 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
 model beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`,
-generated) from run T2.
+generated) from run H.
 
 ## 4. Bias core layout
 
@@ -145,7 +145,7 @@ PNG from that GDS, so it is generated.
 
 ![cgm_ref layout](doc/cgm_ref_layout.png)
 
-Its figures, from run T2 (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
+Its figures, from run H (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
 of "Dalgem design review", section 2, are listed in the table below.
 
 | figure | value |
@@ -161,7 +161,7 @@ of "Dalgem design review", section 2, are listed in the table below.
 
 ## 5. Supply current by block (design review R9)
 
-The table below gives run B2 (`signoff sim signoff/dalgem.toml budget` in run T2's clone of commit
+The table below gives run B2 (`signoff sim signoff/dalgem.toml budget` in run H's clone of commit
 b33e5d3, 2026-12-25): each block on its own supply source at the reset code, mean over 30 to 50 µs of
 a transient from a 1 µs ramp.
 
@@ -182,7 +182,7 @@ only. A trimmed part runs at the current its code sets: the slow_cold part at co
 
 ## 6. Common-mode window at 1.08 V (design review R6)
 
-The table below gives the window bench of run T2 at each corner's process, 1.08 V, at −40 and 85 °C.
+The table below gives the window bench of run H at each corner's process, 1.08 V, at −40 and 85 °C.
 The input CM is VCM, and its floor keeps the tails at their knee (gds/Id 1/V); the output CM is the
 higher node CM, and its ceiling keeps the loads at theirs (0.2/V). Each margin is the smaller of the two
 temperatures: the tails bind cold, the loads hot.
@@ -251,6 +251,6 @@ The folders hold the following.
 `signoff/pending` holds the five rows of the trim register (`trim_logic_failures`, `trim_reset_unknown`,
 `trim_route_violations`, `trim_slack_slow`, `trim_slack_fast`): the register is the next issue, so their
 benches do not exist yet. Every other row is met at the four corners and every planted fault is caught
-(run T2). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
+(run H). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
 spread, which the trim closes) and the architecture's HD3 target of −46 dBc at slow_cold (a target, not
 a limit). The crossings (run X) were not run again on the trimmed core.

@@ -111,14 +111,14 @@ design review".
 ## 7. Trimmed R
 
 Figures in notes 22 to 27 come from `signoff sim` runs of the working tree while designing, with the
-core's schematic, unless run T2 is named.
+core's schematic, unless run H is named.
 
 22. **The first ladder turned back at its top codes.** With dR = 1.3% of R (range 0.60 to 1.42 of R)
     the cutoff at ss, res/cap bcs, 27 °C, 1.2 V peaked at 8.89 MHz near code 60 and fell to 8.82 MHz at
     code 63; at the other corners the last steps shrank to 0.1 to 0.3%. Cause: at 0.6 of R, Iu is 2.3
     times its reset value (12.4 against 5.5 µA), VCM rose to 1.04 V and the loads kept 0.16 V. Fix
     then: dR = 1.12% (range 0.66 to 1.36); superseded by note 24, which keeps VCM off the loads, so dR
-    is 1.3% again and every step rises (run T2).
+    is 1.3% again and every step rises (run H).
 23. **The trimmed slow part lost 6.6% of its cutoff at 85 °C and 1.08 V.** At ss, res/cap wcs the
     search picked code 49 (R at 0.81 of nominal); over −40 to 85 °C and 1.08 to 1.32 V its cutoff ran
     from −6.63% to +1.96% of 5.00 MHz (the trim row allows 4%). Cause: vcm_gen's margin was Iu/2
@@ -127,21 +127,21 @@ core's schematic, unless run T2 is named.
     6.9 µA), leaving the loads 0.21 V. Fix: note 24.
 24. **VCM flat over temperature and resistor corner.** Fix: vcm_gen's margin is a weak-inversion NMOS
     diode at Iu/2 (w=20u l=1u), whose Vgs falls hot, over 12 kΩ of rhigh (was 110 kΩ). VCM at typ,
-    1.08 V is 0.642 V at −40 °C and 0.663 V at 85 °C (run T2; 0.548 and 0.731 V in run S2). The
+    1.08 V is 0.642 V at −40 °C and 0.663 V at 85 °C (run H; 0.548 and 0.731 V in run S2). The
     smallest window margin over the four corners is 35.9 mV (slow_hot; 27.05 mV in run S2), 45.4 mV
-    at three sigma at typ (20.3 mV in run D), and the trimmed slow part's band is 2.02% (run T2).
+    at three sigma at typ (20.3 mV in run D), and the trimmed slow part's band is 2.02% (run H).
 25. **With VCM flat the cutoff fell 3.8% from −40 to 85 °C (typ, 1.2 V, reset code).** Cause: the
     cells' output conductance no longer rises with VCM hot, so the rise that 10% rhigh balanced was
     gone. Fix: rhigh 20% of R, set by the drift and trim benches over the four corners: drift at most
-    1.77%, trimmed band at most 3.15% (run T2).
+    1.77%, trimmed band at most 3.15% (run H).
 26. **A carry step reached 2.52% in one of 30 mismatch samples.** Cause: unit strips 0.5 µm wide, where
     the kit's rppd mismatch (sheet 1.5%, width 0.01 µm absolute) gives about 2.5% a unit; the carry
     110111 → 111000 sums six units' errors on a 1.95% nominal step. Fix: unit strips 1 µm wide
     (w=1u l=4.36u, the same 1.19 kΩ), about half the mismatch: the worst step over 30 samples is
-    2.11% (run T2).
+    2.11% (run H).
 27. **The regenerated rhigh_only fault was caught by 0.07%.** Cause: with the trim segments left rppd,
     only R's fixed part (60% of R at the reset code) went to rhigh: drift 6.07% at slow_cold and at
-    most 4.45% elsewhere (run T1). Fix: the fault draws R wholly in rhigh, each unit strip too
+    most 4.45% elsewhere (run G). Fix: the fault draws R wholly in rhigh, each unit strip too
     (w=1u l=0.70u): 10 to 11% at every corner.
 
 ## 8. Core layout with the trim
@@ -151,7 +151,7 @@ core's schematic, unless run T2 is named.
     the landing (0.29 µm).
 29. **LU.b broken by the trim row.** Cause: the trim row under the reference row put the reference
     row's N+ 25.36 µm from the nearest substrate tie. Fix: a p-tap bar across the NMOS region between the
-    two rows: 15.06 µm at worst (run T2).
+    two rows: 15.06 µm at worst (run H).
 30. **TRIM labels unreadable in the core's PNG.** Cause: six labels stacked 0.6 µm apart at the right
     edge, and KLayout's headless bitmap font ignores rotation. Fix: each label over its own switch, the
     TRIM straps in alternating order so neighbouring labels stand at least 1.2 µm apart, a taller image.
