@@ -59,3 +59,13 @@ def ngspice(name, text):
 
 def data(name):
     return m.read_wrdata(Path(env("SIGNOFF_DIR")) / name)
+
+
+# --- entry ----------------------------------------------------------------------------------------
+def guarded(main, *errors):
+    """A bench's main; a failed simulation or unreadable data prints no figure and exits 1."""
+    try:
+        main()
+    except (BenchError, m.MeasureError, KeyError, OSError, *errors) as e:
+        print(f"no figure: {type(e).__name__}: {e}")
+        sys.exit(1)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dalgem import measure as m  # noqa: E402
 from dalgem import model as md  # noqa: E402
 import post  # noqa: E402  live-bias guard, cutoff
-from command import BenchError, data, deck, env, ngspice  # noqa: E402
+from command import BenchError, data, deck, env, guarded, ngspice  # noqa: E402
 
 # --- conditions -----------------------------------------------------------------------------------
 TEMPS      = (-40, -15, 27, 55, 85)
@@ -144,8 +144,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, m.MeasureError, md.ModelError, KeyError, OSError) as e:
-        print(f"no figure: {type(e).__name__}: {e}")
-        sys.exit(1)
+    guarded(main, md.ModelError)

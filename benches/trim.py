@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from dalgem import measure as m  # noqa: E402
 from dalgem import trim as tr  # noqa: E402
 import post  # noqa: E402  live-bias guard, cutoff
-from command import BenchError, data, deck, ngspice  # noqa: E402
+from command import BenchError, data, deck, guarded, ngspice  # noqa: E402
 
 # --- conditions -----------------------------------------------------------------------------------
 AIM        = 5.00e6       # Hz, centre of the trimmed band
@@ -94,8 +94,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, m.MeasureError, tr.TrimError, KeyError, OSError) as e:
-        print(f"no figure: {type(e).__name__}: {e}")
-        sys.exit(1)
+    guarded(main, tr.TrimError)
