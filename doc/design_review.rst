@@ -271,8 +271,9 @@ run that covers it with the figure it gave.
      - switches sg13_lv_nmos w=32u l=0.13u ng=4: Ron about 22 Ω at typ and 28 Ω at ss, 1.08 V, −40 °C
        (ΔR/4 = 75 Ω); six on 0.95% of R at code 63 at typ, 1.2% at ss, 1.08 V, −40 °C, past the
        architecture's 1% budget, whose purpose (Ron's coefficient in the drift) the band row judges; the
-       MSB step printed on its own. An open switch leaks 24 nA at 70 mV at ff, 85 °C (5.3 nA at tt), not
-       the plan's 0.4 nA: about 0.3% of Iu shunting an open segment, inside the band figures
+       MSB step printed on its own. An open switch leaks 24 nA at 70 mV at ff, 85 °C (5.3 nA at tt; a
+       block deck while designing), not the plan's 0.4 nA: about 0.3% of Iu shunting an open segment,
+       inside the band figures
      - H trim: MSB step 1.46 to 1.59% at the corners, every step rising; core LVS matches the ng=4
        switches
    * - T5
