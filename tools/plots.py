@@ -207,8 +207,8 @@ LOADS_PF = np.linspace(0, 1.0, 51)   # added a side
 SWING_MV = np.linspace(20, 400, 77)  # mVpp differential
 
 
-def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+def bench_module(name="model"):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
@@ -282,8 +282,78 @@ def model_error(spec, source):
            "temperature (C)", "fc(model) / fc(transistors) - 1 (%)")
 
 
+# --- trim: the trim bench's code sweep and band at each corner ---------------------------------------
+def printed(path):
+    """A command bench's printed figures, name = value."""
+    if not path.is_file():
+        raise m.MeasureError(f"{path}: no such log")
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", path.read_text(), re.M)}
+
+
+def trim_log(spec, corner, codes):
+    """The corner's printed figures and its cutoff at each code, MHz."""
+    log = printed(spec / "trim" / corner / "command.log")
+    names = [f"fc_c{c:02d}_mhz" for c in range(codes)]
+    gone = [n for n in names + ["code", "target_mhz"] if n not in log]
+    if gone:
+        raise m.MeasureError(f"trim bench at {corner} printed no {', '.join(gone[:3])}")
+    return log, np.array([log[n] for n in names])
+
+
+def trim(spec, source):
+    tb = bench_module("trim")
+    codes = np.arange(tb.tr.CODES)
+    fig, a = panel()
+    for n, c in enumerate(CORNERS):
+        log, fc = trim_log(spec, c, len(codes))
+        k = int(log["code"])
+        a.plot(codes, fc, ".-", color=f"C{n}", ms=3, lw=0.8,
+               label=f"{c}: code {k}, {fc[k]:.3f} MHz")
+        a.plot(k, fc[k], "o", color=f"C{n}", mfc="none", ms=8)
+    target = log["target_mhz"]
+    a.axhline(target, color="C3", ls="--", lw=0.8, label=f"target {target:.3f} MHz")
+    a.axvline(tb.tr.RESET, color="grey", ls=":", lw=0.8)
+    a.set_xlim(0, codes[-1])
+    a.set_xticks(range(0, tb.tr.CODES + 1, 8))
+    finish(fig, a, "trim",
+           f"Cutoff against trim code, {tb.TRIM_T} C, {tb.TRIM_V:g} V, trim bench ({source})",
+           f"trim code (reset {tb.tr.RESET} dotted; circles: searched)", "fc (MHz)",
+           loc="upper left")
+
+
+def trim_band(spec, source):
+    tb = bench_module("trim")
+    lim = float(spec_row("trim_band")["max"])
+    aim = tb.AIM / 1e6
+    fig, axes = plt.subplots(2, 2, figsize=(5.5, 4.6), sharex=True, sharey=True)
+    for a, c in zip(axes.flat, CORNERS):
+        log, _ = trim_log(spec, c, tb.tr.CODES)
+        every = []
+        for n, v in enumerate(tb.SUPPLIES):
+            fc = []
+            for t in tb.TEMPS:
+                d = m.read_wrdata(spec / "trim" / c / f"t{t + 40:03d}_v{round(v * 100)}_ac.txt")
+                fc.append(m.f3db(d["frequency"], d["h"]) / 1e6)
+            every += fc
+            a.plot(tb.TEMPS, fc, "o-", color=f"C{n}", ms=3, lw=0.9, label=f"{v:.2f} V")
+        lo, hi = (min(every) / aim - 1) * 100, (max(every) / aim - 1) * 100
+        a.axhspan(aim * (1 - lim / 100), aim * (1 + lim / 100), color="green", alpha=0.08,
+                  label=f"{aim:.2f} MHz +/- {lim:g}%")
+        a.axhline(aim, color="grey", lw=0.5)
+        a.set_title(f"{c}, code {int(log['code'])}: {lo:+.2f} to {hi:+.2f}%", fontsize=8)
+        a.grid(True, lw=0.3)
+    a.set_ylim(aim * (1 - 1.3 * lim / 100), aim * (1 + 1.3 * lim / 100))
+    for a in axes[1]:
+        a.set_xlabel("temperature (C)")
+    for a in axes[:, 0]:
+        a.set_ylabel("fc (MHz)")
+    axes[0, 0].legend(fontsize=7, loc="lower left", ncol=2, handlelength=1.2, columnspacing=0.8)
+    fig.suptitle(f"Trimmed cutoff at the searched code, trim bench ({source})", fontsize=10)
+    save(fig, "trim_band")
+
+
 PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load, hd3_swing,
-                                 model_error)}
+                                 model_error, trim, trim_band)}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")

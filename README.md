@@ -119,7 +119,8 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 - The trim rows are the project's own (the architecture's "Trimmed cutoff"): error from the target
   at most 0.33% at the corners and 0.59% over 30 mismatch samples at typ (limit 1.5%); steps at most
   2.03% at the corners and 2.11% over the samples (limit 2.5%), none falling; the end codes reach at
-  least 9.3% beyond the target on each side (limit 7%).
+  least 9.3% beyond the target on each side (limit 7%). Over the 30 samples the trimmed band stays
+  within 3.33% of 5.00 MHz but in sample 28, which reaches 4.73% (stretch row `trim_band_mismatch`).
 - HD3 keeps 5.4 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.6 dB
   ("Dalgem design failures", note 15).
 - `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift` and the trim rows are the
@@ -252,5 +253,7 @@ The folders hold the following.
 `trim_route_violations`, `trim_slack_slow`, `trim_slack_fast`): the register is the next issue, so their
 benches do not exist yet. Every other row is met at the four corners and every planted fault is caught
 (run H). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
-spread, which the trim closes) and the architecture's HD3 target of −46 dBc at slow_cold (a target, not
-a limit). The crossings (run X) were not run again on the trimmed core.
+spread, which the trim closes), the stretch row `trim_band_mismatch` (one of 30 mismatch samples at
+typ keeps 4.73% of trimmed band where the corners' row allows 4%; "Dalgem design failures", note 31)
+and the architecture's HD3 target of −46 dBc at slow_cold (a target, not a limit). The crossings (run
+X) were not run again on the trimmed core.

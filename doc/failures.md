@@ -143,6 +143,14 @@ core's schematic, unless run H is named.
     only R's fixed part (60% of R at the reset code) went to rhigh: drift 6.07% at slow_cold and at
     most 4.45% elsewhere (run G). Fix: the fault draws R wholly in rhigh, each unit strip too
     (w=1u l=0.70u): 10 to 11% at every corner.
+31. **The trimmed band reaches 4.73% in one of 30 mismatch samples at typ (open).** Sample 28, whose
+    untrimmed cutoff lies 8.2% high, is trimmed to code 25 and then runs from −3.50% (85 °C, 1.08 V)
+    to +4.73% (−40 °C, 1.32 V) of 5.00 MHz; the other 29 stay within 3.33% (run H). Cause, as far as
+    the run shows: the samples whose untrimmed cutoff lies highest spread most over temperature
+    (samples 28, 27 and 21: +8.2%, +4.1% and +2.5% untrimmed, 8.2%, 6.4% and 5.5% spread), so the
+    mismatch that moves the cutoff also moves its slope, which a trim at 27 °C cannot take out; the
+    devices that carry it were not isolated. Not fixed: the project's band row is judged at the
+    corners, and the stretch row `trim_band_mismatch` reports the samples.
 
 ## 8. Core layout with the trim
 
