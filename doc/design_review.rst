@@ -73,6 +73,15 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        trim-register rows on ``signoff/pending``; faults ``mirror_image`` (9.71 MHz), ``rhigh_only``
        (drift 10.19 to 10.81%) and ``rhigh_only_model`` (10.20 to 10.79%) caught; results table equal
        to G's
+   * - I
+     - a clean clone of commit a8a3944 beside the specification's folder: ``make layout``,
+       ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
+     - the same verdicts as H; every figure, both results tables and every fault's figure equal to
+       H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
+   * - X2
+     - ``make crossings`` in H's clone: ``tools/crossings.toml``, circuits of commit b33e5d3
+     - nine crossings, every binding row met; the project's ``vcm_window_3sigma`` missed at ss with
+       res/cap bcs (−7.5 mV), where its 30 samples run at that crossing (section 4)
    * - B2
      - ``signoff sim signoff/dalgem.toml budget`` at the four corners, H's clone
      - supply current by block (README, section 5)
@@ -286,11 +295,35 @@ run that covers it with the figure it gave.
 4. Crossings
 ============
 
-The table below gives the crossings between the locked corners, each at 1.08 V (run X). fc, DC gain and
-window come from 1.08 V; drift, HD3, phase margin and start-up are the worst of 1.08, 1.2 and 1.32 V;
-the window and drift benches sweep −40 and 85 °C themselves, so a hot and a cold crossing of one process
-share them. cutoff binds at typical only and is not counted as a miss. The table is printed by
-``tools/crossings_table.py``.
+The first table gives the crossings between the locked corners on the present circuits, each at 1.08 V
+(run X2); the second gives them on the first drawn core, before the trim and the flat VCM (run X). fc,
+DC gain and window come from 1.08 V; drift, HD3, phase margin and start-up are the worst of 1.08, 1.2
+and 1.32 V; the window and drift benches sweep −40 and 85 °C themselves, so a hot and a cold crossing of
+one process share them. cutoff binds at typical only and is not counted as a miss. Both tables are
+printed by ``tools/crossings_table.py``.
+
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  =================
+crossing                DC gain dB  fc MHz  drift %  HD3 dBc  CM PM deg  window mV  window 3s mV  start-up %  rows missed
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  =================
+ff, res/cap bcs, 85 C   -0.51       6.16    1.70     -61.7    60.3       50.5       29.4          1.1e-06     none
+ss, res/cap bcs, -40 C  -0.41       6.17    1.77     -50.8    62.2       35.9       -7.5          1.4e-06     vcm_window_3sigma
+ss, res/cap wcs, 85 C   -0.47       4.01    0.45     -57.0    67.7       86.7       64.3          3.8e-06     none
+ff, res/cap wcs, -40 C  -0.41       4.13    0.89     -44.8    66.2       32.5       10.9          2.4e-05     none
+ff, res/cap wcs, 85 C   -0.49       4.08    0.89     -56.4    66.6       32.5       10.9          2.1e-06     none
+sf, 85 C                -0.49       4.92    0.91     -59.2    64.8       82.3       61.5          1.2e-06     none
+sf, -40 C               -0.41       4.98    0.91     -47.6    64.8       82.3       61.5          1.7e-06     none
+fs, 85 C                -0.48       4.92    1.04     -58.8    64.3       52.9       31.1          1.0e-06     none
+fs, -40 C               -0.40       5.00    1.04     -47.2    64.4       52.9       31.1          3.8e-06     none
+======================  ==========  ======  =======  =======  =========  =========  ============  ==========  =================
+
+No block stopped working and no binding row missed at a crossing in run X2. The project's 3σ window row
+binds at typical (45.4 mV in run H); at ss with res/cap bcs, where the crossing draws its 30 samples,
+it reads −7.5 mV (5.5 mV in run X). The flat VCM moved that process's window onto its loads: vcm_gen's
+diode adds a second NMOS threshold to VCM, so at slow process VCM sits high ("Dalgem design failures",
+note 32). The drift at every crossing fell (at most 1.77%, was 2.10%), and so did the spread of VCM
+over temperature.
+
+Run X, first drawn core (commit 5ebe8fe):
 
 ======================  ==========  ======  =======  =======  =========  =========  ============  ==========  ===========
 crossing                DC gain dB  fc MHz  drift %  HD3 dBc  CM PM deg  window mV  window 3s mV  start-up %  rows missed

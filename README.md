@@ -55,13 +55,15 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run H of "Dalgem
-design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit b33e5d3,
-2026-12-25, this machine's 8 cores, 3 min 6 s for the spec check. It is printed by
-`tools/results_table.py` from that run's `spec/values.csv` (`make table`). Where a row runs at several
+The table below gives each row's figure at each corner, as `signoff` judged it in run I of "Dalgem
+design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit a8a3944,
+2026-12-25, this machine's 8 cores, 3 min 34 s. It is printed by `tools/results_table.py` from that
+run's `spec/values.csv` (`make table`). Every figure equals run H's (commit b33e5d3, the same
+circuits and benches), which the rest of this README cites; run I adds the stretch row
+`trim_band_mismatch`. Where a row runs at several
 supplies, temperatures or mismatch samples at a corner, the worst is shown with the number of runs.
 Each figure is tagged **x** (simulated with the bias core `cgm_ref` extracted from its layout, the rest
-schematic) or **s** (all schematic); in run H every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
+schematic) or **s** (all schematic); in run I every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
 slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss,
 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
 run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
@@ -92,6 +94,7 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 | trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
 | trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
+| trim_band_mismatch | max 4 (stretch) | % | 4.73 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_step | max 2.5 | % | 1.946 x | 1.86 x | 2.028 x | 1.859 x |
 | trim_step_mismatch | max 2.5 | % | 2.11 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
@@ -125,9 +128,10 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
   ("Dalgem design failures", note 15).
 - `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift` and the trim rows are the
   project's own rows, not the specification's.
-- The nine crossings between the locked corners (run X, outside CI, on commit 5ebe8fe) met every
-  binding row; their table is in "Dalgem design review", section 4. They were not run again on the
-  trimmed core or on the present vcm_gen.
+- The nine crossings between the locked corners (run X2, outside CI, in run H's clone) met every
+  binding row; the project's 3σ window row, which binds at typical, reads −7.5 mV where a crossing
+  draws its samples at ss with res/cap bcs ("Dalgem design failures", note 32). Their table is in
+  "Dalgem design review", section 4.
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
 model beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`,
@@ -255,5 +259,5 @@ benches do not exist yet. Every other row is met at the four corners and every p
 (run H). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
 spread, which the trim closes), the stretch row `trim_band_mismatch` (one of 30 mismatch samples at
 typ keeps 4.73% of trimmed band where the corners' row allows 4%; "Dalgem design failures", note 31)
-and the architecture's HD3 target of −46 dBc at slow_cold (a target, not a limit). The crossings (run
-X) were not run again on the trimmed core.
+the architecture's HD3 target of −46 dBc at slow_cold (a target, not a limit), and the 3σ window at
+the ss, res/cap bcs crossing (−7.5 mV in run X2, outside the row's typical corner; note 32).

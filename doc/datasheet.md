@@ -124,8 +124,9 @@ Every figure holds under the conditions in the table below.
 
 ### 5.1 Binding rows at each corner
 
-The table below gives each row's figure at each corner in run H, printed by `tools/results_table.py`
-from that run's `spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or
+The table below gives each row's figure at each corner in run I, printed by `tools/results_table.py`
+from that run's `spec/values.csv` (`make table`): a clean clone of commit a8a3944, where every figure
+equals run H's and the stretch row `trim_band_mismatch` is added. Where a row runs at several supplies, temperatures or
 mismatch samples at a corner, the worst is shown with the number of runs. Tag x: simulated with the
 bias core extracted from its layout (capacitance only), the other blocks schematic. Corners: typ = tt,
 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs;
@@ -161,6 +162,7 @@ project's own rows, the rest the specification's.
 | trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
 | trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
+| trim_band_mismatch | max 4 (stretch) | % | 4.73 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_step | max 2.5 | % | 1.946 x | 1.86 x | 2.028 x | 1.859 x |
 | trim_step_mismatch | max 2.5 | % | 2.11 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
@@ -426,4 +428,7 @@ is met at the four corners and every planted fault is caught. Reported and not m
 - the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit): −45.41 dBc;
 - the stretch row `trim_band_mismatch`, the trimmed band over the mismatch samples: one of 30 samples
   at typ, at its searched code, reaches 4.73% from 5.00 MHz (section 6.3; "Dalgem design failures",
-  note 31).
+  note 31);
+- the project's 3σ window row outside its typical corner: at the crossing of slow process with
+  res/cap bcs, where run X2 of "Dalgem design review" draws the 30 samples, it reads −7.5 mV, the loads
+  binding hot ("Dalgem design failures", note 32).
