@@ -213,18 +213,19 @@ PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG1
 module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNG), GNU make, and Python 3.11
 with numpy, pytest and gdstk (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
-Run the tests (the command CI runs): the pytest cases of the measurement module, the model and the
-layout rules, the layout and its two kit rules, the core's sign-off, the filter's sign-off (the model
-bench and the planted faults included), and the list of open items:
+Run the tests (the command CI runs): the pytest cases of the measurement module, the model, the trim
+search and the layout rules, the layout and its two kit rules, the core's sign-off, the filter's
+sign-off (the model and trim benches and the planted faults included), and the list of open items:
 
     make test
 
 `.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
 ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit d2d4a00 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 84 s wall (`make test` 82 s); 97 pytest cases passed, both lock
-checks passed, `cgm_ref` and the filter each gave SIGNOFF PASS with every planted fault caught, and
-the filter's results and model tables equal run D's.
+clone of commit 1f437d2 beside the specification's folder, with an empty HOME, 2026-12-25, on this
+machine's 8 cores: `.ci/run` took 236 s wall (`make test` 234 s, of which the filter's spec check 178 s);
+119 pytest cases passed, the rules PASS, both lock checks passed, `cgm_ref` gave SIGNOFF PASS and the
+filter SIGNOFF OPEN with only the five trim-register rows open, every planted fault caught, and the
+filter's results and model tables equal run I's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`,
 `make png`, `make case1`.
