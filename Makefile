@@ -4,7 +4,8 @@
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
 CROSS      := tools/crossings.toml
-BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget
+BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget trimload \
+              trim_logic trim_flow
 CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_hot \
               x_sf_hot x_sf_cold x_fs_hot x_fs_cold
 PYTHON     ?= python3
@@ -12,7 +13,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
 export PYTHON_EXE
 
-.PHONY: test unit layout rules signoff pending typ bench clean table plots png case1 crossings
+.PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
+.PHONY: crossings
 
 # --- the README's test command -----------------------------------------------------------------------
 test: unit rules signoff pending
@@ -28,8 +30,20 @@ layout:
 rules: layout
 	$(PYTHON_EXE) layout/rules.py $(GDS)
 
-# --- sign-off: the drawn core, then the filter with the core extracted --------------------------------
-signoff: layout
+# --- trim register: stock flow, slack, SPICE (build/logic, never committed) --------------------------
+TRIM_SP    := build/logic/dalgem_trim.sp
+TRIM_GDS   := build/logic/results/ihp-sg13g2/dalgem_trim/base/6_final.gds
+
+logic:
+	bash flow/logic.sh
+
+$(TRIM_SP):
+	bash flow/logic.sh
+
+$(TRIM_GDS): $(TRIM_SP)
+
+# --- sign-off: the drawn core, then the filter with the core extracted and the register built --------
+signoff: layout logic
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
@@ -38,16 +52,16 @@ pending:
 	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 
 # --- design runs -------------------------------------------------------------------------------------
-typ: layout
+typ: layout $(TRIM_SP)
 	signoff sim $(CONFIG) $(BENCHES) --corner typ --out build/typ
 	@cat build/typ/spec/table.md
 
-bench: layout
+bench: layout $(TRIM_SP)
 	signoff sim $(CONFIG) $(B) --corner $(or $(C),typ)
 
 # Crossings between the locked corners, outside CI; the review's table from their figures.
 # A missed row exits non-zero (cutoff always misses off typical), so the table judges each log.
-crossings: layout
+crossings: layout $(TRIM_SP)
 	@mkdir -p build/crossings
 	@for c in $(CROSSINGS); do \
 	  signoff sim $(CROSS) ac drift window cmfb startup hd3 --corner $$c --out build/crossings/$$c -j 3 \
@@ -67,6 +81,9 @@ plots:
 
 png: layout
 	$(PYTHON_EXE) layout/render.py $(GDS) doc/cgm_ref_layout.png
+
+logic-png: $(TRIM_GDS)
+	$(PYTHON_EXE) layout/render.py $(TRIM_GDS) doc/trim_layout.png 700 700
 
 # --- second review of the plan, case 1: the plan's vcm_gen against the project's ---------------------
 CASE1 := tests/cases/vcm_gen_case1

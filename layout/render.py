@@ -1,5 +1,5 @@
 # =============================================================================
-# render.py  --  writes doc/cgm_ref_layout.png from the built core
+# render.py  --  a built layout's GDS to a PNG (core, trim register)
 # =============================================================================
 import os
 import sys
@@ -29,8 +29,8 @@ LAYERS = [
     ("TopMetal1",126, 0, 0x404040,  1),
     ("MIM",       36, 0, 0x909090, 10),
 ]
-WIDTH  = 780    # pixels
-HEIGHT = 1300
+WIDTH  = int(sys.argv[3]) if len(sys.argv) > 3 else 780     # pixels
+HEIGHT = int(sys.argv[4]) if len(sys.argv) > 4 else 1300
 
 # -----------------------------------------------------------------------------
 # View
@@ -51,10 +51,12 @@ for name, layer, datatype, colour, dither in LAYERS:
     props.frame_color = colour
     props.dither_pattern = dither
     view.insert_layer(view.end_layers(), props)
-for layer in (8, 10, 30):     # port and probe labels
-    props = lay.LayerProperties()
-    props.source = f"{layer}/25@1"
+for layer, datatype in ((8, 25), (10, 25), (30, 25), (10, 2), (30, 2)):
+    props = lay.LayerProperties()  # top cell's labels and pins only
+    props.source = f"{layer}/{datatype}@1"
     props.frame_color = 0x000000
+    props.dither_pattern = 1
+    props.set_upper_hier_level(1, False)
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
