@@ -4,6 +4,7 @@
 .include cells/dalgem.sp
 .include benches/driver.sp
 .include benches/next_stage.sp
+.include benches/serial.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}
@@ -14,7 +15,8 @@ vin    vin   0  dc 0
 xs     vin   vcm  inp inn  driver
 xd     inp inn outp outn vcm  fb1 fb1g fb2 fb2g  t0 t1 t2 t3 t4 t5
 +      vdd vdd vdd vdd vdd  0  dalgem_open
-xt     t0 t1 t2 t3 t4 t5  vdd 0  trim_reset           ; reset code
+xc     0 0 0 0  sclk sdi sle rstn  serial_src          ; reset held, lines low
+xr     sclk sdi sle rstn sdo  t0 t1 t2 t3 t4 t5  vdd 0  dalgem_ctl   ; register, reset code
 xl     outp  outn  vcm xd.vbn xd.vbp  vddl 0  next_stage
 
 * --- Tian probes: driving side fb*, load side fb*g ------------------------------------------------

@@ -14,7 +14,8 @@ vddl   vddl  0  {vdd}                                 ; next stage's own
 vin    vin   0  dc 0 ac 1 sin(0 {ain} 1meg)
 
 * --- analysis -------------------------------------------------------------------------------------
-.option method=gear reltol=1e-5
+* KLU: with the register's cells in the deck, SPARSE factored hd3 at slow_cold 55 times slower.
+.option method=gear reltol=1e-5 klu
 .control
 set num_threads=1
 set wr_vecnames

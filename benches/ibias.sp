@@ -13,7 +13,8 @@ vddl   vddl  0  pwl(0 0 1u {vdd} 20u {vdd} 26u 1.2 30u 1.2 42u 1.08 46u 1.08 70u
 vin    vin   0  dc 0
 
 * --- analysis -------------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* KLU: with the register's cells in the deck, SPARSE factored hd3 at slow_cold 55 times slower.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_vecnames

@@ -4,6 +4,7 @@
 * The model bench puts the corner's header and cells above this deck and fills each marked value
 * from the whole filter's operating point at the same temperature (F10).
 .include cells/dalgem.sp
+.include cells/trim_reset.sp
 .include benches/next_stage.sp
 
 * --- supplies and node CMs ------------------------------------------------------------------------

@@ -156,10 +156,10 @@ def noise():
 
 
 # --- power, bias current, budget ------------------------------------------------------------------
-def settled(d, start=30e-6):
+def settled(d, start=30e-6, stop=None):
     """Settled window, live at its end."""
     t = d["time"]
-    sel = t >= start
+    sel = (t >= start) & (t <= (t[-1] if stop is None else stop))
     if np.count_nonzero(sel) < 10:
         raise m.MeasureError("too few points in the settled window")
     check_live(d["imon"][sel][-1], d["vsu"][sel][-1], "end of record", "iref_end_ua")
@@ -194,14 +194,17 @@ def ibias():
 
 def budget():
     d = data("budget.txt")
-    sel = settled(d)
+    sel = settled(d, 30e-6, 50e-6)                      # RSTN low
     total = 0.0
-    for block in ("core", "bias", "vcm", "cmfb1", "cmfb2"):
+    for block in ("core", "bias", "vcm", "cmfb1", "cmfb2", "reg"):
         i = mean(d, f"i_{block}", sel)
         figure(f"i_{block}_ua", i * 1e6)
         total += i
     figure("i_total_ua", total * 1e6)
     figure("i_load_ua", mean(d, "i_load", sel) * 1e6)  # next stage, not in the total
+    high = settled(d, 55e-6)                            # RSTN released
+    figure("i_reg_rstn_high_ua", mean(d, "i_reg", high) * 1e6)
+    figure("i_rstn_high_ua", mean(d, "i_rstn", high) * 1e6)  # into the pin: the pull-down
 
 
 # --- common-mode loops ----------------------------------------------------------------------------
@@ -290,9 +293,72 @@ def window():
     figure("vcm_margin_mv", min(min(lo_m), min(hi_m)) * 1e3)
 
 
+# --- word loaded through the serial port ----------------------------------------------------------
+RESET_CODE = 0b100000
+F_SINE     = 5e6          # Hz, trimload.sp's input
+T_RESET    = (4e-6, 6e-6)     # s, reset code: 3 us after the ramp, before SCLK
+T_WORD     = (12e-6, 14e-6)   # s, the word latched at 6.6 us
+CODE_RAIL  = 0.1          # of the supply: a TRIM net nearer mid-rail is undecided
+
+
+def deck_word(deck="run.sp"):
+    """The word w5..w0 of the deck's .param line."""
+    bits = {}
+    for line in (RUN / deck).read_text().splitlines():
+        if line.lower().startswith(".param") and "w5=" in line.lower():
+            for item in line.split()[1:]:
+                k, _, v = item.partition("=")
+                bits[k.lower()] = int(v)
+    if sorted(bits) != [f"w{k}" for k in range(6)] or set(bits.values()) - {0, 1}:
+        raise m.MeasureError(f"{deck}: no .param w5 .. w0 of 0 or 1")
+    return sum(bits[f"w{k}"] << k for k in range(6))
+
+
+def code_at(d, when):
+    """TRIM5..0 read from the nets at one instant."""
+    vdd = _at(d["time"], d["vsup"], when)
+    code = 0
+    for k in range(6):
+        v = _at(d["time"], d[f"t{k}"], when)
+        if CODE_RAIL * vdd < v < (1 - CODE_RAIL) * vdd:
+            raise m.MeasureError(f"TRIM{k} at {v:.3f} V of {vdd:.3f} V at {when * 1e6:g} us: undecided")
+        code |= (v > vdd / 2) << k
+    return code
+
+
+def amplitude(d, name, window):
+    """Peak of the F_SINE component over whole periods, 1 ns grid."""
+    dt = 1e-9
+    t = window[0] + dt * np.arange(round((window[1] - window[0]) / dt))
+    return float(m.harmonics(t, np.interp(t, d["time"], d[name]), F_SINE, 1)[0])
+
+
+def trimload():
+    d = data("trimload.txt")
+    t = d["time"]
+    sel = (t >= T_WORD[0]) & (t <= T_WORD[1])
+    if np.count_nonzero(sel) < 10:
+        raise m.MeasureError("too few points in the word's window")
+    iu = check_live(mean(d, "imon", sel), d["vsu"][sel][-1], "loaded filter", "iu_word_ua")
+    iu_static = check_live(mean(d, "imona", sel), d["vsua"][sel][-1], "static filter", "iu_static_ua")
+    word = deck_word()
+    reset, code = code_at(d, T_RESET[1]), code_at(d, T_WORD[1])
+    figure("word", word)
+    figure("code_reset", reset)
+    figure("code", code)
+    figure("code_errors", bin(reset ^ RESET_CODE).count("1") + bin(code ^ word).count("1"))
+    figure("iu_dev_pct", abs(iu / iu_static - 1) * 100)
+    gain = {}
+    for tag, name, window in (("reset", "vout", T_RESET), ("word", "vout", T_WORD),
+                              ("static", "vouta", T_WORD)):
+        gain[tag] = 20 * np.log10(amplitude(d, name, window) / amplitude(d, "vind", window))
+        figure(f"gain_{tag}_db", gain[tag])
+    figure("moved_db", gain["word"] - gain["reset"])
+
+
 # --- entry ----------------------------------------------------------------------------------------
 BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window, budget)}
+                                   window, budget, trimload)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -12,7 +12,8 @@ vddl   vddl  0  pwl(0 0 1u {vdd})                     ; next stage's own: not co
 vin    vin   0  dc 0                                  ; quiet, at VCM
 
 * --- analysis -------------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* KLU: with the register's cells in the deck, SPARSE factored hd3 at slow_cold 55 times slower.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_vecnames

@@ -17,7 +17,8 @@ vin    vin   0  dc 0
 ikick  0     xd.xo.xbias.n1  pulse(0 {ikick} 2u 10n 10n 0.5u 1) ; 20 uA, third run only
 
 * --- analysis -------------------------------------------------------------------------------------
-.option method=gear reltol=1e-4
+* KLU: with the register's cells in the deck, SPARSE factored hd3 at slow_cold 55 times slower.
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_vecnames
@@ -39,7 +40,9 @@ wrdata ramp100us.txt imon vsu
 alterparam tramp=1u
 alterparam ikick=20u
 reset
-tran 10n 203u 0 100n uic
+* 50 ns steps at most: at 100 ns this run stopped on a too-small step 0.37 us into the ramp at
+* slow_cold, 1.2 V, with the register's cells in the deck (SPARSE or KLU alike), not without them.
+tran 10n 203u 0 50n uic
 let imon = -i(vmon)
 let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata kicked.txt imon vsu

@@ -5,7 +5,7 @@
 *   sC1*v1   = gm1*vin - gm3*vout - (gm4 + G1)*v1
 *   sC2*vout = gm2*v1  - G2*vout
 * Leaf cells come from sign-off; benches .include this file.
-.include cells/trim_reset.sp
+.include build/logic/dalgem_trim.sp
 
 *--- wire loads (estimated, nets not drawn) ----------------------------------------------------------
 * Metal3 over the cells, 0.183 fF/um: the kit's LibreLane configuration, "Used for parasitics
@@ -13,7 +13,7 @@
 * row gm1 gm4 gm3 cmfb1 | gm2 cmfb2, cgm_ref and vcm_gen in a bottom band; inputs left, outputs right.
 .param cw3 = 0.183f
 
-*--- dalgem_core: biquad, CM control nets open ------------------------------------------------------
+*--- dalgem_core: biquad, CM control nets open -------------------------------------------------------
 .subckt dalgem_core INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS
 *     in+   in-   out+  out-  vcmfb   bias      supply
 xgm1  INP   INN   V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; input -> v1
@@ -39,7 +39,7 @@ cwvbn   VBN     VSS  {240*cw3}   ; 240 um, spine and seven drops
 cwvbp   VBP     VSS  {200*cw3}   ; 200 um, spine and four drops
 .ends dalgem_core
 
-*--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ---------------
+*--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ----------------
 * FBn is the cmfb output, FBnG the load gates: benches break a CM loop between them or meter a block.
 .subckt dalgem_open INP INN OUTP OUTN VCM FB1 FB1G FB2 FB2G T0 T1 T2 T3 T4 T5
 +                   VDDC VDDB VDDV VDD1 VDD2 VSS
@@ -59,10 +59,18 @@ xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  TRIM0 TRIM1 TRIM2 TR
 +   VDD VDD VDD VDD VDD  VSS  dalgem_open
 .ends dalgem_analog
 
-*--- dalgem: the analog top at the reset code ------------------------------------------------------
-.subckt dalgem INP INN OUTP OUTN VCM VDD VSS
+*--- dalgem_ctl: trim register and RSTN pull-down ----------------------------------------------------
+* dalgem_trim is the routed register as the kit's stdcells, written into build/ by make logic.
+.subckt dalgem_ctl SCLK SDI SLE RSTN SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS
+xreg  SCLK SDI SLE RSTN SDO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VDD VSS  dalgem_trim
+*     d     g     s     b     model         w        l
+xpd   RSTN  VDD   VSS   VSS   sg13_lv_nmos  w=0.15u  l=40u    ; weak pull-down, 0.6 uA at 1.2 V typ
+.ends dalgem_ctl
+
+*--- dalgem: the filter with its trim register -------------------------------------------------------
+.subckt dalgem INP INN OUTP OUTN VCM SCLK SDI SLE RSTN SDO VDD VSS
 *   in        out        vcm  cmfb1 loop     cmfb2 loop     trim code          supplies
 xo  INP INN   OUTP OUTN  VCM  VCMFB1 VCMFB1  VCMFB2 VCMFB2  T0 T1 T2 T3 T4 T5
 +   VDD VDD VDD VDD VDD  VSS  dalgem_open
-xt  T0 T1 T2 T3 T4 T5  VDD VSS  trim_reset                              ; tie cells, code 100000
+xc  SCLK SDI SLE RSTN SDO  T0 T1 T2 T3 T4 T5  VDD VSS  dalgem_ctl       ; reset code 100000
 .ends dalgem

@@ -5,7 +5,8 @@
 # python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the
 # limits, or with --model the model bench's printed figures.
 # Worst figure at a corner over its supplies, temperatures and samples.
-# Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic.
+# Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic;
+# l: logic, a bench with no corners that simulates no circuit (the register's RTL, the flow's reports).
 # The run's values.csv says "schematic" for both, since the top cell has no layout of its own.
 import csv
 import sys
@@ -41,15 +42,22 @@ def worst(r, v):
 
 
 # --- table -------------------------------------------------------------------------------------------
+def logic_benches():
+    benches = tomllib.loads(Path(LIMITS[1]).read_text()).get("bench", [])
+    return {b["name"] for b in benches if "no_corners" in b}
+
+
 def main(folder):
     rows = limits()
     core = Path(folder) / "netlists" / "cgm_ref.spice"
     tag = "x" if core.exists() and "extracted" in core.read_text().splitlines()[0] else "s"
+    logic = logic_benches()
     got = {}
     with open(Path(folder) / "spec" / "values.csv", newline="") as fh:
         for rec in csv.DictReader(fh):
             corner = rec["where"].split()[0]
-            got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), tag))
+            t = "l" if rows[rec["row"]]["figure"].split(".")[0] in logic else tag
+            got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), t))
     print("| row | limit | unit | " + " | ".join(CORNERS) + " |")
     print("|---|---|---|" + "---|" * len(CORNERS))
     for name, r in rows.items():

@@ -171,3 +171,29 @@ core's schematic, unless run H is named.
 30. **TRIM labels unreadable in the core's PNG.** Cause: six labels stacked 0.6 µm apart at the right
     edge, and KLayout's headless bitmap font ignores rotation. Fix: each label over its own switch, the
     TRIM straps in alternating order so neighbouring labels stand at least 1.2 µm apart, a taller image.
+
+## 9. Trim register and the whole circuit with its logic
+
+33. **Every transient deck slowed down once the register was in it: hd3 at slow_cold went from 12 s to
+    over 5 minutes a supply, and the whole spec check from 178 s to 639 s.** Cause: the register's 44 cells
+    hold 624 transistors, against about 110 device lines of the filter and its load; in that hd3 run the
+    device load time rose from 9.4 s to 89 s, and ngspice's default solver (SPARSE) spent 150 s
+    factoring the matrix, against 0.9 s without the register. Fix: the transient
+    decks (hd3, startup, power, ibias, trimload, budget) use KLU: the same hd3 figures to the printed
+    digit, the factoring 55 times faster. The noise decks keep SPARSE, since KLU breaks `.noise`.
+34. **The start-up bench's kicked run stopped on "timestep too small" at slow_cold, 1.2 V.** It stopped
+    0.37 µs into the 1 µs ramp, naming the driver's node, with SPARSE and with KLU alike. With the
+    register's cells replaced by fixed levels the same deck ran through. The first two runs of the
+    bench, with the same ramp at 20 ns and 50 ns steps at most, ran through. Fix: the kicked run's step
+    limit from 100 ns to 50 ns, as its 100 µs run; it then runs through with either solver (57 s with
+    KLU). The cause inside the step control was not isolated.
+35. **The reset test read every output as X in Icarus with RSTN low from the start.** Cause: the RTL's
+    asynchronous reset acts on RSTN's falling edge, as synthesis reads it; a declaration's initial value
+    or a continuous assignment of 0 makes no edge at time 0. Fix: the reset test drives RSTN to 0 in an
+    `initial` block (an X to 0 edge, as a driver gives); the transistor decks hold RSTN low from their
+    source and read the reset code from the TRIM nets (bench `trimload`).
+36. **The routed register's pin labels piled up in its PNG.** Cause: the flow's random pin placement put
+    the serial pins and the TRIM pins side by side. Fix: `flow/pins.tcl`, serial pins on the west edge
+    towards the pads, TRIM in order on the south edge towards `cgm_ref`, 12 µm apart.
+37. **The flow moved the register's core with a warning.** Cause: the first core corner was off the
+    site grid (0.48 × 3.78 µm). Fix: the core at 20.16, 22.68 to 120.00, 117.18 µm, 208 sites by 25 rows.
