@@ -9,11 +9,13 @@ This document holds every finding of the reviews of Dalgem and what covers it he
 "Dalgem design review of the first plan", case 1 of the second review of the plan, F1 to F8 of "Review
 of the first cut" and F9 to F13 of "Review of the plan for the drawn core, the faults and the model".
 Design failures met while building, each with its cause and fix, are kept in "Dalgem design failures".
-The fifth review, "Review of the plan for the trimmed cutoff", adds T1 to T5; T1 to T3 and T5 are
-covered here, and T4 (the register's netlist built from its source) comes with the register. After the
+The fifth review, "Review of the plan for the trimmed cutoff", adds T1 to T5 and its minor notes; all
+are covered here, T4 and the notes on the register since the register landed (run J). After the
 trimmed R, vcm_gen's margin and R's rhigh share changed ("Dalgem design failures", notes 24 and 25), so
 run H repeats every row's run on the present circuit; the rows below name the run that covered each
-finding when it was closed, and H's figure where the change moved it.
+finding when it was closed, and H's figure where the change moved it. Run J adds the register to every
+whole-circuit deck; every figure that H and J share is equal to four digits but those that section 2
+names under J.
 
 
 2. Runs
@@ -78,6 +80,22 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
      - the same verdicts as H; every figure, both results tables and every fault's figure equal to
        H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
+   * - J
+     - a clean clone of commit 9b3b3c7 beside the specification's folder: ``make layout``,
+       ``make logic`` (the register through the stock flow, 41 s on 2 cores), pytest, ``make rules``,
+       ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (15 min 13 s in all;
+       the filter's spec check 502 s, its faults 333 s)
+     - 145 pytest cases passed; rules PASS as H; core SIGNOFF PASS as H; filter SIGNOFF PASS: every row
+       met at the four corners, the register's five locked rows and the ``trimload`` rows included,
+       ``signoff/pending`` empty; faults as H, and ``trim_lsb_first`` caught by the logic bench (19647
+       disagreements) and by ``trimload_code`` (010110 read as 011010 at every corner); every figure
+       equal to H's to four digits but the start-up errors (below 0.0001% in both), the window's
+       mismatch rows at typ (55.15 and 45.34 mV, H 54.92 and 45.41 mV) and the drift at slow_cold
+       (0.451%, H 0.4511%)
+   * - B3
+     - ``signoff sim signoff/dalgem.toml budget`` at the four corners, J's clone
+     - supply current by block with the register on its own source, RSTN low and released, and the
+       current into RSTN (README, section 5; datasheet, section 10.4)
    * - X2
      - ``make crossings`` in H's clone: ``tools/crossings.toml``, circuits of commit b33e5d3
      - nine crossings, every binding row met; the project's ``vcm_window_3sigma`` missed at ss with
@@ -285,6 +303,33 @@ run that covers it with the figure it gave.
        inside the band figures
      - H trim: MSB step 1.46 to 1.59% at the corners, every step rising; core LVS matches the ng=4
        switches
+   * - T4
+     - a committed transistor netlist of the register drifts from its RTL, so the decks sign off old
+       gates and the RTL fault never reaches them
+     - serious
+     - ``make logic`` (``flow/logic.sh``) runs the stock flow from the RTL into ``build/logic/`` and
+       writes the register's SPICE subcircuit from that run's routed netlist (``flow/spice.py``);
+       ``cells/dalgem.sp`` includes the built file; nothing generated is committed; ``trim_flow`` reads
+       the same run's reports; ``make test`` runs ``make logic`` before sign-off; the logic fault has
+       ``build = "make logic"`` and a second entry on ``trimload_code``
+     - J: fault ``trim_lsb_first`` caught by ``trim_logic_failures`` (19647) and, through the rebuilt
+       gates, by ``trimload_code`` at every corner; ``git ls-files build`` empty
+   * - T-minor
+     - SDO on the rising edge leaves no hold between two filters on one line; floating RSTN, SCLK, SDI
+       and SLE make the operating point singular; the register's latches after a failed ``op``; the
+       CPU time of the register in every deck
+     - moderate
+     - SDO launched on SCLK falling; RSTN's pull-down (sg13_lv_nmos w=0.15 µm l=40 µm, gate at VDD);
+       every whole-circuit deck holds RSTN low and SCLK, SDI and SLE low through 1 kΩ
+       (``benches/serial.sp``, ``benches/fixture.sp``, the cmfb and budget benches); the word is loaded
+       only in a transient (``trimload``, from a ramp with ``uic``); the transient decks on KLU
+       ("Dalgem design failures", note 33)
+     - J: the logic bench checks SDO after both edges with two registers chained, 0 failures; SDO
+       leaves 0.296 to 0.805 ns after SCLK falling, 50 ns before the next filter samples it, whose SDI
+       hold is at most 0.043 ns (datasheet, section 10.2); every locked
+       row met with the register in the deck; CPU: spec check 502 s against the plan's 4 to 5 min,
+       ``trimload`` 60 to 65 s a corner against about 2 min, the flow 41 s against about 3 min; the
+       whole run 15 min 13 s against the plan's 12 to 16 min
    * - T5
      - the model would read the trim bench's result
      - moderate

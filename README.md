@@ -5,10 +5,13 @@ low-pass filter with a 5 MHz cutoff, on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08
 85 °C). A constant-gm (beta-multiplier) reference biases every transconductor at the current density of
 its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature.
 R carries a 6-bit trim: the reset code 100000 holds the untrimmed nominal, and a production trim at
-27 °C and 1.2 V puts the cutoff within 0.33% of its target at every corner. The bias core `cgm_ref`,
-trim segments and switches included, is drawn and signed off with its wiring extracted; the rest of the
-filter is schematic transistors with an estimated wire capacitance on each net. A Python model, fed
-from block runs at each corner, predicts the cutoff within 0.12% of the transistors.
+27 °C and 1.2 V puts the cutoff within 0.33% of its target at every corner. The trim word is loaded
+through a serial register, `dalgem_trim`, the filter's first logic: SystemVerilog taken through the
+kit's stock OpenROAD flow and simulated in every whole-circuit deck as the kit's stdcell transistors.
+The bias core `cgm_ref`, trim segments and switches included, is drawn and signed off with its wiring
+extracted; the rest of the filter is schematic transistors with an estimated wire capacitance on each
+net. A Python model, fed from block runs at each corner, predicts the cutoff within 0.12% of the
+transistors.
 
 ## 1. Block diagram
 
@@ -19,8 +22,8 @@ The blocks and the signal path are drawn below.
    │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 20%, 6-bit trim) · 1:1 │
    │ PMOS mirror over M2 · start-up · distribution → VBN (tails), VBP (loads)      │
    └──────────────────────────────────┬─────────────────────────┬──────────────────┘
-                                      │                         └◄── TRIM0..5 (tie cells: 100000)
-                                      │ VBN, VBP
+                                      │                         └◄── TRIM0..5 ◄── dalgem_trim (register)
+                                      │ VBN, VBP                           SCLK SDI SLE RSTN ──►┘ └──► SDO
    vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
                                       │
   INP ──►┌─────┐    v1     ┌─────┐   vout
@@ -55,42 +58,45 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run I of "Dalgem
-design review", section 2: `signoff run signoff/dalgem.toml` on a clean clone of commit a8a3944,
-2026-12-25, this machine's 8 cores, 3 min 34 s. It is printed by `tools/results_table.py` from that
-run's `spec/values.csv` (`make table`). Every figure equals run H's (commit b33e5d3, the same
-circuits and benches), which the rest of this README cites; run I adds the stretch row
-`trim_band_mismatch`. Where a row runs at several
-supplies, temperatures or mismatch samples at a corner, the worst is shown with the number of runs.
-Each figure is tagged **x** (simulated with the bias core `cgm_ref` extracted from its layout, the rest
-schematic) or **s** (all schematic); in run I every figure is x. Corners: typ = tt, 1.2 V, 27 °C;
-slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss,
-1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
-run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
+The table below gives each row's figure at each corner, as `signoff` judged it in run J of "Dalgem
+design review", section 2: `make layout`, `make logic`, pytest, `make rules`, then `signoff run` on
+both configurations in a clean clone of commit 9b3b3c7, 2026-12-25, this machine's 8 cores, 15 min 13 s
+in all (the filter's spec check 502 s, its faults 333 s). It is printed by `tools/results_table.py`
+from that run's `spec/values.csv` (`make table`). Every figure that run H also gave (commit b33e5d3,
+the tie cells in place of the register) is equal to four digits, but for the start-up errors (below
+0.0001% in both), the window's two mismatch rows at typ (H: 54.92 and 45.41 mV) and the drift at
+slow_cold (H: 0.4511%). Where a row runs at several supplies, temperatures or mismatch samples at a
+corner, the worst is shown with the number of runs. Each figure is tagged **x** (simulated with the
+bias core `cgm_ref` extracted from its layout, the register from its routed netlist, the rest
+schematic), **s** (all schematic) or **l** (logic: a bench that simulates no circuit, judged once).
+Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V,
+85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or
+temperatures there; the trim rows run at each corner's process and resistor and capacitor corner,
+trimmed at 27 °C and 1.2 V).
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
 | cutoff | 4.5 to 5.5 | MHz | 5.028 x | row not bound here | row not bound here | row not bound here |
 | cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.028 x | 4.02 x (missed) | 6.29 x (missed) | 6.014 x (missed) |
-| drift | max 6 | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| drift | max 6 | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
 | psrr | min 35 | dB | 61.59 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 2.266e-06 x [3 runs] | 9.063e-05 x [3 runs] | 1.076e-06 x [3 runs] | 9.72e-07 x [3 runs] |
-| startup_100us | max 1 | % | 9.289e-07 x [3 runs] | 2.334e-06 x [3 runs] | 7.262e-07 x [3 runs] | 7.994e-07 x [3 runs] |
+| startup_1us | max 1 | % | 1.763e-06 x [3 runs] | 9.128e-05 x [3 runs] | 8.748e-07 x [3 runs] | 1.214e-06 x [3 runs] |
+| startup_100us | max 1 | % | 1.77e-07 x [3 runs] | 2.232e-07 x [3 runs] | 1.359e-06 x [3 runs] | 1.611e-07 x [3 runs] |
 | hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.41 x [3 runs] | -61.71 x [3 runs] | -62.11 x [3 runs] |
 | noise | max 250 | uVrms | 171.3 x | 171.9 x | 166.8 x | 168.8 x |
 | power | max 250 | uW | 122.9 x | row not bound here | row not bound here | row not bound here |
 | ibias_supply | max 2 (stretch) | % | 0.8652 x | 0.9362 x | 0.7938 x | 0.9666 x |
 | model_cutoff | max 3 | % | 0.1018 x | 0.09557 x | 0.113 x | 0.1132 x |
 | cmfb_pm | min 45 | deg | 64.53 x [3 runs] | 67.74 x [3 runs] | 60.31 x [3 runs] | 62.02 x [3 runs] |
-| trim_logic_failures | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_reset_unknown | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_route_violations | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_slack_slow | min 0 | ns | not measured | not measured | not measured | not measured |
-| trim_slack_fast | min 0 | ns | not measured | not measured | not measured | not measured |
+| trim_logic_failures | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_reset_unknown | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_route_violations | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_slow | min 0 | ns | 0.368 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_fast | min 0 | ns | 0.125 l | row not bound here | row not bound here | row not bound here |
 | vcm_window | min 0 | mV | 66.96 x | 86.72 x | 50.53 x | 35.94 x |
-| vcm_window_mismatch | min 0 | mV | 54.92 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| vcm_window_3sigma | min 0 (3sigma) | mV | 45.41 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_mismatch | min 0 | mV | 55.15 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 45.34 x [2 runs] | row not bound here | row not bound here | row not bound here |
 | trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
 | trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
@@ -100,15 +106,20 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 | trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
 | trim_reach_lo | min 7 | % | 27.47 x | 40.75 x | 9.329 x | 11.14 x |
 | trim_reach_hi | min 7 | % | 59.88 x | 27.95 x | 104.8 x | 93.46 x |
+| trimload_code | max 0 | count | 0 x | 0 x | 0 x | 0 x |
+| trimload_current | max 0.5 | % | 5.527e-07 x | 5.29e-07 x | 1.745e-05 x | 2.25e-07 x |
 | model_drift | max 6 | % | 0.8704 x | 0.4514 x | 1.516 x | 1.771 x |
 
-- Verdict of that run: **SIGNOFF OPEN** for the filter: every row is met at the four corners but the
-  five rows of the trim register, which has no bench yet and stands on `signoff/pending` (section 10).
-  The core `cgm_ref` gave **SIGNOFF PASS** in the same clone. Every planted fault was caught:
-  `mirror_image` (the reference as its mirror image) by the cutoff, 9.71 MHz at typ; `rhigh_only` (R
-  drawn wholly in rhigh) by the drift, 10.19 to 10.81% in 12 of 12 runs, and again by the model's
-  drift, 10.20 to 10.79%; `m2_strap` (one M2 drain strap missing) by the core's LVS.
-- Every locked row is judged at the reset code 100000, held by the kit's tie cells.
+- Verdict of that run: **SIGNOFF PASS** for the filter and for the core `cgm_ref`: every row is met
+  at the four corners, the register's included, and `signoff/pending` is empty. Every planted fault was
+  caught: `mirror_image` (the reference as its mirror image) by the cutoff, 9.71 MHz at typ;
+  `rhigh_only` (R drawn wholly in rhigh) by the drift, 10.19 to 10.81% in 12 of 12 runs, and again by
+  the model's drift, 10.20 to 10.79%; `m2_strap` (one M2 drain strap missing) by the core's LVS;
+  `trim_lsb_first` (the register's RTL shifting LSB first, rebuilt by `make logic`) by the logic
+  bench, 19647 disagreements, and again by `trimload_code`, the word 010110 read back as 011010 at
+  every corner.
+- Every locked row is judged at the reset code 100000 with the register as transistors, RSTN held low
+  and SCLK, SDI and SLE held low through 1 kΩ (section 8).
 - The drift row is the specification's "with the bias core extracted": worst 1.77% (slow_hot,
   1.08 V), inside the 3% stretch bound at every corner.
 - `model_cutoff`: the model's cutoff lies within 0.114% of the whole filter's at every corner and
@@ -126,16 +137,17 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
   within 3.33% of 5.00 MHz but in sample 28, which reaches 4.73% (stretch row `trim_band_mismatch`).
 - HD3 keeps 5.4 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.6 dB
   ("Dalgem design failures", note 15).
-- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift` and the trim rows are the
-  project's own rows, not the specification's.
+- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows and the
+  `trimload` rows are the project's own rows, not the specification's; the five `trim_logic_*`,
+  `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
 - The nine crossings between the locked corners (run X2, outside CI, in run H's clone) met every
   binding row; the project's 3σ window row, which binds at typical, reads −7.5 mV where a crossing
   draws its samples at ss with res/cap bcs ("Dalgem design failures", note 32). Their table is in
   "Dalgem design review", section 4.
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
-model beside the transistors and the typical curves, drawn by `tools/plots.py` (`make plots`,
-generated) from run H.
+serial interface and its timing, the model beside the transistors and the typical curves, drawn by
+`tools/plots.py` (`make plots`, generated) from run H.
 
 ## 4. Bias core layout
 
@@ -166,19 +178,24 @@ of "Dalgem design review", section 2, are listed in the table below.
 
 ## 5. Supply current by block (design review R9)
 
-The table below gives run B2 (`signoff sim signoff/dalgem.toml budget` in run H's clone of commit
-b33e5d3, 2026-12-25): each block on its own supply source at the reset code, mean over 30 to 50 µs of
-a transient from a 1 µs ramp.
+The table below gives run B3 (`signoff sim signoff/dalgem.toml budget` in run J's clone of commit
+9b3b3c7, 2026-12-25): each block on its own supply source at the reset code, RSTN held low, mean over
+30 to 50 µs of a transient from a 1 µs ramp. Every line but the register's and the fast_hot total
+equals run B2's (run H's clone, with the tie cells).
 
 | block | budget at typ | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
 | four gm_cell (core) | ≤ 90 µA | 64.1 µA | 37.3 µA | 104.8 µA | 104.9 µA |
-| cgm_ref (reference, start-up, distribution, tie cells) | ≤ 32 µA | 18.6 µA | 11.0 µA | 29.9 µA | 29.7 µA |
+| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 18.6 µA | 11.0 µA | 29.9 µA | 29.7 µA |
 | cmfb1 (k = 3) | ≤ 24 µA | 12.4 µA | 7.2 µA | 20.3 µA | 20.3 µA |
 | cmfb2 (k = 1) | ≤ 8 µA | 4.1 µA | 2.4 µA | 6.8 µA | 6.8 µA |
 | vcm_gen | ≤ 6 µA | 3.1 µA | 1.4 µA | 5.7 µA | 5.2 µA |
-| total | ≤ 160 µA | 102.4 µA | 59.3 µA | 167.6 µA | 167.0 µA |
+| dalgem_trim, RSTN low (leakage) | — | 0.016 µA | 0.001 µA | 0.561 µA | 0.009 µA |
+| total | ≤ 160 µA | 102.4 µA | 59.3 µA | 168.1 µA | 167.0 µA |
 | next stage (bench load, own source, not in the total) | — | 17.5 µA | 9.9 µA | 28.5 µA | 26.1 µA |
+
+With RSTN released and the register idle the register draws 0.013 µA at typ and 0.547 µA at fast_hot;
+RSTN's pull-down then takes 0.34 to 0.66 µA from whatever drives the pin high, not from VDD.
 
 The constant-gm bias raises every current hot and at fast process as mobility falls (the filter's
 monitored tail unit carries 2.8 µA at slow_cold and 7.4 µA at fast_hot); the power row binds typical
@@ -210,12 +227,16 @@ at the tails elsewhere.
 Tools the project needs, all on this machine's image: `signoff` (the sign-off command: **only SIGNOFF
 PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, Magic and netgen (called by `signoff` for extraction and LVS), KLayout with its Python
-module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNG), GNU make, and Python 3.11
-with numpy, pytest and gdstk (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
+module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNGs), the kit's stock
+OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys on the PATH: `make logic`
+takes the register from its SystemVerilog to a routed layout), Icarus Verilog (`iverilog`, `vvp`: the
+register's logic bench), GNU make, and Python 3.11 with numpy, pytest and gdstk
+(`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
 Run the tests (the command CI runs): the pytest cases of the measurement module, the model, the trim
-search and the layout rules, the layout and its two kit rules, the core's sign-off, the filter's
-sign-off (the model and trim benches and the planted faults included), and the list of open items:
+search, the logic and flow benches' readers and the layout rules, the layout and its two kit rules, the
+register through the stock flow, the core's sign-off, the filter's sign-off (the model, trim, logic,
+flow and `trimload` benches and the planted faults included), and the list of open items:
 
     make test
 
@@ -227,15 +248,40 @@ machine's 8 cores: `.ci/run` took 236 s wall (`make test` 234 s, of which the fi
 filter SIGNOFF OPEN with only the five trim-register rows open, every planted fault caught, and the
 filter's results and model tables equal run I's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
-corner), `make layout`, `make rules`, `make crossings` (outside CI), `make table`, `make plots`,
-`make png`, `make case1`.
+corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
+`make plots`, `make png`, `make logic-png`, `make case1`.
 
 ## 8. Logic
 
-Dalgem has no logic yet. The trimmed R's code comes from the kit's tie cells at the reset code 100000
-(`cells/trim_reset.sp`, the kit's stdcell SPICE included by sign-off from `$PDK_ROOT`); the serial trim
-register that will load it, its SystemVerilog, its run of the kit's stock OpenROAD flow and its planted
-logic fault are the next issue. Its five locked rows stand on `signoff/pending` until then.
+The filter's one piece of logic is `dalgem_trim`, the serial trim register (`rtl/dalgem_trim.sv`):
+a 6-bit shift register on SCLK rising, MSB first, while SLE = 0; SLE = 1 at a rising edge moves the
+word to TRIM0 to TRIM5; RSTN low sets 100000 and clears the rest, asynchronously; SDO leaves on the
+falling edge, so an I and a Q filter share one serial line. RSTN has a weak on-chip pull-down
+(sg13_lv_nmos w=0.15 µm l=40 µm, gate at VDD), so an open RSTN holds the reset code.
+
+- **Built from source.** `make logic` (`flow/logic.sh`) runs the kit's stock OpenROAD flow on the RTL
+  into `build/logic/` (corners slow and fast, the settings of `signoff help closing`), writes a slack
+  report with a 5% derate at each corner (`flow/slack.tcl`), and writes the register's SPICE subcircuit
+  from that run's routed netlist on the kit's stdcell models (`flow/spice.py`). Nothing it makes is
+  committed; every whole-circuit deck includes the built subcircuit through `cells/dalgem.sp`, so a
+  change of the RTL reaches the decks at the next `make logic`.
+- **Rows.** `trim_logic_failures` and `trim_reset_unknown` (bench `trim_logic`: the RTL against a
+  reference model in Icarus, two registers chained, 4000 SCLK cycles from a fixed seed, and a reset
+  test that counts X or Z outputs): 0 and 0. `trim_route_violations`, `trim_slack_slow` and
+  `trim_slack_fast` (bench `trim_flow`, reading the same run's reports): 0, 0.368 ns and 0.125 ns, the
+  hold slack binding. `trimload_code` and `trimload_current` (bench `trimload`, the whole circuit at
+  every corner: a word shifted in at 10 MHz through 1 kΩ sources and latched, read back from the TRIM
+  nets, its tail-unit current against the same word from sources): 0 bits wrong and at most
+  1.7·10⁻⁵ % (run J).
+- **Fault.** `trim_lsb_first` shifts the word LSB first in the RTL; `make logic` carries it into every
+  deck, and both the logic bench and `trimload_code` catch it (section 3).
+- **Layout (flow).** 140 × 140 µm die, set by the stock power grid; 44 cells, 1005 µm². The datasheet's
+  section 10 gives the interface timing, the layout, the static current and the `trimload` figures.
+- **Simulation time.** The register's 624 transistors in every whole-circuit deck made SPARSE's factoring
+  55 times slower in the hd3 bench, so the transient decks use KLU ("Dalgem design failures", note 33);
+  the filter's spec check went from 178 s (run H) to 502 s (run J).
+
+![dalgem_trim routed](doc/trim_layout.png)
 
 ## 9. Repository
 
@@ -243,9 +289,11 @@ The folders hold the following.
 
 | path | what |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `cmfb`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells), and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem`, the same at the reset code) |
-| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load and bias monitor that they share; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its deck `trim.sp` |
-| `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNG) |
+| `rtl/` | `dalgem_trim.sv`, the serial trim register (SystemVerilog) |
+| `flow/` | `logic.sh`, the one script of `make logic`; the flow's `config.mk`, `constraint.sdc` and its small Tcl settings (tracks, routing layers, pins); `slack.tcl`, the derated slack and pin timing at each corner; `spice.py`, the generator of the register's SPICE subcircuit from the routed netlist |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `cmfb`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port) |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load, idle serial port and bias monitor that they share; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its deck `trim.sp`; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
+| `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the core and the routed register) |
 | `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
 | `signoff/` | the two sign-off configurations, the locked limits' copy and `pending`, the open items |
@@ -254,11 +302,10 @@ The folders hold the following.
 
 ## 10. Open items
 
-`signoff/pending` holds the five rows of the trim register (`trim_logic_failures`, `trim_reset_unknown`,
-`trim_route_violations`, `trim_slack_slow`, `trim_slack_fast`): the register is the next issue, so their
-benches do not exist yet. Every other row is met at the four corners and every planted fault is caught
-(run H). CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
+`signoff/pending` is empty: in run J every row is met at the four corners and every planted fault is
+caught. CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
 spread, which the trim closes), the stretch row `trim_band_mismatch` (one of 30 mismatch samples at
-typ keeps 4.73% of trimmed band where the corners' row allows 4%; "Dalgem design failures", note 31)
+typ keeps 4.73% of trimmed band where the corners' row allows 4%; "Dalgem design failures", note 31),
 the architecture's HD3 target of −46 dBc at slow_cold (a target, not a limit), and the 3σ window at
-the ss, res/cap bcs crossing (−7.5 mV in run X2, outside the row's typical corner; note 32).
+the ss, res/cap bcs crossing (−7.5 mV in run X2, outside the row's typical corner; note 32). The
+crossings were not rerun with the register in the decks.

@@ -24,18 +24,23 @@ transistors with estimated wire loads.
 - HD3 at most −45.4 dBc at 100 mVpp differential out, 1 MHz.
 - PSRR at least 61.6 dB at 1 MHz over 30 mismatch samples.
 - Bias within 1% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs.
-- Trim code held at the reset code by the kit's tie cells until the serial trim register, Dalgem's
-  first logic, lands (section 10).
+- Trim word loaded through a serial port (SCLK, SDI, SLE, RSTN; SDO for a second filter on the same
+  line) at 10 MHz; RSTN low or left open holds the reset code (section 10).
 
-Every figure in this datasheet comes from run H of "Dalgem design review", section 2, unless a figure
-names another source: a clean clone of commit b33e5d3 beside the specification's folder, 2026-12-25,
-this machine's 8 cores: `make layout`, `python3 -m pytest -q tests` (119 passed), `layout/rules.py` on
-the drawn core (rules PASS), `signoff run signoff/cgm_ref.toml` (SIGNOFF PASS) and
-`signoff run signoff/dalgem.toml` (SIGNOFF OPEN: every row met at the four corners but the five rows of
-the trim register, which stand on `signoff/pending`). Every locked row is judged at the reset code
-100000; the trim rows search a code of their own at each corner (section 6). Each figure names its
-source: **transistors** (schematic blocks with the bias core extracted from its layout), **model**
-(section 9) or **layout** (the drawn core).
+The figures of sections 5 and 10 come from run J of "Dalgem design review", section 2: a clean clone
+of commit 9b3b3c7 beside the specification's folder, 2026-12-25, this machine's 8 cores: `make layout`,
+`make logic` (the register through the kit's stock OpenROAD flow), `python3 -m pytest -q tests` (145
+passed), `make rules` (rules PASS), `signoff run signoff/cgm_ref.toml` (SIGNOFF PASS) and
+`signoff run signoff/dalgem.toml` (SIGNOFF PASS), with the register as transistors in every
+whole-circuit deck. The other figures, and the curves, name run H: a clean clone of commit b33e5d3,
+where the kit's tie cells held the reset code in place of the register. Every figure that both runs
+give is equal to the table's four digits, but for the start-up errors (all below 0.0001% in both), the
+window's two mismatch rows at typ (54.92 and 45.41 mV in H, 55.15 and 45.34 mV in J) and the drift
+at slow_cold (0.4511% in H, 0.451% in J); the trim and model benches gave the same figures. Every
+locked row is judged at the reset code 100000, RSTN held low; the trim rows search a code of their own
+at each corner (section 6). Each figure names its source: **transistors** (schematic blocks with the
+bias core extracted from its layout, the register from its routed netlist), **model** (section 9),
+**layout** (the drawn core) or **flow** (the register's run of the stock flow).
 
 ## 2. Block diagram
 
@@ -46,8 +51,8 @@ The blocks and the signal path are drawn below.
    │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 20%, 6-bit trim) · 1:1 │
    │ PMOS mirror over M2 · start-up · distribution → VBN (tails), VBP (loads)      │
    └──────────────────────────────────┬─────────────────────────┬──────────────────┘
-                                      │                         └◄── TRIM0..5 (trim_reset: 100000)
-                                      │ VBN, VBP
+                                      │                         └◄── TRIM0..5 ◄── dalgem_trim (register)
+                                      │ VBN, VBP                           SCLK SDI SLE RSTN ──►┘ └──► SDO
    vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
                                       │
   INP ──►┌─────┐    v1     ┌─────┐   vout
@@ -69,8 +74,8 @@ The transfer function is
 G1 and G2: −0.39 to −0.54 dB over the four corners (transistors, ac bench, run H).
 
 R is a fixed rppd strip (9.05 kΩ) and rhigh strip (4.58 kΩ, 20% of R at the reset code) over six binary
-rppd segments, each shorted by an NMOS switch whose gate is a trim bit (section 6). `trim_reset` holds
-the reset code from the kit's tie cells in the top `dalgem`.
+rppd segments, each shorted by an NMOS switch whose gate is a trim bit (section 6). The trim register
+`dalgem_trim` drives the bits; RSTN low sets them to the reset code 100000 (section 10).
 
 `vcm_gen` sets VCM as the Vgs of a replica of the input pair at Iu/2 over a margin stack: a
 weak-inversion NMOS diode at Iu/2 (w=20 µm l=1 µm), 12 kΩ of rhigh and a triode device. The diode's Vgs
@@ -87,13 +92,17 @@ The pins of the top cell `dalgem` are listed in the table below.
 | INP, INN | analog input | differential input; common mode set by the driver from VCM |
 | OUTP, OUTN | analog output | differential output: the C2 nodes, unbuffered, common mode held at VCM by cmfb2 |
 | VCM | analog output | common-mode reference for the driver, from vcm_gen; 0.59 to 0.79 V at 1.08 V over the four corners, each at −40 and 85 °C (transistors, window bench, run H, reset code) |
-| VDD | supply | 1.2 V nominal |
+| SCLK | digital input | serial clock, 10 MHz at most; idle low |
+| SDI | digital input | serial data, MSB first, sampled on SCLK rising |
+| SLE | digital input | latch enable: high at an SCLK rising edge moves the shifted word to TRIM |
+| RSTN | digital input | asynchronous reset, active low: TRIM = 100000; weak pull-down, so an open pin holds the reset |
+| SDO | digital output | serial data out, launched on SCLK falling, for a second filter's SDI |
+| VDD | supply | 1.2 V nominal; the register runs on it too |
 | VSS | ground | |
 
-The analog top `dalgem_analog` (in `cells/dalgem.sp`) has the pins of `dalgem` and the trim code, as the
-table below gives. The trim bits are also ports of the bias core `cgm_ref`. In `dalgem` the kit's tie
-cells (sg13g2_tiehi on TRIM5, sg13g2_tielo on TRIM0 to TRIM4) hold them at the reset code 100000 until
-the trim register lands (section 10).
+The analog top `dalgem_analog` (in `cells/dalgem.sp`) has the analog pins of `dalgem` and the trim code
+in place of the serial port, as the table below gives; the trim bench drives it. The trim bits are also
+ports of the bias core `cgm_ref`. In `dalgem` the register drives them (section 10).
 
 | pin | type | description |
 |---|---|---|
@@ -112,6 +121,8 @@ Every figure holds under the conditions in the table below.
 | output load, a side: next stage's input pair (one gm_cell on the filter's VBN and VBP) and 100 µm of Metal3 | 60 | 63 | 67 | fF |
 | differential output swing for HD3, 1 MHz | | 100 | | mVpp |
 | trim code | 0 | 32 (100000, reset) | 63 | |
+| SCLK frequency | | | 10 | MHz |
+| digital input levels, SCLK SDI SLE RSTN | VSS | | VDD | V |
 
 - The output load is the next biquad's input pair, its outputs held at VCM; its capacitance, a side,
   is the model bench's admittance run at each corner's own temperature (run H).
@@ -124,41 +135,41 @@ Every figure holds under the conditions in the table below.
 
 ### 5.1 Binding rows at each corner
 
-The table below gives each row's figure at each corner in run I, printed by `tools/results_table.py`
-from that run's `spec/values.csv` (`make table`): a clean clone of commit a8a3944, where every figure
-equals run H's and the stretch row `trim_band_mismatch` is added. Where a row runs at several supplies, temperatures or
+The table below gives each row's figure at each corner in run J, printed by `tools/results_table.py`
+from that run's `spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or
 mismatch samples at a corner, the worst is shown with the number of runs. Tag x: simulated with the
-bias core extracted from its layout (capacitance only), the other blocks schematic. Corners: typ = tt,
-1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs;
-slow_hot = ss, 1.08 V, 85 °C, res/cap bcs. The rows `trim_err` to `trim_reach_hi` run at each corner's
-process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V (section 6); the five rows of the
-trim register read "not measured", as their benches are the next issue (section 10). Rows marked stretch gate nothing and are
-reported met or not; `vcm_window*`, `model_drift` and the `trim_err` to `trim_reach_hi` rows are the
-project's own rows, the rest the specification's.
+bias core extracted from its layout (capacitance only), the register from its routed netlist, the
+other blocks schematic; tag l: logic, a bench that simulates no circuit (the register's RTL in
+Icarus, the flow's reports), judged once. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V,
+−40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap
+bcs. The rows `trim_err` to `trim_reach_hi` run at each corner's process and resistor and capacitor
+corner, trimmed at 27 °C and 1.2 V (section 6); the register's rows are in section 10. Rows marked
+stretch gate nothing and are reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to
+`trim_reach_hi` rows and the `trimload` rows are the project's own rows, the rest the specification's.
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
 | cutoff | 4.5 to 5.5 | MHz | 5.028 x | row not bound here | row not bound here | row not bound here |
 | cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.028 x | 4.02 x (missed) | 6.29 x (missed) | 6.014 x (missed) |
-| drift | max 6 | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.4511 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| drift | max 6 | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
 | psrr | min 35 | dB | 61.59 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 2.266e-06 x [3 runs] | 9.063e-05 x [3 runs] | 1.076e-06 x [3 runs] | 9.72e-07 x [3 runs] |
-| startup_100us | max 1 | % | 9.289e-07 x [3 runs] | 2.334e-06 x [3 runs] | 7.262e-07 x [3 runs] | 7.994e-07 x [3 runs] |
+| startup_1us | max 1 | % | 1.763e-06 x [3 runs] | 9.128e-05 x [3 runs] | 8.748e-07 x [3 runs] | 1.214e-06 x [3 runs] |
+| startup_100us | max 1 | % | 1.77e-07 x [3 runs] | 2.232e-07 x [3 runs] | 1.359e-06 x [3 runs] | 1.611e-07 x [3 runs] |
 | hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.41 x [3 runs] | -61.71 x [3 runs] | -62.11 x [3 runs] |
 | noise | max 250 | uVrms | 171.3 x | 171.9 x | 166.8 x | 168.8 x |
 | power | max 250 | uW | 122.9 x | row not bound here | row not bound here | row not bound here |
 | ibias_supply | max 2 (stretch) | % | 0.8652 x | 0.9362 x | 0.7938 x | 0.9666 x |
 | model_cutoff | max 3 | % | 0.1018 x | 0.09557 x | 0.113 x | 0.1132 x |
 | cmfb_pm | min 45 | deg | 64.53 x [3 runs] | 67.74 x [3 runs] | 60.31 x [3 runs] | 62.02 x [3 runs] |
-| trim_logic_failures | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_reset_unknown | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_route_violations | max 0 | count | not measured | not measured | not measured | not measured |
-| trim_slack_slow | min 0 | ns | not measured | not measured | not measured | not measured |
-| trim_slack_fast | min 0 | ns | not measured | not measured | not measured | not measured |
+| trim_logic_failures | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_reset_unknown | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_route_violations | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_slow | min 0 | ns | 0.368 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_fast | min 0 | ns | 0.125 l | row not bound here | row not bound here | row not bound here |
 | vcm_window | min 0 | mV | 66.96 x | 86.72 x | 50.53 x | 35.94 x |
-| vcm_window_mismatch | min 0 | mV | 54.92 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| vcm_window_3sigma | min 0 (3sigma) | mV | 45.41 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_mismatch | min 0 | mV | 55.15 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 45.34 x [2 runs] | row not bound here | row not bound here | row not bound here |
 | trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
 | trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
@@ -168,6 +179,8 @@ project's own rows, the rest the specification's.
 | trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
 | trim_reach_lo | min 7 | % | 27.47 x | 40.75 x | 9.329 x | 11.14 x |
 | trim_reach_hi | min 7 | % | 59.88 x | 27.95 x | 104.8 x | 93.46 x |
+| trimload_code | max 0 | count | 0 x | 0 x | 0 x | 0 x |
+| trimload_current | max 0.5 | % | 5.527e-07 x | 5.29e-07 x | 1.745e-05 x | 2.25e-07 x |
 | model_drift | max 6 | % | 0.8704 x | 0.4514 x | 1.516 x | 1.771 x |
 
 ### 5.2 Notes on the rows
@@ -184,20 +197,24 @@ project's own rows, the rest the specification's.
   (worst 0.97%; limit 2%).
 - **HD3** keeps 5.4 dB to its limit at slow_cold, 1.08 V.
 - **Start-up** errors lie below 0.0001%: at ramp end + 5 µs the bias has settled.
-- **Common-mode window:** at least 35.9 mV of margin at 1.08 V (slow_hot, bound at the loads), 54.9 mV
-  over 30 mismatch samples at typ and 45.4 mV at three sigma.
+- **Common-mode window:** at least 35.9 mV of margin at 1.08 V (slow_hot, bound at the loads), 55.2 mV
+  over 30 mismatch samples at typ and 45.3 mV at three sigma.
+- **Power** counts the register: 0.016 µA at typ with RSTN held low (section 10.4).
 
 ### 5.3 Faults that sign-off plants
 
-Run H applied each planted fault to a copy of the design and reran its row at every corner, in the
-filter's sign-off and, for `m2_strap`, the core's; the table below gives what each gave.
+Run J applied each planted fault to a copy of the design, rebuilt what the fault touches and reran
+its row at every corner, in the filter's sign-off and, for `m2_strap`, the core's; the table below
+gives what each gave. Every row that a fault fails is met without it.
 
-| fault (a deliberate test bug, `tests/faults/`) | row that must fail | run H |
+| fault (a deliberate test bug, `tests/faults/`) | row that must fail | run J |
 |---|---|---|
 | `mirror_image`: the reference as its mirror image, netlist and layout | cutoff | caught: 9.71 MHz at typ |
 | `rhigh_only`: R drawn wholly in rhigh, the fixed strip and every trim unit strip, at the same 22.9 kΩ at the reset code | drift | caught: 10.19 to 10.81%, 12 of 12 runs outside |
 | `rhigh_only` again | the model's drift | caught: 10.20 to 10.79%, 4 of 4 corners outside |
 | `m2_strap`: one M2 drain strap missing in the drawn core | LVS of `cgm_ref` | caught: 16 NMOS in the layout, 15 in the schematic (parallel ones as one) |
+| `trim_lsb_first`: the register's RTL shifts the word LSB first; rebuilt by `make logic` | the logic bench's failures | caught: 19647 disagreements |
+| `trim_lsb_first` again | `trimload_code` | caught: word 010110 read back as 011010, 2 bits wrong at each of the four corners |
 
 ## 6. Trimmed cutoff
 
@@ -283,8 +300,8 @@ Production trims each part at 27 °C and 1.2 V: it finds the code whose cutoff l
 "Dalgem design review", section 2), so that the trimmed band over −40 to 85 °C and 1.08 to 1.32 V
 centres on 5.00 MHz. The trim bench does the same on the transistors: it sweeps all 64 codes at the
 corner, picks the code nearest the target, and runs that code over temperature and supply. The code is
-loaded by the trim register, the next issue (section 10); until then `dalgem` holds the reset code and
-shows the untrimmed spread.
+loaded through the serial port (section 10); after each power-up, RSTN low holds the reset code until
+the word is loaded again.
 
 ## 7. Typical curves
 
@@ -407,20 +424,131 @@ Where the model holds and where it stops (run H):
   corners, a pole near 3.5 GHz), mismatch, the common-mode path, and the trim: the model stays at the
   reset code and reads nothing of the trim bench ("Dalgem design review", finding T5).
 
-## 10. Logic
+## 10. Trim register (logic)
 
-Dalgem's first logic is the serial trim register that loads TRIM0 to TRIM5; it is the next issue,
-with its SystemVerilog, its run of the kit's stock OpenROAD flow and its planted logic fault. Until it
-lands, `dalgem` holds the reset code 100000 from the kit's tie cells (`cells/trim_reset.sp`; sign-off
-includes the kit's stdcell SPICE). The register's five locked rows read "not measured" in run H and
-stand on `signoff/pending` with the reason "the trim register is the next issue": `trim_logic_failures`
-and `trim_reset_unknown` (its logic bench and reset test, max 0 each), `trim_route_violations` (max 0),
-and `trim_slack_slow` and `trim_slack_fast` (min 0 ns), from the flow.
+### 10.1 Serial interface
+
+`dalgem_trim` (`rtl/dalgem_trim.sv`, SystemVerilog) is a 6-bit shift register and a 6-bit trim latch on
+the filter's VDD and VSS, built from the kit's sg13g2 stdcells by the stock OpenROAD flow. The table
+below gives what each event does.
+
+| event | action |
+|---|---|
+| SCLK rising, SLE = 0 | the shift register takes SDI at its bottom bit and moves up: the word enters MSB (TRIM5) first |
+| SCLK rising, SLE = 1 | the shift register's word moves to TRIM0 to TRIM5; no shift |
+| SCLK falling | SDO takes the shift register's top bit |
+| RSTN low, asynchronous | TRIM = 100000; shift register and SDO cleared |
+
+- **Loading a word.** RSTN high; six SCLK rising edges with SDI set up before each, MSB first; then
+  one rising edge with SLE = 1. TRIM changes on that edge only and holds while SCLK idles, so no clock
+  reaches the filter once the word is loaded.
+- **I and Q filters on one line.** SDO of filter A drives SDI of filter B; SCLK, SLE and RSTN are
+  shared. Twelve SCLK rising edges shift both words, the first six bits ending in B and the last six in
+  A, and one rising edge with SLE = 1 latches both. SDO leaves on the falling edge, so B's sampling edge
+  comes half a period after A launches.
+- **Reset.** RSTN has an on-chip pull-down, sg13_lv_nmos w=0.15 µm l=40 µm with its gate at VDD:
+  an open RSTN holds the reset code. Driven high it takes 0.34 to 0.66 µA over the four corners (run
+  B3, section 10.4).
+- The register holds its word only while VDD is up: after each power-up, RSTN low (or open) gives the
+  reset code until the word is loaded again.
+
+### 10.2 Timing (flow)
+
+The table below gives the register's timing at its pins from run J's `make logic`: `flow/slack.tcl`
+on the routed register with its extracted wiring, one Liberty corner loaded at a time (the kit's slow
+1.08 V, 125 °C and fast 1.32 V, −40 °C views), cells and nets derated by 5% early and late. A negative
+hold or removal time means the signal may change before the edge. The requirements leave out the
+clock uncertainty of `flow/constraint.sdc` (0.20 ns setup, 0.05 ns hold).
+
+| parameter | slow | fast | unit |
+|---|---|---|---|
+| SCLK frequency, as constrained | 10 | 10 | MHz |
+| SDI setup / hold to SCLK rising | 0.159 / 0.043 | 0.057 / 0.020 | ns |
+| SLE setup / hold to SCLK rising | 0.929 / −0.035 | 0.384 / −0.013 | ns |
+| RSTN recovery / removal to SCLK rising | 0.734 / −0.137 | 0.306 / −0.041 | ns |
+| RSTN recovery / removal to SCLK falling (SDO register) | 0.744 / −0.512 | 0.309 / −0.191 | ns |
+| SCLK falling to SDO, max / min, 20 fF | 0.805 / 0.700 | 0.341 / 0.296 | ns |
+| worst setup slack at 10 MHz, SDI and SLE arriving 50 to 70 ns after SCLK rising | 18.995 | 19.459 | ns |
+| worst hold slack (rows `trim_slack_slow`, `trim_slack_fast`: the worse of the two) | 0.368 | 0.125 | ns |
+
+The constraints take the serial port as SPI mode 0: the controller, or the filter ahead on a shared
+line, launches SDI and SLE on SCLK falling, and RSTN is released while SCLK is low. The `trimload`
+bench (section 10.5) loads a word at 10 MHz through 1 kΩ sources with 1 ns edges on the transistors at
+each corner.
+
+### 10.3 Layout (flow)
+
+The routed register is shown below: the serial pins on the left edge, towards the pads, and TRIM0 to
+TRIM5 in order on the bottom edge, towards `cgm_ref`, inside the stock power ring and stripes.
+`layout/render.py` (`make logic-png`) drew the PNG from the flow's GDS, so it is generated.
+
+![dalgem_trim routed](trim_layout.png)
+
+Its figures from run J's `make logic` are listed in the table below.
+
+| figure | value |
+|---|---|
+| die | 140 × 140 µm = 19 600 µm²; core 99.84 × 94.50 µm, 208 sites by 25 rows |
+| cells | 44: 13 flip-flops (sg13g2_dfrbpq_1), 11 mux2, 1 a21oi, 1 nor2, 3 inverters, 3 clock buffers, 12 buffers; 2336 fill cells |
+| cell area | 1005 µm², 11% of the core |
+| routing | 0 violations after detailed routing (row `trim_route_violations`); 1237 µm of wire on Metal2 and Metal3, 248 vias |
+| TRIM5 | stored inverted: the kit's flip-flop with reset resets to 0 only |
+| flow time | 41 s wall on 2 cores (`make logic`, synthesis to GDS, slack and SPICE) |
+
+- The die is set by the stock power grid, whose ring sits 20 µm inside the die and whose stripes want a
+  core of about 100 µm, not by the cells; the macro that places both blocks comes later.
+- The whole-circuit decks simulate the register from this run's routed netlist as the kit's stdcell
+  subcircuits (`flow/spice.py` writes `build/logic/dalgem_trim.sp`); the flow's wiring parasitics are
+  not carried into ngspice.
+
+### 10.4 Static current (transistors, budget bench)
+
+The table below gives run B3 (`signoff sim signoff/dalgem.toml budget` at each corner in run J's
+clone): the register's own supply current with RSTN held low, as in every locked row, and with RSTN
+released, holding its word, means over 30 to 50 µs and 55 to 60 µs; and the current into RSTN when it
+is driven high, which the pull-down takes from the driver, not from VDD.
+
+| corner | register, RSTN low | register, RSTN high | into RSTN, high |
+|---|---|---|---|
+| typ | 0.016 µA | 0.013 µA | 0.60 µA |
+| slow_cold | 0.001 µA | 0.001 µA | 0.51 µA |
+| fast_hot | 0.561 µA | 0.547 µA | 0.66 µA |
+| slow_hot | 0.009 µA | 0.008 µA | 0.34 µA |
+
+### 10.5 Rows
+
+The register's rows are judged once each (logic and flow) or at every corner (`trimload`); the table
+below gives run J's figures.
+
+| row | bench | limit | run J |
+|---|---|---|---|
+| `trim_logic_failures` | `trim_logic`: the RTL against a reference model in Icarus, 4000 SCLK cycles from a fixed seed, 32 828 checks of TRIM and SDO on two registers chained through SDO; latches after 0, 1 to 5, 6 and more bits; resets inside a word from SCLK low and high and held over edges | max 0 | 0 |
+| `trim_reset_unknown` | the same bench's reset test: outputs X or Z with RSTN low and the other inputs X or Z, with them known, and after RSTN's release | max 0 | 0 |
+| `trim_route_violations` | `trim_flow`: the route log and DRC report of `make logic` | max 0 | 0 |
+| `trim_slack_slow`, `trim_slack_fast` | `trim_flow`: section 10.2 | min 0 ns | 0.368 ns, 0.125 ns |
+| `trimload_code` | `trimload`: TRIM bits read from the nets off 100000 after reset plus those off the word after the latch | max 0 | 0 at each corner |
+| `trimload_current` | `trimload`: tail-unit current with the word loaded against the same filter with the word from sources | max 0.5% | at most 1.7·10⁻⁵ % |
+
+The table below gives `trimload` at each corner (transistors, run J): a 1 µs supply ramp, RSTN released
+at 1.5 µs, the word 010110 shifted in at 10 MHz from 6 µs through 1 kΩ sources with 1 ns edges and
+latched at 6.6 µs, a 5 MHz sine of 50 mV peak at the input throughout; the codes are read from the
+TRIM nets, the gains over 4 to 6 µs (reset code) and 12 to 14 µs (the word).
+
+| corner | code after reset | code loaded | Iu loaded | Iu, word from sources | gain at 5 MHz, reset code | gain at 5 MHz, word | moved |
+|---|---|---|---|---|---|---|---|
+| typ | 32 | 22 | 3.907 µA | 3.907 µA | −3.55 dB | −4.75 dB | −1.20 dB |
+| slow_cold | 32 | 22 | 2.369 µA | 2.369 µA | −6.11 dB | −7.63 dB | −1.51 dB |
+| fast_hot | 32 | 22 | 6.104 µA | 6.104 µA | −1.97 dB | −2.74 dB | −0.77 dB |
+| slow_hot | 32 | 22 | 6.017 µA | 6.017 µA | −2.32 dB | −3.05 dB | −0.73 dB |
+
+The loaded filter's gain equals the one with the word from sources to the printed digit at every
+corner: the cutoff moved to the word's.
 
 ## 11. Open items
 
-`signoff/pending` holds only the five rows of the trim register in run H (section 10); every other row
-is met at the four corners and every planted fault is caught. Reported and not met:
+`signoff/pending` is empty: in run J every row is met at the four corners, the register's rows
+included, every planted fault is caught, and both configurations give SIGNOFF PASS. Reported and not
+met:
 
 - the stretch row `cutoff_spread`, which still reports the untrimmed spread at the reset code, 4.02 to
   6.29 MHz; the trim's own rows close it after trimming (section 6): 5.024 to 5.034 MHz at 27 °C and
