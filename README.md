@@ -240,13 +240,15 @@ flow and `trimload` benches and the planted faults included), and the list of op
 
     make test
 
-`.ci/run` checks the machine's tools, installs the Python packages and runs `make test`; SIGNOFF FAIL or
-ERROR fails it, SIGNOFF OPEN (everything that fails is on `signoff/pending`) passes. Measured on a clean
-clone of commit 1f437d2 beside the specification's folder, with an empty HOME, 2026-12-25, on this
-machine's 8 cores: `.ci/run` took 236 s wall (`make test` 234 s, of which the filter's spec check 178 s);
-119 pytest cases passed, the rules PASS, both lock checks passed, `cgm_ref` gave SIGNOFF PASS and the
-filter SIGNOFF OPEN with only the five trim-register rows open, every planted fault caught, and the
-filter's results and model tables equal run I's.
+`.ci/run` checks the machine's tools (the stock flow, OpenROAD, Yosys and Icarus among them), installs
+the Python packages and runs `make test`, which builds the register from its RTL through the stock flow
+before sign-off; SIGNOFF FAIL or ERROR fails it, SIGNOFF OPEN (everything that fails is on
+`signoff/pending`) passes. Measured on a clean clone of commit dde6470 beside the specification's
+folder, with an empty HOME, 2026-12-25, on this machine's 8 cores: `.ci/run` took 14 min 54 s wall
+(`make test` 893 s: the flow 41 s, the filter's spec check 506 s, its faults 313 s), inside the
+30-minute aim; 145 pytest cases passed, the rules PASS, both lock checks passed, `cgm_ref` and the
+filter both gave SIGNOFF PASS with every planted fault caught and `signoff/pending` empty, and the
+filter's results and model tables equal run J's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
