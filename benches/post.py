@@ -336,9 +336,11 @@ def amplitude(d, name, window):
 def trimload():
     d = data("trimload.txt")
     t = d["time"]
+    first = (t >= T_RESET[0]) & (t <= T_RESET[1])
     sel = (t >= T_WORD[0]) & (t <= T_WORD[1])
-    if np.count_nonzero(sel) < 10:
-        raise m.MeasureError("too few points in the word's window")
+    if np.count_nonzero(first) < 10 or np.count_nonzero(sel) < 10:
+        raise m.MeasureError("too few points in the reset code's or the word's window")
+    check_live(mean(d, "imon", first), d["vsu"][first][-1], "loaded filter, reset code", "iu_reset_ua")
     iu = check_live(mean(d, "imon", sel), d["vsu"][sel][-1], "loaded filter", "iu_word_ua")
     iu_static = check_live(mean(d, "imona", sel), d["vsua"][sel][-1], "static filter", "iu_static_ua")
     word = deck_word()
