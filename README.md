@@ -243,9 +243,9 @@ flow and `trimload` benches and the planted faults included), and the list of op
 `.ci/run` checks the machine's tools (the stock flow, OpenROAD, Yosys and Icarus among them), installs
 the Python packages and runs `make test`, which builds the register from its RTL through the stock flow
 before sign-off; SIGNOFF FAIL or ERROR fails it, SIGNOFF OPEN (everything that fails is on
-`signoff/pending`) passes. Measured on a clean clone of commit dde6470 beside the specification's
-folder, with an empty HOME, 2026-12-25, on this machine's 8 cores: `.ci/run` took 14 min 54 s wall
-(`make test` 893 s: the flow 41 s, the filter's spec check 506 s, its faults 313 s), inside the
+`signoff/pending`) passes. Measured on a clean clone of commit 39a2542 beside the specification's
+folder, with an empty HOME, 2026-12-25, on this machine's 8 cores: `.ci/run` took 13 min 36 s wall
+(`make test` 815 s: the flow 41 s, the filter's spec check 471 s, its faults 274 s), inside the
 30-minute aim; 145 pytest cases passed, the rules PASS, both lock checks passed, `cgm_ref` and the
 filter both gave SIGNOFF PASS with every planted fault caught and `signoff/pending` empty, and the
 filter's results and model tables equal run J's.
