@@ -3,6 +3,7 @@
 # =====================================================================================================
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
+BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml
 CROSS      := tools/crossings.toml
 BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget trimload \
               trim_logic trim_flow
@@ -11,6 +12,7 @@ CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
+DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds
 export PYTHON_EXE
 
 .PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
@@ -22,13 +24,15 @@ test: unit rules signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# --- bias core layout (GDS under build/, never committed) --------------------------------------------
+# --- drawn blocks (GDS under build/, never committed); biquad places the drawn gm_cell ---------------
 layout:
 	@PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
 	$(PYTHON) layout/cgm_ref.py $(GDS)
+	$(PYTHON) layout/gm_cell.py build/layout/gm_cell.gds
+	$(PYTHON) layout/biquad.py build/layout/biquad.gds
 
 rules: layout
-	$(PYTHON_EXE) layout/rules.py $(GDS)
+	@for g in $(DRAWN); do $(PYTHON_EXE) layout/rules.py $$g || exit 1; done
 
 # --- trim register: stock flow, slack, SPICE (build/logic, never committed) --------------------------
 TRIM_SP    := build/logic/dalgem_trim.sp
@@ -42,9 +46,10 @@ $(TRIM_SP):
 
 $(TRIM_GDS): $(TRIM_SP)
 
-# --- sign-off: the drawn core, then the filter with the core extracted and the register built --------
+# --- sign-off: the drawn blocks, then the filter with them extracted and the register built ----------
 signoff: layout logic
 	signoff run $(CORE)
+	@for c in $(BLOCKS); do signoff run $$c || exit 1; done
 	signoff run $(CONFIG)
 
 pending:

@@ -20,7 +20,7 @@ NOISE_TEMP = 85           # C, the noise row's
 F_FIT      = 5e6          # Hz, admittances taken here
 HD3_SPAN   = 0.1          # V, cubic fit range
 TOP        = ROOT / "cells" / "dalgem.sp"
-NODES      = {"V1P": "C1", "OUTP": "C2"}
+NODES      = ("V1P", "V1N", "OUTP", "OUTN")
 
 
 def tag(t):
@@ -30,24 +30,140 @@ def tag(t):
 # ==================================================================================================
 # Decks
 # ==================================================================================================
-def passives(top=TOP):
-    """Each node's cap_cmim and wire lines, a side, as the top cell draws them."""
-    body, inside = [], False
-    for line in Path(top).read_text().splitlines():
-        f = line.split(";")[0].split()
-        if not f or f[0].startswith("*"):
-            continue
+def subckt(text, name):
+    """Words of each line of one subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    found, inside = [], False
+    for line in joined:
+        f = line.split()
         if f[0].lower() == ".subckt":
-            inside = f[1] == "dalgem_core"
+            inside = f[1].lower() == name
         elif f[0].lower() == ".ends":
             inside = False
-        elif inside and len(f) >= 4 and f[1] in NODES and f[2] == "VSS" and (
-                f[0][0].lower() == "c" or "cap_cmim" in f):
-            body.append(" ".join(f))
-    for node, name in NODES.items():
-        if not any(f" {node} VSS cap_cmim" in b for b in body):
-            raise BenchError(f"{Path(top).name}: no cap_cmim for {name} on {node} in dalgem_core")
-    return "\n".join([".subckt node_pass V1P OUTP VSS", *body, ".ends node_pass"])
+        elif inside:
+            found.append(f)
+    if not found:
+        raise BenchError(f"no subckt {name} to read")
+    return found
+
+
+def passives():
+    """Every capacitor on the four nodes: the biquad of the corner's netlist (extracted where
+    drawn) and the top's wire loads between blocks; any other net is an AC ground (D3)."""
+    lines = [("b", f) for f in subckt(Path(env("SIGNOFF_NETLIST")).read_text(), "biquad")]
+    lines += [("w", f) for f in subckt(TOP.read_text(), "dalgem_core")]
+    body, mims = [], set()
+    for i, (src, f) in enumerate(lines):
+        mim = any(w.lower() == "cap_cmim" for w in f)
+        if not (mim or f[0][0] in "cC") or len(f) < 4:
+            continue
+        a, b = (n.upper() if n.upper() in NODES else "VSS" for n in f[1:3])
+        if a == b:
+            continue
+        mims |= {a, b} & set(NODES) if mim else set()
+        body.append(" ".join([f"{f[0][0]}{src}{i}", a, b, *f[3:]]))
+    missing = sorted(set(NODES) - mims)
+    if missing:
+        raise BenchError(f"no cap_cmim on {', '.join(missing)} in the biquad")
+    return "\n".join([".subckt node_pass V1P V1N OUTP OUTN VSS", *body, ".ends node_pass"])
+
+
+# --- cells' wiring, held twice: in the drawn biquad and in the drawn gm_cell's two-ports ----------
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+PINS  = {"INP": "INN", "INN": "INP", "OUTP": "OUTN", "OUTN": "OUTP"}
+CORE  = ROOT / "cells" / "biquad.sp"
+
+
+def number(word):
+    w = word.lower()
+    return float(w[:-1]) * SCALE[w[-1]] if w and w[-1] in SCALE else float(w)
+
+
+def netlist(path):
+    """Name: (ports, capacitors (a, b, farads), subcircuit lines (subckt, nets)) of each subckt."""
+    found, cur = {}, None
+    for f in subckt_lines(Path(path).read_text()):
+        head = f[0].lower()
+        if head == ".subckt":
+            cur = found.setdefault(f[1], ([w for w in f[2:] if "=" not in w], [], []))
+        elif head == ".ends":
+            cur = None
+        elif cur is not None and head[0] == "c" and len(f) >= 4:
+            try:
+                cur[1].append((f[1], f[2], number(f[3])))
+            except ValueError:
+                pass                                  # an expression, no extracted wire
+        elif cur is not None and head[0] == "x":
+            nets = [w for w in f[1:] if "=" not in w]
+            cur[2].append((nets[-1], nets[:-1]))
+    return found
+
+
+def subckt_lines(text):
+    """Words of each statement, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line)
+    return [line.split() for line in joined]
+
+
+def placed_caps(cells, name, nets=None, prefix=""):
+    """Capacitors of the subckts that a subckt places, on its nets (its own left out)."""
+    ports, _, insts = cells[name]
+    where = dict(zip(ports, nets)) if nets else {}
+    out = []
+    for i, (sub, sub_nets) in enumerate(insts):
+        if sub in cells:
+            mapped = [where.get(n, prefix + n) for n in sub_nets]
+            sub_ports = cells[sub][0]
+            to = dict(zip(sub_ports, mapped))
+            out += [(to.get(a, f"{prefix}x{i}.{a}"), to.get(b, f"{prefix}x{i}.{b}"), c)
+                    for a, b, c in cells[sub][1]]
+            out += placed_caps(cells, sub, mapped, f"{prefix}x{i}.")
+    return out
+
+
+def side_cap(caps, node, partner):
+    """Capacitance a side of a pair driven differentially, every other net an AC ground."""
+    total = 0.0
+    for a, b, c in caps:
+        if node in (a, b) and a != b:
+            total += 2 * c if partner in (a, b) else c
+    return total
+
+
+def wiring_correction(path, core=CORE):
+    """C1, C2 a side to add to the node passives: the wiring of the placed gm_cell that the node
+    passives miss, less that which the two-ports on the drawn gm_cell hold already. A flat,
+    extracted biquad carries its cells' wiring in the node passives, so this is minus what the
+    two-ports hold; a schematic biquad over drawn cells gives about zero."""
+    cells = netlist(path)
+    for name in ("biquad", "gm_cell"):
+        if name not in cells:
+            raise BenchError(f"{Path(path).name}: no subckt {name}")
+    placed = placed_caps(cells, "biquad")
+    inside = cells["gm_cell"][1]
+    where = [dict(zip(cells["gm_cell"][0], nets)) for sub, nets in netlist(core)["biquad"][2]
+             if sub == "gm_cell"]
+    out = []
+    for pair in (("V1P", "V1N"), ("OUTP", "OUTN")):
+        sides = []
+        for node, partner in (pair, pair[::-1]):
+            held = sum(side_cap(inside, port, PINS[port]) for conn in where
+                       for port, net in conn.items() if net == node and port in PINS)
+            sides.append(side_cap(placed, node, partner) - held)
+        out.append(sum(sides) / 2)
+    return out
 
 
 # ==================================================================================================
@@ -83,8 +199,8 @@ def block_runs(t, op, node_pass):
     return [data(f"blocks_{tag(t)}_{k}.txt") for k in ("ac", "noise", "dc")]
 
 
-def biquad(y, t):
-    """The model's parameters from one temperature's two-port runs."""
+def biquad(y, t, wires=(0.0, 0.0)):
+    """The model's parameters from one temperature's two-port runs; wires adds to C1, C2."""
     w = 2 * math.pi * F_FIT
 
     def one(name):
@@ -96,8 +212,8 @@ def biquad(y, t):
                      c_in=one(f"yi{k}").imag / w, c_m=-one(f"gm{k}").imag / w)
              for k in (1, 2, 3, 4)]
     ys1, ys2, yl = one("ys1"), one("ys2"), one("yl")
-    node1 = md.Node(c_cap=one("yp1").imag / w, c_sense=ys1.imag / w, g_sense=ys1.real)
-    node2 = md.Node(c_cap=one("yp2").imag / w, c_sense=ys2.imag / w, g_sense=ys2.real,
+    node1 = md.Node(c_cap=one("yp1").imag / w + wires[0], c_sense=ys1.imag / w, g_sense=ys1.real)
+    node2 = md.Node(c_cap=one("yp2").imag / w + wires[1], c_sense=ys2.imag / w, g_sense=ys2.real,
                     c_load=yl.imag / w, g_load=yl.real)
     return md.Biquad(*cells, node1, node2, temp=float(t))
 
@@ -114,10 +230,13 @@ def main():
         raise BenchError(f"corner temperature {corner_t:g} C is not one of {TEMPS}")
     op, fc_tr, vn_tr = filter_runs()
     node_pass = passives()
+    wires = wiring_correction(env("SIGNOFF_NETLIST"))
+    fig("wire_c1_ff", wires[0] * 1e15)
+    fig("wire_c2_ff", wires[1] * 1e15)
     fc_md, err = {}, {}
     for t in TEMPS:
         y, noise, dc = block_runs(t, op[t], node_pass)
-        bq = biquad(y, t)
+        bq = biquad(y, t, wires)
         fc_md[t] = md.cutoff(bq)
         err[t] = fc_md[t] / fc_tr[t] - 1
         k = tag(t)

@@ -29,7 +29,7 @@ vip    ip    CMI  dc 0 ac {ai}                        ; inputs
 vin    in    CMI  dc 0 ac {ai} 180
 vop    op    CMO  dc 0 ac {ao}                        ; outputs
 von    on    CMO  dc 0 ac {ao} 180
-x      ip in op on FB VBN VBP VDD 0  gm_cell
+x      ip in op on FB VBN VBP tl VDD 0  gm_cell
 .ends ytwo
 
 .subckt ysense CMO VCM VBN VDD k=1
@@ -58,9 +58,16 @@ xo4    cm1   cm1   fb1   vbn vbp vdd  ytwo ao=0.5
 
 * --- node passives, sense and load ----------------------------------------------------------------
 @PASSIVES@
-vpa1   pa1   0  dc @CM1@ ac 1                         ; C1 side
-vpa2   pa2   0  dc @CM2@ ac 1                         ; C2 side
-xpa    pa1   pa2  0  node_pass
+vpa1p  pa1p  0  dc @CM1@ ac 0.5                       ; v1 driven differentially
+vpa1n  pa1n  0  dc @CM1@ ac 0.5 180
+vpa2p  pa2p  0  dc @CM2@                              ; vout held
+vpa2n  pa2n  0  dc @CM2@
+xpa    pa1p  pa1n  pa2p  pa2n  0  node_pass
+vpb1p  pb1p  0  dc @CM1@                              ; v1 held
+vpb1n  pb1n  0  dc @CM1@
+vpb2p  pb2p  0  dc @CM2@ ac 0.5                       ; vout driven differentially
+vpb2n  pb2n  0  dc @CM2@ ac 0.5 180
+xpb    pb1p  pb1n  pb2p  pb2n  0  node_pass
 xs1    cm1   vcm  vbn vdd  ysense k=3                   ; cmfb1 on v1
 xs2    cm2   vcm  vbn vdd  ysense k=1                   ; cmfb2 on vout
 xl     cm2   vcm  vbn vbp vddl  yload                   ; next stage on vout
@@ -71,7 +78,7 @@ esp    sp    cmi  nd 0   0.5
 esn    sn    cmi  nd 0  -0.5
 vsp    oxp   cm1  0                                   ; ammeters
 vsn    oxn   cm1  0
-xn     sp sn oxp oxn fb1 vbn vbp vdd 0  gm_cell
+xn     sp sn oxp oxn fb1 vbn vbp tln vdd 0  gm_cell
 hn     no    0  poly(2) vsp vsn 0 1k -1k              ; 1 kohm on (i_p - i_n), noiseless
 
 * --- analysis -------------------------------------------------------------------------------------
@@ -99,8 +106,8 @@ let yo1 = i(v.xo1.von) - i(v.xo1.vop)
 let yo2 = i(v.xo2.von) - i(v.xo2.vop)
 let yo3 = i(v.xo3.von) - i(v.xo3.vop)
 let yo4 = i(v.xo4.von) - i(v.xo4.vop)
-let yp1 = -i(vpa1)
-let yp2 = -i(vpa2)
+let yp1 = i(vpa1n) - i(vpa1p)
+let yp2 = i(vpb2n) - i(vpb2p)
 let ys1 = i(v.xs1.von) - i(v.xs1.vop)
 let ys2 = i(v.xs2.von) - i(v.xs2.vop)
 let yl = i(v.xl.von) - i(v.xl.vop)

@@ -359,8 +359,29 @@ def trimload():
 
 
 # --- entry ----------------------------------------------------------------------------------------
+# --- I and Q pair: offsets, cutoff, gain and phase match -------------------------------------------
+IQ_FREQS = (1e6, 2.5e6, 4e6)
+
+
+def iq():
+    _, live = live_op()
+    d = data("ac.txt")
+    f = d["frequency"]
+    fc = {ch: cutoff(f, d[f"h{ch}"]) for ch in "iq"}
+    for ch in "iq":
+        figure(f"vod_{ch}_mv", float(np.real(live[f"vod_{ch}"][0])) * 1e3)
+        figure(f"cmo_{ch}_mv", float(np.real(live[f"cmo_{ch}"][0])) * 1e3)
+        figure(f"fc_{ch}_mhz", fc[ch] / 1e6)
+    figure("dfc_pct", (fc["q"] / fc["i"] - 1) * 100)
+    for fx in IQ_FREQS:
+        ratio = m.gain_at(f, d["hq"], fx) / m.gain_at(f, d["hi"], fx)
+        tag = f"{fx / 1e6:g}".replace(".", "p")
+        figure(f"dgain_{tag}m_db", 20 * np.log10(abs(ratio)))
+        figure(f"dphase_{tag}m_deg", float(np.degrees(np.angle(ratio))))
+
+
 BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window, budget, trimload)}
+                                   window, budget, trimload, iq)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

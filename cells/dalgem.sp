@@ -7,36 +7,28 @@
 * Leaf cells come from sign-off; benches .include this file.
 .include build/logic/dalgem_trim.sp
 
-*--- wire loads (estimated, nets not drawn) ----------------------------------------------------------
-* Metal3 over the cells, 0.183 fF/um: the kit's LibreLane configuration, "Used for parasitics
-* estimation" (RC fit from OpenROAD). Floor plan about 200 x 150 um: C1 and C2 in a top band, one cell
-* row gm1 gm4 gm3 cmfb1 | gm2 cmfb2, cgm_ref and vcm_gen in a bottom band; inputs left, outputs right.
+*--- wire loads (estimated, runs between blocks) -----------------------------------------------------
+* Metal3, 0.183 fF/um: the kit's LibreLane configuration, "Used for parasitics estimation" (RC fit
+* from OpenROAD). Floor plan about 300 x 320 um: biquad (205 x 184 um, its buses across the middle)
+* with cmfb1 left of it and cmfb2 right, cgm_ref, vcm_gen and the register in a bottom band; inputs
+* left, outputs right. The runs inside biquad come from its extraction.
 .param cw3 = 0.183f
 
 *--- dalgem_core: biquad, CM control nets open -------------------------------------------------------
 .subckt dalgem_core INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS
-*     in+   in-   out+  out-  vcmfb   bias      supply
-xgm1  INP   INN   V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; input -> v1
-xgm2  V1P   V1N   OUTP  OUTN  VCMFB2  VBN VBP   VDD VSS  gm_cell   ; v1 -> vout
-xgm3  OUTN  OUTP  V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; vout -> v1, crossed: DC gain 1
-xgm4  V1N   V1P   V1P   V1N   VCMFB1  VBN VBP   VDD VSS  gm_cell   ; v1 -> v1, crossed: damping (R1)
-* node capacitors, cap_cmim ~1.5 fF/um2
-xc1p  V1P   VSS   cap_cmim  w=35.2u l=35.2u                       ; C1 ~1.86 pF
-xc1n  V1N   VSS   cap_cmim  w=35.2u l=35.2u
-xc2p  OUTP  VSS   cap_cmim  w=45.3u l=45.3u                       ; C2 ~3.1 pF, with the next stage
-xc2n  OUTN  VSS   cap_cmim  w=45.3u l=45.3u
-* C1/C2 ~0.6, not the lossless 0.5: three outputs and a sense pair load v1, so Q ~0.707 with losses (R4).
+xbq   INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP TAIL1 TAIL2 TAIL3 TAIL4 VDD VSS  biquad
+* TAIL1 to TAIL4: the window bench probes them here (D4).
 * wire loads, one side each
 cwinp   INP     VSS  {40*cw3}    ; 40 um, pin to gm1
 cwinn   INN     VSS  {40*cw3}
-cwv1p   V1P     VSS  {160*cw3}   ; 160 um, along the row, C1 riser
-cwv1n   V1N     VSS  {160*cw3}
-cwoutp  OUTP    VSS  {120*cw3}   ; 120 um, gm2 gm3 cmfb2, C2, pin
-cwoutn  OUTN    VSS  {120*cw3}
-cwfb1   VCMFB1  VSS  {90*cw3}    ; 90 um, cmfb1 to three loads
-cwfb2   VCMFB2  VSS  {30*cw3}    ; 30 um, cmfb2 to gm2
-cwvbn   VBN     VSS  {240*cw3}   ; 240 um, spine and seven drops
-cwvbp   VBP     VSS  {200*cw3}   ; 200 um, spine and four drops
+cwv1p   V1P     VSS  {40*cw3}    ; 40 um, biquad edge to cmfb1 sense
+cwv1n   V1N     VSS  {40*cw3}
+cwoutp  OUTP    VSS  {60*cw3}    ; 60 um, biquad edge to cmfb2 sense and pin
+cwoutn  OUTN    VSS  {60*cw3}
+cwfb1   VCMFB1  VSS  {30*cw3}    ; 30 um, cmfb1 to biquad edge
+cwfb2   VCMFB2  VSS  {30*cw3}    ; 30 um, cmfb2 to biquad edge
+cwvbn   VBN     VSS  {200*cw3}   ; 200 um, spine up to the biquad's bus, drops to cmfb1, cmfb2, vcm_gen
+cwvbp   VBP     VSS  {140*cw3}   ; 140 um, cgm_ref up to the biquad's bus
 .ends dalgem_core
 
 *--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ----------------

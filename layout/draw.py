@@ -120,6 +120,33 @@ def read_instances(path, subckt):
     return found
 
 
+def read_ports(path, subckt):
+    """Port names of the subckt, in order."""
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
+            return [w for w in words[2:] if "=" not in w]
+    sys.exit(f"draw.py: no subckt {subckt} in {path}")
+
+
+def read_nets(path, subckt):
+    """Instance: its nets (the words before the model) of each kit device line of the subckt."""
+    found, inside = {}, False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == subckt
+        elif head == ".ends":
+            inside = False
+        elif inside and not is_instance(words):
+            model = next(w for w in words if w in PCELLS)
+            found[words[0]] = words[1:words.index(model)]
+    return found
+
+
 def is_instance(words):
     return words[0].startswith("x") and not any(w in PCELLS for w in words) and "=" not in words[-1]
 
@@ -401,6 +428,17 @@ def strip_nets(d, placed, row, strap):
         assert root(k) in done, f"no free gap for {net} in the strip row"
 
 
+def row_width(block, row):
+    """Activ span of a row of (key, ...) entries as draw_row places them."""
+    width, prev = 0.0, None
+    for key, *_ in row:
+        kind = block.kind(key)
+        b = hull(boxes(block.cell(key), RES if kind in RESISTORS else ACTIV))
+        width += spacing(prev, kind) + (b[2] - b[0])
+        prev = kind
+    return snap(width)
+
+
 def row_base(bottom, tracks):
     """Activ bottom of a row whose lowest strap sits half a pitch above bottom."""
     return snap(bottom + TRACK / 2 + FIRST + TRACK * (len(tracks["below"]) - 1))
@@ -435,9 +473,10 @@ def ring(d, x0, y0, x1, y1, ptap):
 # -----------------------------------------------------------------------------
 # Straps to spines, ring taps, labels
 # -----------------------------------------------------------------------------
-def draw_straps(d, spine_x, rings, right, labels, edge=()):
+def draw_straps(d, spine_x, rings, right, labels, edge=(), floor=None):
     """Each strap from its spine (Metal3, left) to its last terminal, or to right for nets in edge;
-    a strap of a ring's net inside the ring takes a via to the ring's left side."""
+    a strap of a ring's net inside the ring takes a via to the ring's left side. With a floor, every
+    spine runs down to it, a port that a parent taps there, and a spine may serve one strap."""
     for net, ends in d.ends.items():
         lines = {}
         for y, x, metal in ends:
@@ -454,11 +493,13 @@ def draw_straps(d, spine_x, rings, right, labels, edge=()):
                 d.via1(RING_W / 2, y)     # ring's left side
     for net, x in spine_x.items():
         ys = d.spine.get(net, [])
-        assert len(ys) > 1, f"the spine {net} joins nothing"
-        d.rect(M3, x - SPINE_W / 2, min(ys) - 0.3, x + SPINE_W / 2, max(ys) + 0.3)
+        assert len(ys) > (0 if floor is not None else 1), f"the spine {net} joins nothing"
+        low = floor if floor is not None else min(ys) - 0.3
+        d.rect(M3, x - SPINE_W / 2, low, x + SPINE_W / 2, max(ys) + 0.3)
     for net in labels:
         if net in spine_x:
-            d.text(net, M3, spine_x[net], min(d.spine[net]) + 0.5)
+            low = floor if floor is not None else min(d.spine[net])
+            d.text(net, M3, spine_x[net], low + 0.5)
         else:
             y, x, metal = d.ends[net][0]
             d.text(net, metal, x, y)

@@ -195,16 +195,54 @@ def test_bench_rejects_bad_block_data(change):
         bench().biquad(block_data(**change), 27)
 
 
-def test_bench_reads_the_top_cells_passives():
+def test_bench_reads_the_biquads_passives(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt biquad V1P V1N OUTP OUTN VSS\n"
+                   "X0 V1P VSS cap_cmim l=13.75u w=13.75u\nX1 V1N VSS cap_cmim l=13.75u w=13.75u\n"
+                   "X2 OUTP VSS cap_cmim l=13.75u w=13.75u\nX3 OUTN VSS cap_cmim l=13.75u w=13.75u\n"
+                   "Cw0 V1P V1N 3f\nCw1 TAIL1 VSS 2f\n.ends biquad\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     body = bench().passives().splitlines()
-    assert body[0] == ".subckt node_pass V1P OUTP VSS" and body[-1] == ".ends node_pass"
-    assert sum("cap_cmim" in b for b in body) == 2
-    assert sum(b.startswith("cw") for b in body) == 2
+    assert body[0] == ".subckt node_pass V1P V1N OUTP OUTN VSS" and body[-1] == ".ends node_pass"
+    assert sum("cap_cmim" in b for b in body) == 4
+    assert sum(b.startswith("Cb") for b in body) == 1                 # TAIL1 to VSS dropped
+    assert sum(b.startswith("cw") for b in body) == 4                 # top's runs on the nodes
 
 
-def test_bench_rejects_top_without_capacitor(tmp_path):
-    top = tmp_path / "top.sp"
-    top.write_text(".subckt dalgem_core V1P OUTP VSS\ncwv1p V1P VSS 1f\n.ends dalgem_core\n")
+def test_bench_rejects_biquad_without_capacitor(tmp_path, monkeypatch):
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt biquad V1P V1N OUTP OUTN VSS\nCw0 V1P VSS 1f\n.ends biquad\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     b = bench()
     with pytest.raises(b.BenchError):
-        b.passives(top)
+        b.passives()
+
+
+# --- the bench's wiring correction: cells' wiring counted once ------------------------------------
+CELL_WIRES = """.subckt gm_cell INP INN OUTP OUTN VCMFB VBN VBP TAIL VDD VSS
+C0 OUTP VSS 2f
+C1 OUTP OUTN 1e-15
+.ends gm_cell
+"""
+
+
+def test_bench_wiring_of_a_drawn_biquad(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(CELL_WIRES + """.subckt biquad INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP
++ TAIL1 TAIL2 TAIL3 TAIL4 VDD VSS
+X0 V1P VSS cap_cmim l=13.75u w=13.75u
+Cw0 V1P VSS 10f
+Cw1 V1P V1N 3f
+.ends biquad
+""")
+    c1, c2 = bench().wiring_correction(net)
+    # flat: less the two-ports' share; V1P three OUTP ports (2 + 2*1), V1N three OUTN ports (2*1)
+    assert c1 == pytest.approx(-(12e-15 + 6e-15) / 2)
+    # OUTP: gm2's OUTP (4); OUTN: gm2's OUTN (2); gm3's inputs hold none
+    assert c2 == pytest.approx(-(4e-15 + 2e-15) / 2)
+
+
+def test_bench_wiring_of_a_schematic_biquad(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(CELL_WIRES + (ROOT / "cells" / "biquad.sp").read_text())
+    assert bench().wiring_correction(net) == pytest.approx([0.0, 0.0], abs=1e-21)
