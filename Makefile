@@ -3,8 +3,9 @@
 # =====================================================================================================
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
-BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml
+BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml signoff/cm_sense.toml signoff/cm_amp.toml
 CROSS      := tools/crossings.toml
+MATCH      := tools/matching.toml
 BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget trimload \
               trim_logic trim_flow
 CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_hot \
@@ -12,11 +13,11 @@ CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
-DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds
+DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds build/layout/cm_amp.gds
 export PYTHON_EXE
 
 .PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
-.PHONY: crossings
+.PHONY: crossings matching
 
 # --- the README's test command -----------------------------------------------------------------------
 test: unit rules signoff pending
@@ -30,9 +31,13 @@ layout:
 	$(PYTHON) layout/cgm_ref.py $(GDS)
 	$(PYTHON) layout/gm_cell.py build/layout/gm_cell.gds
 	$(PYTHON) layout/biquad.py build/layout/biquad.gds
+	$(PYTHON) layout/cm_sense.py build/layout/cm_sense.gds
+	$(PYTHON) layout/cm_amp.py build/layout/cm_amp.gds
 
+# cm_sense holds no N+ Activ (poly strips, caps, ptap ring): LU.b has nothing to measure there.
 rules: layout
 	@for g in $(DRAWN); do $(PYTHON_EXE) layout/rules.py $$g || exit 1; done
+	$(PYTHON_EXE) layout/rules.py build/layout/cm_sense.gds --only wide_metal
 
 # --- trim register: stock flow, slack, SPICE (build/logic, never committed) --------------------------
 TRIM_SP    := build/logic/dalgem_trim.sp
@@ -72,6 +77,12 @@ crossings: layout $(TRIM_SP)
 	  signoff sim $(CROSS) ac drift window cmfb startup hd3 --corner $$c --out build/crossings/$$c -j 3 \
 	    > build/crossings/$$c.txt 2>&1; echo "exit $$?" >> build/crossings/$$c.txt; done
 	$(PYTHON) tools/crossings_table.py build/crossings
+
+# I and Q pair: two channels on one bias core and trim word, 30 mismatch samples at typ, outside CI.
+matching: layout $(TRIM_SP)
+	signoff sim $(MATCH) iq --corner typ --samples 30 --out build/matching -j 4 > build/matching.txt 2>&1 || \
+	  { tail -20 build/matching.txt; exit 1; }
+	$(PYTHON) tools/matching.py build/matching
 
 clean:
 	rm -rf build

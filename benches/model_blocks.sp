@@ -32,11 +32,21 @@ von    on    CMO  dc 0 ac {ao} 180
 x      ip in op on FB VBN VBP tl VDD 0  gm_cell
 .ends ytwo
 
-.subckt ysense CMO VCM VBN VDD k=1
+.subckt ysense1 CMO VCM VBN VDD                       ; cmfb1: sense, three amplifier units
 vop    op    CMO  dc 0 ac 0.5
 von    on    CMO  dc 0 ac 0.5 180
-x      op on VCM fb VBN VDD 0  cmfb k={k}
-.ends ysense
+xs     op on cm 0  cm_sense
+xa     cm VCM fb VBN VDD 0  cm_amp
+xb     cm VCM fb VBN VDD 0  cm_amp
+xc     cm VCM fb VBN VDD 0  cm_amp
+.ends ysense1
+
+.subckt ysense2 CMO VCM VBN VDD                       ; cmfb2: sense, one amplifier unit
+vop    op    CMO  dc 0 ac 0.5
+von    on    CMO  dc 0 ac 0.5 180
+xs     op on cm 0  cm_sense
+xa     cm VCM fb VBN VDD 0  cm_amp
+.ends ysense2
 
 .subckt yload CMO VCM VBN VBP VDD
 vop    op    CMO  dc 0 ac 0.5
@@ -68,8 +78,8 @@ vpb1n  pb1n  0  dc @CM1@
 vpb2p  pb2p  0  dc @CM2@ ac 0.5                       ; vout driven differentially
 vpb2n  pb2n  0  dc @CM2@ ac 0.5 180
 xpb    pb1p  pb1n  pb2p  pb2n  0  node_pass
-xs1    cm1   vcm  vbn vdd  ysense k=3                   ; cmfb1 on v1
-xs2    cm2   vcm  vbn vdd  ysense k=1                   ; cmfb2 on vout
+xs1    cm1   vcm  vbn vdd  ysense1                    ; cmfb1 on v1
+xs2    cm2   vcm  vbn vdd  ysense2                    ; cmfb2 on vout
 xl     cm2   vcm  vbn vbp vddl  yload                   ; next stage on vout
 
 * --- one cell for noise and the cubic term: gm1's CMs ---------------------------------------------

@@ -32,10 +32,10 @@ foreach t -40 85
   let vsup = v(vdd)
   let cm1 = (v(xd.xo.v1p) + v(xd.xo.v1n)) / 2
   let cm2 = (v(outp) + v(outn)) / 2
-  let tail1 = v(xd.xo.xcore.tail1)
-  let tail2 = v(xd.xo.xcore.tail2)
-  let tail3 = v(xd.xo.xcore.tail3)
-  let tail4 = v(xd.xo.xcore.tail4)
+  let tail1 = v(xd.xo.tail1)
+  let tail2 = v(xd.xo.tail2)
+  let tail3 = v(xd.xo.tail3)
+  let tail4 = v(xd.xo.tail4)
   wrdata live_{$t}.txt imon vsu vcm vsup cm1 cm2 tail1 tail2 tail3 tail4
   dc vsw 0.01 0.6 0.0025
   let it = i(vsw)

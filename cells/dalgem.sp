@@ -14,10 +14,10 @@
 * left, outputs right. The runs inside biquad come from its extraction.
 .param cw3 = 0.183f
 
-*--- dalgem_core: biquad, CM control nets open -------------------------------------------------------
-.subckt dalgem_core INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP VDD VSS
+*--- dalgem_core: biquad and the runs between blocks, CM control nets open ---------------------------
+.subckt dalgem_core INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP TAIL1 TAIL2 TAIL3 TAIL4 VDD VSS
 xbq   INP INN OUTP OUTN V1P V1N VCMFB1 VCMFB2 VBN VBP TAIL1 TAIL2 TAIL3 TAIL4 VDD VSS  biquad
-* TAIL1 to TAIL4: the window bench probes them here (D4).
+* TAIL1 to TAIL4: ports up to dalgem_open, where the window bench probes them (D4).
 * wire loads, one side each
 cwinp   INP     VSS  {40*cw3}    ; 40 um, pin to gm1
 cwinn   INN     VSS  {40*cw3}
@@ -31,17 +31,33 @@ cwvbn   VBN     VSS  {200*cw3}   ; 200 um, spine up to the biquad's bus, drops t
 cwvbp   VBP     VSS  {140*cw3}   ; 140 um, cgm_ref up to the biquad's bus
 .ends dalgem_core
 
-*--- dalgem_open: the filter with each block's supply and both VCMFB nets brought out ----------------
-* FBn is the cmfb output, FBnG the load gates: benches break a CM loop between them or meter a block.
+*--- dalgem_chan: one channel, core, CM reference and CM loops ---------------------------------------
+* FBn is the CM loop's output, FBnG the load gates: benches break a loop between them or meter a block.
+.subckt dalgem_chan INP INN OUTP OUTN V1P V1N VCM FB1 FB1G FB2 FB2G VBN VBP TAIL1 TAIL2 TAIL3 TAIL4
++                   VDDC VDDV VDD1 VDD2 VSS
+xcore INP INN OUTP OUTN V1P V1N FB1G FB2G VBN VBP TAIL1 TAIL2 TAIL3 TAIL4 VDDC VSS  dalgem_core
+xvcm  VCM VBN VDDV VSS                                         vcm_gen        ; CM reference, VCM pin
+* cmfb1 on v1 (gm1, gm3, gm4): one sense, three amplifier units
+xs1   V1P  V1N  CM1 VSS                                        cm_sense
+xa1a  CM1  VCM  FB1 VBN VDD1 VSS                               cm_amp
+xa1b  CM1  VCM  FB1 VBN VDD1 VSS                               cm_amp
+xa1c  CM1  VCM  FB1 VBN VDD1 VSS                               cm_amp
+* cmfb2 on vout (gm2): one sense, one amplifier unit
+xs2   OUTP OUTN CM2 VSS                                        cm_sense
+xa2   CM2  VCM  FB2 VBN VDD2 VSS                               cm_amp
+* wire loads; cm_sense 45 x 76 um, cm_amp 42 x 42 um, cmfb1's three units side by side
+cwvcm   VCM     VSS  {230*cw3}   ; 230 um, vcm_gen to four cm_amp and the pin
+cwcm1   CM1     VSS  {100*cw3}   ; 100 um, cm_sense to three cm_amp
+cwcm2   CM2     VSS  {30*cw3}    ; 30 um, cm_sense to its cm_amp
+cwfb1a  FB1     VSS  {85*cw3}    ; 85 um, three cm_amp outputs joined
+.ends dalgem_chan
+
+*--- dalgem_open: the filter with each block's supply, both loops and the trim code brought out ------
 .subckt dalgem_open INP INN OUTP OUTN VCM FB1 FB1G FB2 FB2G T0 T1 T2 T3 T4 T5
 +                   VDDC VDDB VDDV VDD1 VDD2 VSS
-xcore INP INN OUTP OUTN V1P V1N FB1G FB2G VBN VBP VDDC VSS     dalgem_core
+xch   INP INN OUTP OUTN V1P V1N VCM FB1 FB1G FB2 FB2G VBN VBP TAIL1 TAIL2 TAIL3 TAIL4
++     VDDC VDDV VDD1 VDD2 VSS                                  dalgem_chan
 xbias VDDB VSS VBN VBP T0 T1 T2 T3 T4 T5                       cgm_ref        ; constant-gm bias
-xvcm  VCM VBN VDDV VSS                                         vcm_gen        ; CM reference, VCM pin
-xcm1  V1P  V1N  VCM FB1 VBN VDD1 VSS                           cmfb k=3       ; v1: gm1, gm3, gm4
-xcm2  OUTP OUTN VCM FB2 VBN VDD2 VSS                           cmfb k=1       ; vout: gm2
-* wire load: vcm_gen to both cmfb and the pin
-cwvcm   VCM     VSS  {150*cw3}   ; 150 um
 .ends dalgem_open
 
 *--- dalgem_analog: the analog top, trim code on its pins --------------------------------------------

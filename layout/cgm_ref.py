@@ -4,11 +4,9 @@
 import os
 import sys
 
-import gdstk
-
-from draw import (CAP_GAP, M1, M4, M5, MIM, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP,
-                  SPINE_P, STRIP_GAP, TM1, TRACK, TV1, V4, VIA, WELL_GAP, Block, Drawing, Placed,
-                  boxes, check_units, draw_row, draw_straps, hull, ring, row_base, snap, tap)
+from draw import (M1, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, STRIP_GAP, TRACK, WELL_GAP,
+                  Block, Drawing, Placed, boxes, check_units, draw_caps, draw_row, draw_straps, hull, ring,
+                  row_base, snap, tap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "cgm_ref.gds")
 NETLIST = os.path.join(ROOT, "cells", "cgm_ref.sp")
@@ -151,34 +149,6 @@ def draw_strips(d, right, y):
 
 
 # -----------------------------------------------------------------------------
-# Decoupling caps, plates stacked down to Metal4
-# -----------------------------------------------------------------------------
-def draw_caps(d, x, base, levels):
-    for key, top_net, bottom_net in (("xcbn", "VBN", "VSS"), ("xcbp", "VBP", "VDD")):
-        cell = d.block.cells[key]
-        mim = hull(boxes(cell, MIM))
-        d.top.add(gdstk.Reference(cell, (snap(x - mim[0]), snap(base - mim[1]))))
-        plate = base + hull(boxes(cell, M5))[1] - mim[1]
-        # bottom plate: Metal5 tab, Via4
-        yb, xb = levels[bottom_net], x + 2.0
-        d.rect(M5, xb - 1.0, yb - 0.40, xb + 1.0, plate + 0.5)
-        for dx in (-0.25, 0.25):
-            d.square(V4, xb + dx, yb, VIA)
-        d.rect(M4, xb - 0.55, yb - 0.30, xb + 0.55, yb + 0.30)
-        d.end(bottom_net, yb, xb + 0.55, M4)
-        # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, Via4
-        yt, xt = levels[top_net], x + 7.0
-        assert yt + 0.31 + 0.21 < plate, "the Metal5 island touches the bottom plate"
-        d.rect(TM1, xt - 1.0, yt - 0.85, xt + 1.0, base + 1.0)
-        d.square(TV1, xt, yt, 0.42)
-        d.square(M5, xt, yt, 0.62)
-        d.square(V4, xt, yt, VIA)
-        d.square(M4, xt, yt, 0.60)
-        d.end(top_net, yt, xt + 0.30, M4)
-        x += (mim[2] - mim[0]) + CAP_GAP
-
-
-# -----------------------------------------------------------------------------
 # Top cell
 # -----------------------------------------------------------------------------
 def build():
@@ -213,7 +183,8 @@ def build():
 
     # Caps at the top edge
     levels = {net: snap(n_top + dy) for net, dy in CAP_LEVELS.items()}
-    draw_caps(d, 1.0, snap(max(levels.values()) + 2.45), levels)
+    caps = [("xcbn", "VBN", "VSS"), ("xcbp", "VBP", "VDD")]
+    draw_caps(d, caps, 1.0, snap(max(levels.values()) + 2.45), levels)
 
     draw_straps(d, spine_x, {"VSS": (0.0, p_top), "VDD": (n_bottom, n_top)}, right, LABELS, EDGE)
 

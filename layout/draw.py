@@ -252,6 +252,7 @@ class Drawing:
         self.top = top
         self.ends = {}       # net: [(y, x, metal)], each strap's terminals
         self.spine = {}      # net: [y] of its vias to the spine
+        self.placed = []     # every Placed of every row, in order
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -364,6 +365,7 @@ def draw_row(d, row, tracks, x0, base):
             if net:
                 side, y = strap[net]
                 riser(d, net, (col[0] + col[2]) / 2, col[1] + 0.1 if side == "below" else col[3] - 0.1, y)
+    d.placed += placed
     strip_nets(d, placed, row, strap)
     return max(y for _, y in strap.values()) + TRACK / 2
 
@@ -503,3 +505,35 @@ def draw_straps(d, spine_x, rings, right, labels, edge=(), floor=None):
         else:
             y, x, metal = d.ends[net][0]
             d.text(net, metal, x, y)
+
+
+# -----------------------------------------------------------------------------
+# MIM caps in a row, plates stacked down to Metal4
+# -----------------------------------------------------------------------------
+def draw_caps(d, caps, x, base, levels):
+    """caps: (key, top net, bottom net) from left, MIM bottoms at base; each plate's terminal is a
+    Metal4 end at its net's level below the caps (bottom plate: Metal5 tab; top plate: TopMetal1
+    tab, TopVia1 to a Metal5 island, Via4)."""
+    for key, top_net, bottom_net in caps:
+        cell = d.block.cells[key]
+        mim = hull(boxes(cell, MIM))
+        d.top.add(gdstk.Reference(cell, (snap(x - mim[0]), snap(base - mim[1]))))
+        plate = base + hull(boxes(cell, M5))[1] - mim[1]
+        # bottom plate: Metal5 tab, Via4
+        yb, xb = levels[bottom_net], x + 2.0
+        d.rect(M5, xb - 1.0, yb - 0.40, xb + 1.0, plate + 0.5)
+        for dx in (-0.25, 0.25):
+            d.square(V4, xb + dx, yb, VIA)
+        d.rect(M4, xb - 0.55, yb - 0.30, xb + 0.55, yb + 0.30)
+        d.end(bottom_net, yb, xb + 0.55, M4)
+        # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, Via4
+        yt, xt = levels[top_net], x + min(7.0, mim[2] - mim[0] - 1.65)     # tab inside plate
+        assert yt + 0.31 + 0.21 < plate, "the Metal5 island touches the bottom plate"
+        d.rect(TM1, xt - 1.0, yt - 0.85, xt + 1.0, base + 1.0)
+        d.square(TV1, xt, yt, 0.42)
+        d.square(M5, xt, yt, 0.62)
+        d.square(V4, xt, yt, VIA)
+        d.square(M4, xt, yt, 0.60)
+        d.end(top_net, yt, xt + 0.30, M4)
+        x += (mim[2] - mim[0]) + CAP_GAP
+    return x - CAP_GAP
