@@ -3,7 +3,8 @@
 # =====================================================================================================
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
-BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml signoff/cm_sense.toml signoff/cm_amp.toml
+BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml signoff/cm_sense.toml signoff/cm_amp.toml \
+              signoff/vcm_gen.toml
 CROSS      := tools/crossings.toml
 MATCH      := tools/matching.toml
 BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget trimload \
@@ -13,7 +14,8 @@ CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
-DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds build/layout/cm_amp.gds
+DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds build/layout/cm_amp.gds \
+              build/layout/vcm_gen.gds
 export PYTHON_EXE
 
 .PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
@@ -33,6 +35,7 @@ layout:
 	$(PYTHON) layout/biquad.py build/layout/biquad.gds
 	$(PYTHON) layout/cm_sense.py build/layout/cm_sense.gds
 	$(PYTHON) layout/cm_amp.py build/layout/cm_amp.gds
+	$(PYTHON) layout/vcm_gen.py build/layout/vcm_gen.gds
 
 # cm_sense holds no N+ Activ (poly strips, caps, ptap ring): LU.b has nothing to measure there.
 rules: layout
@@ -97,6 +100,11 @@ plots:
 
 png: layout
 	$(PYTHON_EXE) layout/render.py $(GDS) doc/cgm_ref_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/gm_cell.gds doc/gm_cell_layout.png 600 700
+	$(PYTHON_EXE) layout/render.py build/layout/biquad.gds doc/biquad_layout.png 900 820
+	$(PYTHON_EXE) layout/render.py build/layout/cm_sense.gds doc/cm_sense_layout.png 500 800
+	$(PYTHON_EXE) layout/render.py build/layout/cm_amp.gds doc/cm_amp_layout.png 600 600
+	$(PYTHON_EXE) layout/render.py build/layout/vcm_gen.gds doc/vcm_gen_layout.png 900 600
 
 logic-png: $(TRIM_GDS)
 	$(PYTHON_EXE) layout/render.py $(TRIM_GDS) doc/trim_layout.png 700 700

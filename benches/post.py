@@ -261,10 +261,15 @@ KNEE_LOAD  = 0.2          # a load pair costs < 2% of Gm an output
 SWING      = 0.025        # output swing kept, V
 
 
-def window():
+def window(prefix=""):
+    """Window margins from live_*.txt and sat_*.txt; figures named with `prefix` (the trim bench's)."""
+    def fig(name, value):
+        figure(prefix + name, value)
+
     lo_m, hi_m, worst = [], [], {}
     for t in (-40, 85):
-        _, d = live_op(f"live_{t}.txt", f"iref_{'m' if t < 0 else ''}{abs(t)}c_ua")
+        tag = f"{'m' if t < 0 else ''}{abs(t)}c"
+        _, d = live_op(f"live_{t}.txt", f"{prefix}iref_{tag}_ua")
         s = data(f"sat_{t}.txt")
         sweep = s["v-sweep"]                                   # dc sweep scale
         vds_sat_tail = vdsat(sweep, s["it"], KNEE_TAIL)
@@ -274,23 +279,36 @@ def window():
         lo = min(g[f"tail{c}"] for c in range(1, 5)) - vds_sat_tail   # worst tail's excess Vds
         ocm_hi = g["vsup"] - vsd_sat_load - SWING
         hi = ocm_hi - max(g["cm1"], g["cm2"])
-        tag = f"{'m' if t < 0 else ''}{abs(t)}c"
-        figure(f"vcm_{tag}_v", g["vcm"])
-        figure(f"cm1_{tag}_v", g["cm1"])
-        figure(f"cm2_{tag}_v", g["cm2"])
-        figure(f"icm_lo_{tag}_v", g["vcm"] - lo)
-        figure(f"ocm_hi_{tag}_v", ocm_hi)
-        figure(f"vdsat_tail_{tag}_v", vds_sat_tail)
-        figure(f"vsdsat_load_{tag}_v", vsd_sat_load)
+        fig(f"vcm_{tag}_v", g["vcm"])
+        fig(f"cm1_{tag}_v", g["cm1"])
+        fig(f"cm2_{tag}_v", g["cm2"])
+        fig(f"icm_lo_{tag}_v", g["vcm"] - lo)
+        fig(f"ocm_hi_{tag}_v", ocm_hi)
+        fig(f"vdsat_tail_{tag}_v", vds_sat_tail)
+        fig(f"vsdsat_load_{tag}_v", vsd_sat_load)
+        fig(f"vcm_over_floor_{tag}_mv", (g["tail1"] - vds_sat_tail) * 1e3)   # gm1: inputs at VCM
         lo_m.append(lo)
         hi_m.append(hi)
         worst[t] = (g["vcm"] - lo, ocm_hi, g["vcm"])
-    figure("icm_lo_v", max(w[0] for w in worst.values()))
-    figure("ocm_hi_v", min(w[1] for w in worst.values()))
-    figure("vcm_v", max(w[2] for w in worst.values()))
-    figure("tail_margin_mv", min(lo_m) * 1e3)
-    figure("load_margin_mv", min(hi_m) * 1e3)
-    figure("vcm_margin_mv", min(min(lo_m), min(hi_m)) * 1e3)
+    fig("icm_lo_v", max(w[0] for w in worst.values()))
+    fig("ocm_hi_v", min(w[1] for w in worst.values()))
+    fig("vcm_v", max(w[2] for w in worst.values()))
+    fig("tail_margin_mv", min(lo_m) * 1e3)
+    fig("load_margin_mv", min(hi_m) * 1e3)
+    fig("vcm_margin_mv", min(min(lo_m), min(hi_m)) * 1e3)
+
+
+def vcm():
+    """vcm_gen alone: VCM, the pair's tail and its margin over the tail's knee."""
+    d, s = data("live.txt"), data("sat.txt")
+    g = {k: float(np.real(d[k][0])) for k in ("vcm", "tail", "vbn")}
+    knee = vdsat(s["v-sweep"], s["it"], KNEE_TAIL)
+    figure("vbn_v", g["vbn"])
+    figure("vcm_v", g["vcm"])
+    figure("vcm_mv", g["vcm"] * 1e3)
+    figure("tail_v", g["tail"])
+    figure("vdsat_tail_v", knee)
+    figure("margin_mv", (g["tail"] - knee) * 1e3)
 
 
 # --- word loaded through the serial port ----------------------------------------------------------
@@ -381,7 +399,7 @@ def iq():
 
 
 BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window, budget, trimload, iq)}
+                                   window, vcm, budget, trimload, iq)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -15,13 +15,14 @@ from command import BenchError, data, deck, guarded, ngspice  # noqa: E402
 
 # --- conditions -----------------------------------------------------------------------------------
 AIM        = 5.00e6       # Hz, centre of the trimmed band
-CENTRE_PCT = -0.34        # %, typical band centre against its 27 C, 1.2 V cutoff (run G)
+CENTRE_PCT = -0.84        # %, typical band centre against its 27 C, 1.2 V cutoff (every block drawn)
 TRIM_T     = 27           # C, production trim
 TRIM_V     = 1.2          # V
 TEMPS      = (-40, -15, 27, 55, 85)
 SUPPLIES   = (1.08, 1.2, 1.32)
 AC         = "ac dec 100 10k 100meg"
 SAME_REL   = 1e-4         # sweep and band decks agree at the searched code
+WINDOW_V   = 1.08         # V, common-mode window at the lowest supply (benches/window_op.sp)
 fig = post.figure
 
 
@@ -91,6 +92,18 @@ def main():
     fig("band_lo_pct", lo)
     fig("band_hi_pct", hi)
     fig("band_err_pct", max(-lo, hi))
+
+    # window of the part as it ships: the searched code, lowest supply, -40 and 85 C
+    levels = {f"T{k}": str(WINDOW_V if b else 0) for k, b in enumerate(tr.bits(s.code))}
+    ngspice("trim_window.sp", deck("trim_window.sp", f"trim bench: window at code {s.code}",
+                                   {"VDD": str(WINDOW_V), **levels}))
+    for t in (-40, 85):
+        here = float(data(f"live_{t}.txt")["imon"][0])
+        band_op = float(data(f"t{t + 40:03d}_v{round(WINDOW_V * 100)}_op.txt")["imon"][0])
+        if abs(here / band_op - 1) > SAME_REL:
+            raise BenchError(f"code {s.code}, {t} C: the window deck's bias {here:.6g} A differs from "
+                             f"the band deck's {band_op:.6g} A (not one mismatch draw)")
+    post.window("window_")
 
 
 if __name__ == "__main__":

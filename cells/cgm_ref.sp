@@ -16,10 +16,10 @@ xmc  pg     vcas  d2      VSS   sg13_lv_nmos  w=2u   l=1u   ng=1 m=2   ; M2 casc
 xm4  pg     pg    VDD     VDD   sg13_lv_pmos  w=8u   l=4u   ng=1 m=2   ; mirror diode over M2
 xm3  n1     pg    VDD     VDD   sg13_lv_pmos  w=8u   l=4u   ng=1 m=2   ; mirror output, 1:1
 *    a      b     body  model   w      l
-xrp  s2     rm    VSS   rppd    w=0.5u l=17.54u b=0 m=1                ; 9.05 kohm fixed, +170 ppm/K
-xrh  rm     r5    VSS   rhigh   w=1u   l=2.99u  b=0 m=1                ; 4.58 kohm, -2300 ppm/K: 20% of R
+xrp  s2     rm    VSS   rppd    w=0.5u l=19.77u b=0 m=1                ; 10.18 kohm fixed, +170 ppm/K
+xrh  rm     r5    VSS   rhigh   w=1u   l=2.24u  b=0 m=1                ; 3.47 kohm, -2300 ppm/K: 15% of R
 * The rhigh share nulls the filter's drift over all four corners (drift bench); it is not a free knob.
-* At the reset code R = 9.05k + 4.58k + 31 dR + Ron(sw5) = 22.9 kohm, the untrimmed nominal.
+* At the reset code R = 10.18k + 3.47k + 31 dR + Ron(sw5) = 22.9 kohm, the untrimmed nominal.
 
 *--- trimmed R: six binary segments, unit strip 4 dR ----------------------------------------------
 * dR = 298 ohm (1.3% of R): range 0.60 to 1.42 of R (T1). All rppd: rhigh at a unit's 20%

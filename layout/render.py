@@ -1,5 +1,5 @@
 # =============================================================================
-# render.py  --  a built layout's GDS to a PNG (core, trim register)
+# render.py  --  a built layout's GDS to a PNG (drawn blocks, register)
 # =============================================================================
 import os
 import sys

@@ -4,6 +4,7 @@
 * vcm_gen_under_test.sp is a copy of cells/vcm_gen.sp that make case1 writes beside this deck.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include vcm_gen_under_test.sp
 * --- supply, VBN: ideal Iu into a tail unit, 27 C -------------------------------------------------
 vdd vdd 0 1.2

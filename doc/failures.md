@@ -197,3 +197,80 @@ core's schematic, unless run H is named.
     towards the pads, TRIM in order on the south edge towards `cgm_ref`, 12 µm apart.
 37. **The flow moved the register's core with a warning.** Cause: the first core corner was off the
     site grid (0.48 × 3.78 µm). Fix: the core at 20.16, 22.68 to 120.00, 117.18 µm, 208 sites by 25 rows.
+
+## 10. The filter drawn
+
+38. **The biquad's own bench read a DC gain of −55 dB.** Cause: its ideal CM loops had no limit, so
+    VCMFB settled near 51 V and held the loads off. Fix: the bench's loops clamped to the rails.
+39. **Extraction pulled the cutoff down 6.4%, from 5.011 to 4.691 MHz (typ).** Cause: about 0.2 pF of
+    wiring a node, from buses 1.2 µm apart, Metal4 tracks 1 µm apart under the capacitor array and the
+    cells' spines. Fix: buses at a 2 µm pitch with a quiet bus beside every pair, array tracks 3 µm
+    apart, and the unit capacitor re-centred from 14.3 to 13.75 µm: 5.004 MHz with both drawn.
+40. **TM1.b failed at a 13.8 µm unit.** Cause: the kit's top plate overhangs its MIM by 0.03 µm at that
+    size but sits 0.22 µm inside at 14.3 µm. Fix: the array's spacing comes from the PCell's own
+    TopMetal1 box.
+41. **V3.a failed where two Metal4 lines of one net sat 0.17 µm apart and their vias merged.** Fix: the
+    clash check covers every net; the script searches one cell pitch and start against the array's
+    lines, and the VSS links come from the corner dummies only.
+42. **The model bench counted the cells' wiring twice (model_cutoff 1.20% at typ).** Cause: the flat,
+    extracted biquad holds its four cells' wiring in the node passives, and the two-ports on the drawn
+    gm_cell hold it again; read from the schematic caps alone, the model missed the wiring (5.87%).
+    Fix: every capacitor on the four nodes from the extracted biquad, less what the placed gm_cell
+    hold on their outputs (−114 fF on C1 and −46 fF on C2 a side): 0.45%.
+43. **The ABBA pair costs 6 mV of window.** Cause: at the same input CM the tail sits 6.1 mV lower with
+    the pair as two 1.5 µm units a side, the narrow-width threshold rise; Gm at fixed Iu fell 0.7%.
+    Not mended: the window at typ went from 66.96 to 60.27 mV, and vcm_gen's replica is now the pair's
+    unit size.
+44. **A comment gave the sense strings 1.77 MΩ, and a first row copied its 1.3 MΩ floor.** Cause: the
+    kit narrows rhigh by 0.04 µm a side: 1.94 MΩ typ, 1.46 MΩ at res bcs and 27 °C, 1.28 MΩ at bcs and
+    85 °C (−2300 ppm/K); the row missed at fast_hot and slow_hot. Fix: the comment gives the kit's
+    figures; cm_sense's own row judges the bypass capacitance against the 50 to 100 fF of review R3,
+    and the resistance is printed at every corner.
+45. **A four-finger tail carried 44% less current.** Cause: split into four 4 µm fingers, cm_amp's tail
+    drew 2.23 µA in place of 4.0 µA (typ, ideal bias): the tails run in weak inversion (VBN 0.23 V),
+    where narrow fingers shift the threshold. Fix: one 16 µm finger, as the filter's tails; hazard
+    comments in the cell and its layout script.
+46. **The first cm_sense drawing had a 10.9% bypass imbalance.** Cause: the OUTP, OUTN and CM spines ran
+    side by side over the block, so OUTN coupled 9 fF to both neighbours. Fix: ports on the top tracks
+    beside the caps, CM's spine between the others, cap order and Metal4 levels set by extraction:
+    0.24% at typ.
+47. **The segmented sense raised the model's error from 0.10% to 0.33% (typ).** Cause: the kit's rhigh
+    puts a strip's substrate capacitance at its two ends; twelve segments read 18.1 fF and 0.642 µS at
+    5 MHz where one 600 µm strip read 28.5 fF and 0.515 µS, and the model takes that reading as a
+    fixed conductance. Not mended: well inside the 3% row.
+48. **A dummy strip landed on cm_sense's ptap ring (Gat.c, Cnt.j; LVS failed).** Cause: the ring's width
+    came from the strap ends, and dummies have none. Fix: the width comes from the placed devices.
+49. **TM1.a failed on cm_sense's 7 µm caps.** Cause: the bias core's cap routine put the top-plate tab
+    7 µm in, leaving a thin TopMetal1 strip beyond a 7 µm plate. Fix: the shared routine keeps the tab
+    inside the plate; the bias core's 18 µm caps draw as before.
+50. **vcm_gen's first follower took its current as a difference (sink less replica): VCM's σ was 3.8
+    to 4.1 mV, and the margin spread with DIBL.** Cause: the reference's and the PMOS mirror's errors
+    were multiplied by that difference. Fix: a flipped follower whose sink is driven from the
+    follower's drain: σ 2.0 to 2.5 mV from the cell's own devices.
+51. **The follower fell into triode at 85 °C (Vds 1.5 mV) and the margin collapsed hot.** Cause: a wide
+    sink whose Vgs pinned N to X. Fix: the sink narrow and long (w=1 µm, l=8 µm).
+52. **A 160 µm single-finger follower gave an offset that moved with corner and temperature.** Cause:
+    the kit's threshold width effect (a 16 µm against a 160 µm finger: 44 against 21 mV at tt, 42
+    against 11 mV at ff). Fix: the follower as fingers of the tail unit's 16 µm.
+53. **The follower loop rang near 1 MHz: 16 mV of overshoot for a 0.1 V supply step at 85 °C.** Fix:
+    0.3 pF MIM between N and X.
+54. **`make case1` stopped on `cap_cmim`.** Cause: the case deck loaded no capacitor library, and
+    vcm_gen now holds a MIM. Fix: the case deck loads the kit's typical capacitor corner.
+55. **vcm_gen's supply straps stopped short of their ring (LVS open, M2.d area).** Cause: with no supply
+    spine, nothing carried the straps to the ring's via. Fix: the supply straps run left onto their ring.
+56. **The window bench lost mismatch sample 30 at ss, res/cap bcs, −40 °C.** The operating point
+    converged, but the DC sweep's first point failed with SPARSE whatever its start value, itl1 or
+    itl2. Fix: KLU in the window's shared analysis (`benches/window_op.sp`): the same operating point
+    within 1e−8 V, and the crossing's run fell from 12 to 2.7 minutes.
+57. **With the repaired vcm_gen the drift grew and `trim_band` missed at slow_cold (4.06%, limit 4%).**
+    Cause: the tails now sit at their knee plus the margin, 0.15 V cold and 0.25 V hot, where the old
+    VCM held them higher; their drain-voltage dependence tilts the cutoff low when cold (drift at most
+    2.82% at slow_cold, 1.08 V, against 1.77%), and the quantised code cannot centre a 7.1% band. Fix:
+    R's rhigh share from 20% to 15% (xrp 10.18 kΩ, xrh 3.47 kΩ, R unchanged at 22.9 kΩ), which nulls
+    the new tilt; the planted faults' patches re-based on it.
+58. **Start-up margin shrank: `startup_1us` 0.37% at typ, 0.38% at worst (limit 1%), against about
+    1e−6% before (open, met).** Cause, as far as the runs show: the follower loop, about 16 nA on
+    0.3 pF, still settles 5 µs after the ramp and pulls VBN through the follower's gate.
+59. **With the ABBA pair drawn, VCM sat 42.9 mV over the floor at −40 °C (typ), under the 45 mV that
+    review V1 asks.** Cause: the pair's narrow units sit 6 mV lower than the single device that
+    vcm_gen was sized against (note 43). Fix: the follower from 12 to 16 tail fingers, at 12 nA each.
