@@ -83,7 +83,7 @@ crossings: layout $(TRIM_SP)
 
 # I and Q pair: two channels on one bias core and trim word, 30 mismatch samples at typ, outside CI.
 matching: layout $(TRIM_SP)
-	signoff sim $(MATCH) iq --corner typ --samples 30 --out build/matching -j 4 > build/matching.txt 2>&1 || \
+	signoff sim $(MATCH) iq --corner typ --samples 30 --out build/matching -j 2 > build/matching.txt 2>&1 || \
 	  { tail -20 build/matching.txt; exit 1; }
 	$(PYTHON) tools/matching.py build/matching
 

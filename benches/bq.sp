@@ -1,5 +1,5 @@
 * ==================================================================================================
-* bq.sp    Biquad core alone: DC gain, cutoff and phase at ideal bias, ideal CM loops
+* bq.sp    Biquad core alone: gain and phase, ideal bias
 * ==================================================================================================
 
 * --- supply and bias: Iu from ideal sources -------------------------------------------------------

@@ -1,5 +1,5 @@
 * ==================================================================================================
-* gm.sp    One gm_cell alone: Gm and output conductance at ideal bias
+* gm.sp    One gm_cell alone: Gm and output conductance
 * ==================================================================================================
 
 * --- supply and bias: Iu from ideal sources -------------------------------------------------------

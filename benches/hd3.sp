@@ -15,7 +15,8 @@ vin    vin   0  dc 0 ac 1 sin(0 {ain} 1meg)
 
 * --- analysis -------------------------------------------------------------------------------------
 * KLU: with the register's cells in the deck, SPARSE factored hd3 at slow_cold 55 times slower.
-.option method=gear reltol=1e-5 klu
+* rshunt: 1 Tohm on every node; without it the operating point failed at slow_cold, 1.2 V (run K).
+.option method=gear reltol=1e-5 klu rshunt=1e12
 .control
 set num_threads=1
 set wr_vecnames

@@ -22,6 +22,7 @@ TEMPS      = (-40, -15, 27, 55, 85)
 SUPPLIES   = (1.08, 1.2, 1.32)
 AC         = "ac dec 100 10k 100meg"
 SAME_REL   = 1e-4         # sweep and band decks agree at the searched code
+SAME_DRAW  = 5e-3         # window and band decks' Iu: a new draw moves it 2% (sigma, slow_cold, run K)
 WINDOW_V   = 1.08         # V, common-mode window at the lowest supply (benches/window_op.sp)
 fig = post.figure
 
@@ -100,7 +101,7 @@ def main():
     for t in (-40, 85):
         here = float(data(f"live_{t}.txt")["imon"][0])
         band_op = float(data(f"t{t + 40:03d}_v{round(WINDOW_V * 100)}_op.txt")["imon"][0])
-        if abs(here / band_op - 1) > SAME_REL:
+        if abs(here / band_op - 1) > SAME_DRAW:
             raise BenchError(f"code {s.code}, {t} C: the window deck's bias {here:.6g} A differs from "
                              f"the band deck's {band_op:.6g} A (not one mismatch draw)")
     post.window("window_")

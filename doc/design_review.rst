@@ -16,6 +16,9 @@ run H repeats every row's run on the present circuit; the rows below name the ru
 finding when it was closed, and H's figure where the change moved it. Run J adds the register to every
 whole-circuit deck; every figure that H and J share is equal to four digits but those that section 2
 names under J.
+The review of the plan for the drawn filter core adds D1 to D5 and its minor notes, and the review of
+the trimmed R as built adds V1; run K covers them, with every analog block drawn and extracted, and
+run M gives the I and Q pair's matching.
 
 
 2. Runs
@@ -80,6 +83,16 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
      - the same verdicts as H; every figure, both results tables and every fault's figure equal to
        H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
+   * - K
+     - ``.ci/run`` on a clean clone of commit 7951475 beside the specification's folder, empty HOME:
+       ``make layout`` (six blocks), pytest, ``make rules``, ``make logic``, ``signoff run`` on
+       ``cgm_ref``, ``gm_cell``, ``biquad``, ``cm_sense``, ``cm_amp``, ``vcm_gen`` and the filter
+     - TODO-K-RUN
+   * - M
+     - ``make matching`` in the working tree at commit 7951475: ``signoff sim tools/matching.toml iq
+       --corner typ --samples 30``, every block extracted, then ``tools/matching.py``
+     - the I and Q pair's offsets, cutoffs and gain and phase match as mean and σ (datasheet,
+       section 11)
    * - J
      - a clean clone of commit 9b3b3c7 beside the specification's folder: ``make layout``,
        ``make logic`` (the register through the stock flow, 41 s on 2 cores), pytest, ``make rules``,
@@ -336,6 +349,58 @@ run that covers it with the figure it gave.
      - the model stays at the reset code with its own whole-filter comparison; the trim bench shares
        no file with it (``benches/command.py`` holds only the shared deck and ngspice code)
      - H ``model_cutoff`` at most 0.113% at the four corners; ``model_drift`` at most 1.77%
+   * - D1
+     - ``gm_cell`` vanishes when ``biquad`` replaces it: the next-stage load and the model's two-ports
+       place it alone, so every deck stops on an unknown subcircuit
+     - serious
+     - ``gm_cell`` stays listed with its own ``layout`` key beside ``biquad``, which arrives flat with
+       its four cells inside; every block that a bench places alone is listed
+     - K: every bench and the model's two-ports run on the drawn ``gm_cell``; TODO-K-D1
+   * - D2
+     - an extracted ``cmfb`` has no parameter ``k``: ``cmfb k=3`` stops ngspice, or three k = 1 cells
+       put three sense pairs on v1
+     - serious
+     - ``cmfb`` split into two leaves with no parameter, ``cm_sense`` and ``cm_amp``; cmfb1 is one sense
+       and three amplifiers, cmfb2 one of each, both drawn and signed off on their own
+     - K: ``cmfb_pm`` TODO-K-D2
+   * - D3
+     - the model bench's filter deck lacks ``biquad`` and its passives reader finds no C1 or C2 in
+       ``dalgem_core``; pointed at schematic caps it misses the wiring
+     - serious
+     - ``biquad`` in the bench's cells; node passives read from the corner's netlist, every capacitor on
+       V1P, V1N, OUTP and OUTN of the extracted ``biquad`` and the top's runs between blocks, driven
+       differentially, less the wiring that the placed ``gm_cell`` hold in their own two-ports ("Dalgem
+       design failures", note 42)
+     - K: ``model_cutoff`` TODO-K-D3
+   * - D4
+     - the window bench's tail probes name the cells' inner nets, which an extracted ``biquad`` renames
+     - serious
+     - TAIL1 to TAIL4 are ``biquad`` ports labelled on metal and nets of ``dalgem_open``; the window and
+       trim benches share one probe list (``benches/window_op.sp``)
+     - K: ``vcm_window`` and its two mismatch rows TODO-K-D4
+   * - D5
+     - single C1 and C2 squares cannot be an array in LVS, and a coarse unit moves the cutoff
+     - moderate
+     - one unit ``cap_cmim`` of 13.75 µm (0.286 pF) for schematic and drawing, C1 ``m=6`` and C2
+       ``m=10``, re-centred with the drawn wiring; dummy units with both plates on VSS
+     - K: ``biquad`` LVS TODO-K-D5
+   * - D-minor
+     - wire loads vanish with the drawing; a plain row gm1 gm4 gm3 gm2 exposes gain and Q to a
+       gradient; TopMetal1 plates need 1.64 µm; the rule script's wide-metal check stops at Metal5
+     - minor
+     - the wire-load lines of the top shrink to the runs between blocks, each with the length it
+       assumes; the four cells share one row at one pitch (a mirrored row of half cells not drawn); the
+       array's spacing from the PCell's own TopMetal1 box ("Dalgem design failures", note 40);
+       TopMetal1 left to the kit's deck
+     - K: DRC of every block with no violation
+   * - V1
+     - the window of a trimmed slow part is never judged, and VCM stacks two thresholds
+     - serious
+     - ``vcm_gen`` holds one threshold: the pair replica over a follower of twenty tail fingers gated by
+       VBN, so VCM follows the tails' knee plus a margin; R's rhigh share to 15% to null the drift this
+       brought ("Dalgem design failures", notes 57 and 59); new rows ``trim_window`` and
+       ``trim_window_3sigma`` at the searched code
+     - K: TODO-K-V1
 
 4. Crossings
 ============

@@ -357,7 +357,7 @@ PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load,
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")
-    source = sys.argv[2] if len(sys.argv) > 2 else "cgm_ref extracted"
+    source = sys.argv[2] if len(sys.argv) > 2 else "every block extracted"
     names  = sys.argv[3:] or list(PLOTS)
     if not set(names) <= set(PLOTS):
         sys.exit(f"usage: plots.py [folder [source [{{{','.join(PLOTS)}}} ...]]]")

@@ -5,9 +5,10 @@
 # python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the
 # limits, or with --model the model bench's printed figures.
 # Worst figure at a corner over its supplies, temperatures and samples.
-# Tag x: bias core extracted (Magic, C only), other blocks schematic; s: every block schematic;
-# l: logic, a bench with no corners that simulates no circuit (the register's RTL, the flow's reports).
-# The run's values.csv says "schematic" for both, since the top cell has no layout of its own.
+# Tag x: every analog block extracted (Magic, C only), the register from its routed netlist; p: some
+# blocks extracted; s: every block schematic; l: logic, a bench with no corners that simulates no
+# circuit (the register's RTL, the flow's reports). The run's values.csv says "schematic" for all,
+# since the top cell has no layout of its own.
 import csv
 import sys
 import tomllib
@@ -47,10 +48,21 @@ def logic_benches():
     return {b["name"] for b in benches if "no_corners" in b}
 
 
+def extraction(folder):
+    """x, p or s: how many of the configuration's analog cells the run simulated extracted."""
+    cells = tomllib.loads(Path(LIMITS[1]).read_text())["library"]["cells"]
+    drawn = []
+    for c in cells:
+        net = Path(folder) / "netlists" / f"{c}.spice"
+        if not net.exists():
+            sys.exit(f"results_table.py: {net} is missing")
+        drawn.append("extracted" in net.read_text().splitlines()[0])
+    return "x" if all(drawn) else "p" if any(drawn) else "s"
+
+
 def main(folder):
     rows = limits()
-    core = Path(folder) / "netlists" / "cgm_ref.spice"
-    tag = "x" if core.exists() and "extracted" in core.read_text().splitlines()[0] else "s"
+    tag = extraction(folder)
     logic = logic_benches()
     got = {}
     with open(Path(folder) / "spec" / "values.csv", newline="") as fh:

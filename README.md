@@ -8,10 +8,12 @@ R carries a 6-bit trim: the reset code 100000 holds the untrimmed nominal, and a
 27 °C and 1.2 V puts the cutoff within 0.33% of its target at every corner. The trim word is loaded
 through a serial register, `dalgem_trim`, the filter's first logic: SystemVerilog taken through the
 kit's stock OpenROAD flow and simulated in every whole-circuit deck as the kit's stdcell transistors.
-The bias core `cgm_ref`, trim segments and switches included, is drawn and signed off with its wiring
-extracted; the rest of the filter is schematic transistors with an estimated wire capacitance on each
-net. A Python model, fed from block runs at each corner, predicts the cutoff within 0.12% of the
-transistors.
+Every analog block is drawn and signed off on its own with its wiring extracted: the bias core
+`cgm_ref` (trim segments and switches included), the transconductor `gm_cell`, the `biquad` (four
+gm_cell and the unit-capacitor arrays of C1 and C2), the common-mode loop's `cm_sense` and `cm_amp`, and
+the common-mode reference `vcm_gen`; every row of the filter simulates them extracted, with estimated
+wire capacitance only on the runs between blocks. A Python model, fed from block runs at each corner
+and the extracted biquad's node capacitance, predicts the cutoff within TODO-K-MODEL of the transistors.
 
 ## 1. Block diagram
 
@@ -19,25 +21,26 @@ The blocks and the signal path are drawn below.
 
 ```
    ┌─────────────────────── cgm_ref (constant-gm bias core, drawn) ────────────────┐
-   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 20%, 6-bit trim) · 1:1 │
+   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 15%, 6-bit trim) · 1:1 │
    │ PMOS mirror over M2 · start-up · distribution → VBN (tails), VBP (loads)      │
    └──────────────────────────────────┬─────────────────────────┬──────────────────┘
                                       │                         └◄── TRIM0..5 ◄── dalgem_trim (register)
                                       │ VBN, VBP                           SCLK SDI SLE RSTN ──►┘ └──► SDO
-   vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
+   vcm_gen ──► VCM ───────────────────┼──► the four cm_amp and the VCM pin (the driver's CM)
                                       │
   INP ──►┌─────┐    v1     ┌─────┐   vout
   INN ──►│ gm1 ├────●─────►│ gm2 ├────●────────────────► OUTP, OUTN (to the next stage)
          └─────┘    │      └─────┘    │
-                    ├─ C1 per side    ├─ C2 per side (cap_cmim to VSS)
+                    ├─ C1 per side    ├─ C2 per side (0.286 pF cap_cmim units to VSS)
          ┌─────┐    │                 │
          │ gm4 ├────┤ v1 → v1, inputs crossed (a positive resistor 1/gm4)
          └─────┘    │                 │
          ┌─────┐    │                 │
          │ gm3 ├────┘◄────────────────┘ vout → v1, inputs crossed
          └─────┘
-   cmfb1 (k = 3) senses v1 and drives VCMFB1 (CM loads of gm1, gm3, gm4);
-   cmfb2 (k = 1) senses vout and drives VCMFB2 (CM loads of gm2).
+   cmfb1 (one cm_sense, three cm_amp) senses v1 and drives VCMFB1 (CM loads of gm1, gm3, gm4);
+   cmfb2 (one cm_sense, one cm_amp) senses vout and drives VCMFB2 (CM loads of gm2).
+   biquad: the four gm_cell, C1 (6 units a side) and C2 (10 units a side), drawn as one block.
 ```
 
 `gm_cell` is non-inverting (OUTP is the drain of the INN device), so
@@ -149,32 +152,45 @@ The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these f
 serial interface and its timing, the model beside the transistors and the typical curves, drawn by
 `tools/plots.py` (`make plots`, generated) from run H.
 
-## 4. Bias core layout
+## 4. Layout
 
-The drawn core is shown below: both decoupling caps (top), the PMOS mirror row interdigitated with
-dummies in its well, then M2's four units in common centroid around M1 (D M2 M2 M1 M2 M2 D) with two
-source straps, the cascode bias, start-up and distribution; at the bottom the trim row (21 unit strips
-of the six segments between two dummy strips, all upright, seg5 to seg0 from the left) with its six
-switches and their TRIM labels to the right, and the rppd and rhigh strips of R's fixed part beside
-dummy strips. `layout/cgm_ref.py` (gdstk, device cells from the kit's PCells, each device's w, l, ng and
-m read from `cells/cgm_ref.sp`) draws it into `build/layout/`; `layout/render.py` (`make png`) drew the
-PNG from that GDS, so it is generated.
+Every analog block is drawn by a short script on the kit's PCells (gdstk; each device's w, l, ng and m
+read from its subcircuit in `cells/`), with the rows, straps, spines, rings and labels that the scripts
+share in `layout/draw.py`; `make layout` writes the GDS into `build/layout/`, and `layout/render.py`
+(`make png`) drew each PNG below from that GDS, so the PNGs are generated. Every block has its own
+configuration of kind analog (`signoff/<block>.toml`): zero errors in the kit's DRC deck, an LVS match,
+capacitance extraction and its own row, and every row of the filter simulates the blocks extracted.
+The table below gives each block's figures from run K of "Dalgem design review", section 2
+(`signoff run` on each configuration and `layout/rules.py` on each GDS).
+
+TODO-K-BLOCKS
+
+- **gm_cell**: tail row D T T T T D, input pair row D A B B A D (the pair written as two units a side),
+  load row D P N N P D with OUTP's and OUTN's loads on one centroid, in one NWell; every port on a
+  Metal3 spine down to the cell's floor, where the biquad taps it.
+- **biquad**: gm1 gm4 gm3 gm2 in one row at one pitch over a channel of twelve Metal3 buses (each pair
+  between quiet buses), over a 4 × 8 array of 0.286 pF `cap_cmim` units (13.75 µm) with a ring of dummy
+  units on VSS; C1 (6 units) and C2 (10 units) a side in common centroid, p and n interleaved, top
+  plates (TopMetal1) on the signal, bottom plates one Metal5 sheet on VSS; the p and n routes of each
+  pair equal in length and layer. `layout/biquad.py` reads the cell count and the unit counts from the
+  netlist, so the fourth-order sections are the same script on two more netlists.
+- **cm_sense**: twelve 50 µm rhigh segments a side between dummy strips, the two 75 fF bypass caps
+  beside the ports. It holds no MOS, so LU.b has nothing to measure there; only the wide-metal rule runs.
+- **cm_amp**: amplifier pair and PMOS diodes as ABBA units, one 16 µm tail finger (narrow fingers
+  shift the weak-inversion tail's threshold, "Dalgem design failures", note 45).
+- **vcm_gen**: the twenty-finger follower between dummies, the pair replica beside it on X, the sink,
+  the reference and the PMOS mirror, the damping MIM above.
+- **cgm_ref**: as before (PMOS mirror row, M2's four units in common centroid around M1, cascode bias,
+  start-up and distribution, the trim row of 21 unit strips with its six switches, R's fixed strips),
+  with R's fixed part now 10.18 kΩ of rppd and 3.47 kΩ of rhigh.
+
+![biquad layout](doc/biquad_layout.png)
+
+![gm_cell layout](doc/gm_cell_layout.png) ![cm_amp layout](doc/cm_amp_layout.png)
+
+![cm_sense layout](doc/cm_sense_layout.png) ![vcm_gen layout](doc/vcm_gen_layout.png)
 
 ![cgm_ref layout](doc/cgm_ref_layout.png)
-
-Its figures, from run H (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
-of "Dalgem design review", section 2, are listed in the table below.
-
-| figure | value |
-|---|---|
-| area | 78.60 × 114.71 µm = 9016 µm² |
-| DRC (kit deck) | no violation |
-| LVS | 47 devices and 10 ports match |
-| extracted wiring | 330.0 fF (capacitance only) |
-| Iu of a tail unit with its drain at VBN, extracted core alone | 3.99 µA typ; 2.36 to 6.56 µA over the four corners (row 2 to 8 µA) |
-| LU.b, N+ outside a well to a substrate tie | 15.060 µm at worst (limit 20 µm) |
-| spacing beside wide metal, smallest margin | 0.110 µm (Metal4); Metal1 0.900 µm; Metal2, 3, 5 none in reach |
-| planted fault `m2_strap` (one M2 drain strap missing) | caught by LVS |
 
 ## 5. Supply current by block (design review R9)
 
@@ -293,13 +309,13 @@ The folders hold the following.
 |---|---|
 | `rtl/` | `dalgem_trim.sv`, the serial trim register (SystemVerilog) |
 | `flow/` | `logic.sh`, the one script of `make logic`; the flow's `config.mk`, `constraint.sdc` and its small Tcl settings (tracks, routing layers, pins); `slack.tcl`, the derated slack and pin timing at each corner; `spice.py`, the generator of the register's SPICE subcircuit from the routed netlist |
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `cmfb`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core` with the wire loads; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port) |
-| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load, idle serial port and bias monitor that they share; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its deck `trim.sp`; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
-| `layout/` | `cgm_ref.py` (the drawn core), `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the core and the routed register) |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `biquad` (four gm_cell, C1, C2), `cm_sense`, `cm_amp`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core`, the biquad with the wire loads between blocks; `dalgem_chan`, one channel with its CM reference and CM loops on a bias from outside; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port) |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load, idle serial port and bias monitor that they share; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its decks `trim.sp` and `trim_window.sp`; `window_op.sp`, the window's probes and analysis, shared by the window and trim benches; `iq.sp`, the I and Q pair on one bias core; `gm.sp`, `bq.sp`, `sense.sp`, `amp.sp`, `vcm.sp`, each drawn block's own bench; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
+| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `draw.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
 | `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
-| `signoff/` | the two sign-off configurations, the locked limits' copy and `pending`, the open items |
-| `tools/` | generators of the results tables, the plots and the crossings' table; `crossings.toml`, the crossing corners |
+| `signoff/` | the filter's sign-off configuration, one for each drawn block, the locked limits' copy and `pending`, the open items |
+| `tools/` | generators of the results tables, the plots, the crossings' table and the I and Q pair's table; `crossings.toml`, the crossing corners; `matching.toml`, the I and Q pair's design run |
 | `doc/` | the datasheet, "Dalgem design review" (findings, runs, crossings), "Dalgem design failures", and the plots |
 
 ## 10. Open items

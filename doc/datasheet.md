@@ -9,9 +9,9 @@ Dalgem filters the I or Q channel of a receiver between its mixer or TIA and the
 A constant-gm reference biases each of its four transconductors at the current density of the
 reference device, so each Gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature.
 R carries a 6-bit trim: the reset code 100000 gives the untrimmed nominal R, and a production trim at
-27 °C and 1.2 V sets the absolute cutoff. The bias core, trim segments and switches included, is drawn;
-the filter is simulated with the core extracted from that drawing and the other blocks as schematic
-transistors with estimated wire loads.
+27 °C and 1.2 V sets the absolute cutoff. Every analog block is drawn, and
+the filter is simulated with each block extracted from its drawing; estimated wire loads remain only on
+the runs between blocks.
 
 - Cutoff 5.03 MHz at typical at the reset code; untrimmed spread 4.02 to 6.29 MHz over the four
   corners.
@@ -27,20 +27,16 @@ transistors with estimated wire loads.
 - Trim word loaded through a serial port (SCLK, SDI, SLE, RSTN; SDO for a second filter on the same
   line) at 10 MHz; RSTN low or left open holds the reset code (section 10).
 
-The figures of sections 5 and 10 come from run J of "Dalgem design review", section 2: a clean clone
-of commit 9b3b3c7 beside the specification's folder, 2026-12-25, this machine's 8 cores: `make layout`,
-`make logic` (the register through the kit's stock OpenROAD flow), `python3 -m pytest -q tests` (145
-passed), `make rules` (rules PASS), `signoff run signoff/cgm_ref.toml` (SIGNOFF PASS) and
-`signoff run signoff/dalgem.toml` (SIGNOFF PASS), with the register as transistors in every
-whole-circuit deck. The other figures, and the curves, name run H: a clean clone of commit b33e5d3,
-where the kit's tie cells held the reset code in place of the register. Every figure that both runs
-give is equal to the table's four digits, but for the start-up errors (all below 0.0001% in both), the
-window's two mismatch rows at typ (54.92 and 45.41 mV in H, 55.15 and 45.34 mV in J) and the drift
-at slow_cold (0.4511% in H, 0.451% in J); the trim and model benches gave the same figures. Every
-locked row is judged at the reset code 100000, RSTN held low; the trim rows search a code of their own
-at each corner (section 6). Each figure names its source: **transistors** (schematic blocks with the
-bias core extracted from its layout, the register from its routed netlist), **model** (section 9),
-**layout** (the drawn core) or **flow** (the register's run of the stock flow).
+The figures of sections 5, 6 and 8 come from run K of "Dalgem design review", section 2: `.ci/run` on a
+clean clone of commit 7951475 beside the specification's folder with an empty HOME, 2026-12-25, this
+machine's 8 cores: `make layout` (six blocks), pytest (147 passed), `make rules`, `make logic` (the
+register through the kit's stock OpenROAD flow), then `signoff run` on the six blocks' configurations
+and on the filter's, every one SIGNOFF PASS. Section 11 names run M, the I and Q pair at the same
+commit. Section 10 (the register, unchanged) keeps runs J and B3, and the curves of section 7 are
+drawn from run K. Every locked row is judged at the reset code 100000, RSTN held low; the trim rows
+search a code of their own at each corner (section 6). Each figure names its source: **transistors**
+(every analog block extracted from its drawing, the register from its routed netlist), **model**
+(section 9), **layout** (the drawn blocks) or **flow** (the register's run of the stock flow).
 
 ## 2. Block diagram
 
@@ -48,12 +44,12 @@ The blocks and the signal path are drawn below.
 
 ```
    ┌─────────────────────── cgm_ref (constant-gm bias core, drawn) ────────────────┐
-   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 20%, 6-bit trim) · 1:1 │
+   │ M1 (1 unit) · M2 (4 units, cascoded) + R (rppd + rhigh 15%, 6-bit trim) · 1:1 │
    │ PMOS mirror over M2 · start-up · distribution → VBN (tails), VBP (loads)      │
    └──────────────────────────────────┬─────────────────────────┬──────────────────┘
                                       │                         └◄── TRIM0..5 ◄── dalgem_trim (register)
                                       │ VBN, VBP                           SCLK SDI SLE RSTN ──►┘ └──► SDO
-   vcm_gen ──► VCM ───────────────────┼──► cmfb1, cmfb2 and the VCM pin (the driver's CM)
+   vcm_gen ──► VCM ───────────────────┼──► the four cm_amp and the VCM pin (the driver's CM)
                                       │
   INP ──►┌─────┐    v1     ┌─────┐   vout
   INN ──►│ gm1 ├────●─────►│ gm2 ├────●────────────────► OUTP, OUTN (to the next stage)
@@ -65,23 +61,25 @@ The blocks and the signal path are drawn below.
          ┌─────┐    │                 │
          │ gm3 ├────┘◄────────────────┘ vout → v1, inputs crossed
          └─────┘
-   cmfb1 (k = 3) senses v1 and drives VCMFB1 (CM loads of gm1, gm3, gm4);
-   cmfb2 (k = 1) senses vout and drives VCMFB2 (CM loads of gm2).
+   cmfb1 (one cm_sense, three cm_amp) senses v1 and drives VCMFB1 (CM loads of gm1, gm3, gm4);
+   cmfb2 (one cm_sense, one cm_amp) senses vout and drives VCMFB2 (CM loads of gm2).
+   biquad: the four gm_cell, C1 and C2 in one drawn block.
 ```
 
 The transfer function is
 `H(s) = Gm1·Gm2 / ((s·C1 + Gm4 + G1)·(s·C2 + G2) + Gm2·Gm3)`, DC gain Gm1/Gm3 less the node losses
 G1 and G2: −0.39 to −0.54 dB over the four corners (transistors, ac bench, run H).
 
-R is a fixed rppd strip (9.05 kΩ) and rhigh strip (4.58 kΩ, 20% of R at the reset code) over six binary
+R is a fixed rppd strip (10.18 kΩ) and rhigh strip (3.47 kΩ, 15% of R at the reset code) over six binary
 rppd segments, each shorted by an NMOS switch whose gate is a trim bit (section 6). The trim register
 `dalgem_trim` drives the bits; RSTN low sets them to the reset code 100000 (section 10).
 
-`vcm_gen` sets VCM as the Vgs of a replica of the input pair at Iu/2 over a margin stack: a
-weak-inversion NMOS diode at Iu/2 (w=20 µm l=1 µm), 12 kΩ of rhigh and a triode device. The diode's Vgs
-falls hot as Iu rises, so VCM stays flat over temperature: at typical, 1.08 V it is 0.642 V at −40 °C
-and 0.663 V at 85 °C (transistors, window bench, run H), and the loads of a trimmed slow part keep
-their headroom hot ("Dalgem design failures", notes 23 and 24).
+`vcm_gen` sets VCM as the Vgs of a replica of the input pair's unit over V(X) = VBN − Vgs(xf), where
+the follower xf is twenty fingers of the tail unit gated by VBN at about 10 nA each: the tail diode's
+threshold cancels, so VCM holds one threshold, the pair's, and V(X) follows the tails' saturation
+voltage plus a margin ("Dalgem design review", finding V1). At 1.08 V the pair's tail sits 48 to 56 mV
+over its knee at −40 °C and 103 to 113 mV at 85 °C over the four corners (transistors, window bench,
+design runs of 2026-12-25 on commit 7951475); a 0.3 pF MIM damps the follower's loop.
 
 ## 3. Pins
 
@@ -220,12 +218,12 @@ gives what each gave. Every row that a fault fails is met without it.
 
 ### 6.1 Code, ladder and switches
 
-R is the fixed part, rppd 9.05 kΩ and rhigh 4.58 kΩ, over six binary rppd segments: segment k is
+R is the fixed part, rppd 10.18 kΩ and rhigh 3.47 kΩ, over six binary rppd segments: segment k is
 2^k·ΔR, with ΔR = 298 Ω, 1.3% of R. Every segment is built from identical unit strips, rppd w=1 µm
 l=4.36 µm (1.19 kΩ = 4·ΔR), so the binary ratios hold at every resistor corner. An NMOS switch (sg13_lv_nmos w=32 µm
 l=0.13 µm ng=4) across each segment has the trim bit TRIM[k] on its gate: TRIM[k] = 1 shorts segment
 k, so a higher code means less R and a higher cutoff. At the reset code 100000 only segment 5 is
-shorted, and R = 9.05 kΩ + 4.58 kΩ + 31·ΔR + Ron = 22.9 kΩ, the untrimmed nominal, with rhigh 20% of
+shorted, and R = 10.18 kΩ + 3.47 kΩ + 31·ΔR + Ron = 22.9 kΩ, the untrimmed nominal, with rhigh 15% of
 it. R spans 0.60 (code 63) to 1.42 (code 0) of nominal. The segments are listed in the table below,
 with the sizes of `cells/cgm_ref.sp`.
 
@@ -243,8 +241,8 @@ with the sizes of `cells/cgm_ref.sp`.
   ff, 85 °C, about 0.3% of Iu shunting its segment, inside the band figures of section 6.4 ("Dalgem
   design review", finding T3; design figures, not from run H).
 - The segments are all rppd: rhigh at a unit's share would sit below its end resistance. R's rhigh
-  share therefore moves with the code, 20% at the reset code, and rhigh's 20% at that code was set with
-  the drift and trim benches ("Dalgem design failures", note 25).
+  share therefore moves with the code, 15% at the reset code, and rhigh's 15% at that code was set with
+  the drift and trim benches ("Dalgem design failures", notes 25 and 57).
 
 ### 6.2 Cutoff against code (transistors, trim bench)
 
@@ -281,7 +279,7 @@ gives the rows' limits.
   samples and gates nothing. At their searched codes the worst error from 5.00 MHz over −40 to 85 °C
   and 1.08 to 1.32 V runs from 1.62 to 3.33% in 29 of the 30 samples; sample 28 (code 25) reaches
   +4.73% at −40 °C and 1.32 V and −3.50% at 85 °C and 1.08 V ("Dalgem design failures", note 31;
-  section 11).
+  section 12).
 - The largest step bounds the error of the nearest code at half a step, about 1%, inside the 1.5% row.
 
 ### 6.4 Trimmed cutoff over temperature and supply (transistors, trim bench)
@@ -302,6 +300,18 @@ centres on 5.00 MHz. The trim bench does the same on the transistors: it sweeps 
 corner, picks the code nearest the target, and runs that code over temperature and supply. The code is
 loaded through the serial port (section 10); after each power-up, RSTN low holds the reset code until
 the word is loaded again.
+
+### 6.6 Common-mode window as the part ships (transistors, trim bench)
+
+A part ships trimmed, and a slow part trims to a higher code, where R is lower and every tail runs more
+current. The trim bench therefore judges the common-mode window at each corner's searched code, at
+1.08 V and −40 and 85 °C, as the window bench measures it (the smaller of the tails' Vds over their knee
+and the loads' room over the higher node CM, 25 mV of swing kept). The table below gives run K's
+figures; the rows are the project's `trim_window` (at least 0 at every corner) and
+`trim_window_3sigma` (at least 0 at three sigma below the mean of 30 fixed-seed mismatch samples, each
+searched on its own, at typ and at slow_cold).
+
+TODO-K-WINDOW
 
 ## 7. Typical curves
 
@@ -355,32 +365,51 @@ after the start of the 100 µs ramp (run H).
 
 ![Model cutoff error over temperature](model_error.png)
 
-## 8. Bias core layout (layout)
+## 8. Layout (layout)
 
-The drawn core is shown below: both decoupling caps at the top; the PMOS mirror row interdigitated
-with dummies in its well; M2's four units in common centroid around M1 (D M2 M2 M1 M2 M2 D) with two
-source straps; the cascode bias, start-up and distribution; a p-tap bar across the NMOS region; below
-it the trim row, 23 upright strips (the 21 unit strips of segments 5 to 0 from the left, between two
-dummy strips), with the six ng=4 switches and their TRIM5 to TRIM0 labels at the bottom right of the
-NMOS region; and at the bottom the rppd and rhigh strips of R's fixed part beside dummy strips.
-`layout/cgm_ref.py` draws it from the sizes in `cells/cgm_ref.sp`; `layout/render.py` (`make png`)
-draws the PNG.
+### 8.1 Blocks
+
+Every analog block is drawn, each by a short script in `layout/` on the kit's PCells with the sizes of
+its subcircuit in `cells/`, and each has its own configuration of kind analog: the kit's DRC deck, LVS,
+capacitance extraction and one row on the block alone. Every row of sections 5 to 7 simulates the
+blocks extracted from these drawings. The table below gives each block's figures from run K
+(`signoff run signoff/<block>.toml` and `layout/rules.py` on each GDS).
+
+TODO-K-BLOCKS
+
+- The biquad's array is 4 × 8 units of 13.75 µm (0.286 pF): C1 6 and C2 10 units a side in common
+  centroid, p and n interleaved, in a ring of dummy units with both plates on VSS; the unit was
+  re-centred so that the typical cutoff lies within 2% of 5.0 MHz with the drawn wiring ("Dalgem
+  design failures", note 39). With one unit for every capacitor the sections of a later fourth-order
+  filter take their ratios in whole units.
+- cm_sense holds no MOS, so LU.b has nothing to measure there; its wide-metal rule is measured.
+- `layout/draw.py` holds what the scripts share; each script holds its floor plan and matching.
+
+### 8.2 Drawings
+
+The drawings are shown below, each generated by `layout/render.py` (`make png`) from its GDS.
+
+![biquad layout](biquad_layout.png)
+
+The biquad: gm1, gm4, gm3, gm2 at the top, the bus channel, the capacitor array with its dummy ring.
+
+![gm_cell layout](gm_cell_layout.png) ![cm_amp layout](cm_amp_layout.png)
+
+gm_cell (tail row D T T T T D, pair row D A B B A D, load row D P N N P D) and cm_amp (pair and diodes
+ABBA, one tail finger).
+
+![cm_sense layout](cm_sense_layout.png) ![vcm_gen layout](vcm_gen_layout.png)
+
+cm_sense (twelve segments a side between dummy strips, the bypass caps) and vcm_gen (the twenty-finger
+follower between dummies, the replica, the sink and the mirror, the damping MIM).
 
 ![cgm_ref layout](cgm_ref_layout.png)
 
-Its figures from run H (`signoff run signoff/cgm_ref.toml` and `layout/rules.py` on the drawn core)
-are listed in the table below.
-
-| figure | value |
-|---|---|
-| area | 78.60 × 114.71 µm = 9016 µm² |
-| DRC (kit deck) | no violation |
-| LVS | 47 devices and 10 ports match |
-| extracted wiring | 330.0 fF, capacitance only |
-| trim row | 21 unit strips of the six segments and 2 dummy strips, upright; six switches, ng=4 |
-| Iu of a tail unit, core alone, extracted, reset code (transistors) | 3.99 µA typ; 2.36 to 6.56 µA over the four corners (row 2 to 8 µA) |
-| LU.b, N+ outside a well to a substrate tie | 15.060 µm at worst (limit 20 µm), `layout/rules.py` |
-| spacing beside wide metal, smallest margin | 0.110 µm (Metal4), `layout/rules.py` |
+The bias core: both decoupling caps at the top; the PMOS mirror row interdigitated with dummies in its
+well; M2's four units in common centroid around M1 (D M2 M2 M1 M2 M2 D) with two source straps; the
+cascode bias, start-up and distribution; a p-tap bar across the NMOS region; the trim row, 23 upright
+strips (the 21 unit strips of segments 5 to 0 between two dummy strips) with the six ng=4 switches and
+their TRIM labels; at the bottom the rppd and rhigh strips of R's fixed part beside dummy strips.
 
 ## 9. Model and where it holds
 
@@ -544,7 +573,46 @@ TRIM nets, the gains over 4 to 6 µs (reset code) and 12 to 14 µs (the word).
 The loaded filter's gain equals the one with the word from sources to the printed digit at every
 corner: the cutoff moved to the word's.
 
-## 11. Open items
+## 11. Matching of an I and Q pair (transistors, iq bench)
+
+A receiver runs an I and a Q filter side by side; they share one bias core and one trim word, so what
+separates them is mismatch. The iq bench (`benches/iq.sp`, `make matching`, outside CI) builds two
+channels (`dalgem_chan`: biquad, vcm_gen and both CM loops) on one `cgm_ref` at the typical searched
+code 100000, each driven from the same source through 1 kΩ a side and loaded by its own next stage, and
+runs 30 fixed-seed mismatch samples at typ with every block extracted; `tools/matching.py` gives each
+figure's mean and σ over the samples. The table below gives run M (section 2 of "Dalgem design
+review").
+
+| figure | unit | mean | σ |
+|---|---|---|---|
+| differential output offset, I | mV | −0.24 | 5.27 |
+| differential output offset, Q | mV | 1.80 | 4.53 |
+| output CM over VCM, I | mV | 9.21 | 4.89 |
+| output CM over VCM, Q | mV | 9.19 | 6.14 |
+| cutoff, I | MHz | 4.913 | 0.089 |
+| cutoff, Q | MHz | 4.910 | 0.094 |
+| cutoff, Q against I | % | −0.06 | 0.54 |
+| gain, Q against I, 1 MHz | dB | 0.006 | 0.049 |
+| gain, Q against I, 2.5 MHz | dB | 0.006 | 0.048 |
+| gain, Q against I, 4 MHz | dB | 0.003 | 0.056 |
+| phase, Q against I, 1 MHz | ° | −0.011 | 0.093 |
+| phase, Q against I, 2.5 MHz | ° | −0.036 | 0.202 |
+| phase, Q against I, 4 MHz | ° | −0.064 | 0.210 |
+
+- **Cutoff.** Each channel's cutoff spreads by 1.8% (σ) over the samples, which the part's own trim
+  takes out for the pair together; the two channels of one part differ by 0.54% (σ), which one trim
+  word cannot take out. At three sigma that is 0.17 dB of gain and 0.63° of phase between I and Q at
+  4 MHz.
+- **Output CM.** Both outputs sit 9.2 mV over VCM on average: the CM amplifier's systematic offset
+  (the cm_amp bench alone reads 6.4 mV at typ). The window rows take
+  the node CMs as they are, so this costs window margin and nothing else; it is recorded, not mended.
+- **Output offset.** The differential offset, 5 mV (σ) at the output, comes mostly from the four
+  pairs; it is referred to the input at the DC gain of about −0.43 dB.
+- The mean cutoff over the samples, 4.91 MHz, lies 1.1% under the same bench without mismatch
+  (4.970 MHz, output CM 10.1 mV over VCM; `signoff sim tools/matching.toml iq --corner typ --samples 0`
+  at the same commit); why the samples' mean lies lower was not isolated.
+
+## 12. Open items
 
 `signoff/pending` is empty: in run J every row is met at the four corners, the register's rows
 included, every planted fault is caught, and both configurations give SIGNOFF PASS. Reported and not

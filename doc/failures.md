@@ -274,3 +274,14 @@ core's schematic, unless run H is named.
 59. **With the ABBA pair drawn, VCM sat 42.9 mV over the floor at −40 °C (typ), under the 45 mV that
     review V1 asks.** Cause: the pair's narrow units sit 6 mV lower than the single device that
     vcm_gen was sized against (note 43). Fix: the follower from 12 to 16 tail fingers, at 12 nA each.
+60. **The hd3 bench's operating point failed at slow_cold, 1.2 V, with every block extracted (run K).**
+    Gmin and source stepping both failed, naming the driver's node; more DC iterations or a larger gmin
+    did not help (a copy of the deck, 2026-12-25). Fix: `rshunt=1e12` in the hd3 deck, 1 TΩ on every
+    node, a millionth of the smallest conductance on the signal nodes; the operating point then
+    converges and the transient runs through.
+61. **The trim bench refused 2 of 60 mismatch samples at slow_cold (run K).** Its check that the window
+    deck runs on the band deck's mismatch draw compared their bias currents within 1e−4; in samples 7
+    and 11 they differed by 0.30% at −40 °C, with the same code. A different draw moves Iu by 2% (σ over
+    the samples at slow_cold). Fix: the check's tolerance to 0.5%; why the two decks' operating points
+    differ by 0.3% there (KLU in the window deck, SPARSE in the band deck, are the decks' one
+    difference besides the saturation replicas) was not isolated.
