@@ -17,7 +17,7 @@ finding when it was closed, and H's figure where the change moved it. Run J adds
 whole-circuit deck; every figure that H and J share is equal to four digits but those that section 2
 names under J.
 The review of the plan for the drawn filter core adds D1 to D5 and its minor notes, and the review of
-the trimmed R as built adds V1; run K covers them, with every analog block drawn and extracted, and
+the trimmed R as built adds V1; runs K and L cover them, with every analog block drawn and extracted, and
 run M gives the I and Q pair's matching.
 
 
@@ -83,13 +83,20 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
      - the same verdicts as H; every figure, both results tables and every fault's figure equal to
        H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
-   * - K
-     - ``.ci/run`` on a clean clone of commit 7951475 beside the specification's folder, empty HOME:
+   * - L
+     - ``.ci/run`` on a clean clone of commit 82e1455 beside the specification's folder, empty HOME:
        ``make layout`` (six blocks), pytest, ``make rules``, ``make logic``, ``signoff run`` on
        ``cgm_ref``, ``gm_cell``, ``biquad``, ``cm_sense``, ``cm_amp``, ``vcm_gen`` and the filter
-     - TODO-K-RUN
+     - TODO-L-RUN
+   * - K
+     - the same on a clean clone of commit 7951475 (the blocks as in L)
+     - 147 pytest cases passed; rules PASS on the six blocks; each block's configuration SIGNOFF PASS
+       (README, section 4); the filter's spec check ERROR on two items after 1851 s: ``hd3`` gave no
+       value at slow_cold, 1.2 V (its operating point failed) and ``trim_window_3sigma`` lost 2 of 60
+       samples to the trim bench's same-draw check ("Dalgem design failures", notes 60 and 61); the
+       run was stopped in its faults, and both were mended for run L
    * - M
-     - ``make matching`` in the working tree at commit 7951475: ``signoff sim tools/matching.toml iq
+     - ``make matching`` in the working tree at commit 7951475 (the circuits of L): ``signoff sim tools/matching.toml iq
        --corner typ --samples 30``, every block extracted, then ``tools/matching.py``
      - the I and Q pair's offsets, cutoffs and gain and phase match as mean and σ (datasheet,
        section 11)
@@ -105,6 +112,14 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        equal to H's to four digits but the start-up errors (below 0.0001% in both), the window's
        mismatch rows at typ (55.15 and 45.34 mV, H 54.92 and 45.41 mV) and the drift at slow_cold
        (0.451%, H 0.4511%)
+   * - X3
+     - ``signoff sim tools/crossings.toml window --corner x_ss_bcs_cold --at vdd=1.08`` in the working
+       tree at commit 82e1455, 30 samples
+     - the crossing of note 32 on the repaired vcm_gen with every block extracted: ``vcm_window``
+       38.48 mV, every sample at least 14.19 mV, 14.49 mV at 3σ (was −7.5 mV in X2)
+   * - B4
+     - ``signoff sim signoff/dalgem.toml budget`` at the four corners, same tree
+     - supply current by block with every block extracted (README, section 5)
    * - B3
      - ``signoff sim signoff/dalgem.toml budget`` at the four corners, J's clone
      - supply current by block with the register on its own source, RSTN low and released, and the
@@ -355,14 +370,16 @@ run that covers it with the figure it gave.
      - serious
      - ``gm_cell`` stays listed with its own ``layout`` key beside ``biquad``, which arrives flat with
        its four cells inside; every block that a bench places alone is listed
-     - K: every bench and the model's two-ports run on the drawn ``gm_cell``; TODO-K-D1
+     - L: every bench, the next-stage load and the model's two-ports ran on the drawn ``gm_cell``;
+       ``gm_cell`` SIGNOFF PASS on its own (K)
    * - D2
      - an extracted ``cmfb`` has no parameter ``k``: ``cmfb k=3`` stops ngspice, or three k = 1 cells
        put three sense pairs on v1
      - serious
      - ``cmfb`` split into two leaves with no parameter, ``cm_sense`` and ``cm_amp``; cmfb1 is one sense
        and three amplifiers, cmfb2 one of each, both drawn and signed off on their own
-     - K: ``cmfb_pm`` TODO-K-D2
+     - L: ``cmfb_pm`` 59.37 to 66.32° at the four corners (limit 45°); ``vcm_window_mismatch``
+       TODO-L-D2; both blocks SIGNOFF PASS on their own (K)
    * - D3
      - the model bench's filter deck lacks ``biquad`` and its passives reader finds no C1 or C2 in
        ``dalgem_core``; pointed at schematic caps it misses the wiring
@@ -371,19 +388,20 @@ run that covers it with the figure it gave.
        V1P, V1N, OUTP and OUTN of the extracted ``biquad`` and the top's runs between blocks, driven
        differentially, less the wiring that the placed ``gm_cell`` hold in their own two-ports ("Dalgem
        design failures", note 42)
-     - K: ``model_cutoff`` TODO-K-D3
+     - L: ``model_cutoff`` at most TODO-L-D3 at the four corners (limit 3%, aim 1%); ``rhigh_only``
+       caught by ``model_drift`` (TODO-L-D3F)
    * - D4
      - the window bench's tail probes name the cells' inner nets, which an extracted ``biquad`` renames
      - serious
      - TAIL1 to TAIL4 are ``biquad`` ports labelled on metal and nets of ``dalgem_open``; the window and
        trim benches share one probe list (``benches/window_op.sp``)
-     - K: ``vcm_window`` and its two mismatch rows TODO-K-D4
+     - L: ``vcm_window`` 38.48 to 56.45 mV at the four corners, TODO-L-D4
    * - D5
      - single C1 and C2 squares cannot be an array in LVS, and a coarse unit moves the cutoff
      - moderate
      - one unit ``cap_cmim`` of 13.75 µm (0.286 pF) for schematic and drawing, C1 ``m=6`` and C2
        ``m=10``, re-centred with the drawn wiring; dummy units with both plates on VSS
-     - K: ``biquad`` LVS TODO-K-D5
+     - K: ``biquad`` LVS, 32 devices and 16 ports match; L: ``cutoff`` 4.97 MHz at typ
    * - D-minor
      - wire loads vanish with the drawing; a plain row gm1 gm4 gm3 gm2 exposes gain and Q to a
        gradient; TopMetal1 plates need 1.64 µm; the rule script's wide-metal check stops at Metal5
@@ -400,13 +418,18 @@ run that covers it with the figure it gave.
        VBN, so VCM follows the tails' knee plus a margin; R's rhigh share to 15% to null the drift this
        brought ("Dalgem design failures", notes 57 and 59); new rows ``trim_window`` and
        ``trim_window_3sigma`` at the searched code
-     - K: TODO-K-V1
+     - L: ``trim_window`` 33.94 to 56.58 mV at the four corners, ``trim_window_3sigma`` TODO-L-V1;
+       the pair's tail 48.3 mV over its knee cold at worst; K: ``vcm_sigma`` at most 2.25 mV; X3:
+       14.49 mV at 3σ at the ss, res/cap bcs crossing
 
 4. Crossings
 ============
 
-The first table gives the crossings between the locked corners on the present circuits, each at 1.08 V
-(run X2); the second gives them on the first drawn core, before the trim and the flat VCM (run X). fc,
+The first table gives the crossings between the locked corners on the circuits of run H, each at
+1.08 V (run X2); the second gives them on the first drawn core, before the trim and the flat VCM (run
+X). With every block drawn and vcm_gen repaired, only the crossing that note 32 of "Dalgem design
+failures" names was rerun (run X3): ss with res/cap bcs at −40 °C, 1.08 V, 30 samples, window
+38.48 mV, 14.49 mV at 3σ, every sample at least 14.19 mV; the other crossings were not rerun. fc,
 DC gain and window come from 1.08 V; drift, HD3, phase margin and start-up are the worst of 1.08, 1.2
 and 1.32 V; the window and drift benches sweep −40 and 85 °C themselves, so a hot and a cold crossing of
 one process share them. cutoff binds at typical only and is not counted as a miss. Both tables are

@@ -13,7 +13,7 @@ Every analog block is drawn and signed off on its own with its wiring extracted:
 gm_cell and the unit-capacitor arrays of C1 and C2), the common-mode loop's `cm_sense` and `cm_amp`, and
 the common-mode reference `vcm_gen`; every row of the filter simulates them extracted, with estimated
 wire capacitance only on the runs between blocks. A Python model, fed from block runs at each corner
-and the extracted biquad's node capacitance, predicts the cutoff within TODO-K-MODEL of the transistors.
+and the extracted biquad's node capacitance, predicts the cutoff within 0.72% of the transistors.
 
 ## 1. Block diagram
 
@@ -61,92 +61,22 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 
 ## 3. Results
 
-The table below gives each row's figure at each corner, as `signoff` judged it in run J of "Dalgem
-design review", section 2: `make layout`, `make logic`, pytest, `make rules`, then `signoff run` on
-both configurations in a clean clone of commit 9b3b3c7, 2026-12-25, this machine's 8 cores, 15 min 13 s
-in all (the filter's spec check 502 s, its faults 333 s). It is printed by `tools/results_table.py`
-from that run's `spec/values.csv` (`make table`). Every figure that run H also gave (commit b33e5d3,
-the tie cells in place of the register) is equal to four digits, but for the start-up errors (below
-0.0001% in both), the window's two mismatch rows at typ (H: 54.92 and 45.41 mV) and the drift at
-slow_cold (H: 0.4511%). Where a row runs at several supplies, temperatures or mismatch samples at a
-corner, the worst is shown with the number of runs. Each figure is tagged **x** (simulated with the
-bias core `cgm_ref` extracted from its layout, the register from its routed netlist, the rest
-schematic), **s** (all schematic) or **l** (logic: a bench that simulates no circuit, judged once).
-Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V,
-85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or
-temperatures there; the trim rows run at each corner's process and resistor and capacitor corner,
-trimmed at 27 °C and 1.2 V).
+The table below gives each row's figure at each corner, as `signoff` judged it in run L of "Dalgem
+design review", section 2: `.ci/run` on a clean clone of commit 82e1455 beside the specification's
+folder with an empty HOME, 2026-12-25, this machine's 8 cores (`make layout`, pytest, `make rules`,
+`make logic`, then `signoff run` on the six blocks' configurations and the filter's; TODO-L-TIME). It
+is printed by `tools/results_table.py` from that run's `spec/values.csv` (`make table`). Where a row
+runs at several supplies, temperatures or mismatch samples at a corner, the worst is shown with the
+number of runs. Each figure is tagged **x** (simulated with every analog block extracted from its
+drawing, the register from its routed netlist), **p** (some blocks extracted), **s** (all schematic)
+or **l** (logic: a bench that simulates no circuit, judged once). Corners: typ = tt, 1.2 V, 27 °C;
+slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss,
+1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
+run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
 
-| row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
-|---|---|---|---|---|---|---|
-| cutoff | 4.5 to 5.5 | MHz | 5.028 x | row not bound here | row not bound here | row not bound here |
-| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.028 x | 4.02 x (missed) | 6.29 x (missed) | 6.014 x (missed) |
-| drift | max 6 | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| psrr | min 35 | dB | 61.59 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 1.763e-06 x [3 runs] | 9.128e-05 x [3 runs] | 8.748e-07 x [3 runs] | 1.214e-06 x [3 runs] |
-| startup_100us | max 1 | % | 1.77e-07 x [3 runs] | 2.232e-07 x [3 runs] | 1.359e-06 x [3 runs] | 1.611e-07 x [3 runs] |
-| hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.41 x [3 runs] | -61.71 x [3 runs] | -62.11 x [3 runs] |
-| noise | max 250 | uVrms | 171.3 x | 171.9 x | 166.8 x | 168.8 x |
-| power | max 250 | uW | 122.9 x | row not bound here | row not bound here | row not bound here |
-| ibias_supply | max 2 (stretch) | % | 0.8652 x | 0.9362 x | 0.7938 x | 0.9666 x |
-| model_cutoff | max 3 | % | 0.1018 x | 0.09557 x | 0.113 x | 0.1132 x |
-| cmfb_pm | min 45 | deg | 64.53 x [3 runs] | 67.74 x [3 runs] | 60.31 x [3 runs] | 62.02 x [3 runs] |
-| trim_logic_failures | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
-| trim_reset_unknown | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
-| trim_route_violations | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
-| trim_slack_slow | min 0 | ns | 0.368 l | row not bound here | row not bound here | row not bound here |
-| trim_slack_fast | min 0 | ns | 0.125 l | row not bound here | row not bound here | row not bound here |
-| vcm_window | min 0 | mV | 66.96 x | 86.72 x | 50.53 x | 35.94 x |
-| vcm_window_mismatch | min 0 | mV | 55.15 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| vcm_window_3sigma | min 0 (3sigma) | mV | 45.34 x [2 runs] | row not bound here | row not bound here | row not bound here |
-| trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
-| trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
-| trim_band_mismatch | max 4 (stretch) | % | 4.73 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
-| trim_step | max 2.5 | % | 1.946 x | 1.86 x | 2.028 x | 1.859 x |
-| trim_step_mismatch | max 2.5 | % | 2.11 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
-| trim_reach_lo | min 7 | % | 27.47 x | 40.75 x | 9.329 x | 11.14 x |
-| trim_reach_hi | min 7 | % | 59.88 x | 27.95 x | 104.8 x | 93.46 x |
-| trimload_code | max 0 | count | 0 x | 0 x | 0 x | 0 x |
-| trimload_current | max 0.5 | % | 5.527e-07 x | 5.29e-07 x | 1.745e-05 x | 2.25e-07 x |
-| model_drift | max 6 | % | 0.8704 x | 0.4514 x | 1.516 x | 1.771 x |
+TODO-L-TABLE
 
-- Verdict of that run: **SIGNOFF PASS** for the filter and for the core `cgm_ref`: every row is met
-  at the four corners, the register's included, and `signoff/pending` is empty. Every planted fault was
-  caught: `mirror_image` (the reference as its mirror image) by the cutoff, 9.71 MHz at typ;
-  `rhigh_only` (R drawn wholly in rhigh) by the drift, 10.19 to 10.81% in 12 of 12 runs, and again by
-  the model's drift, 10.20 to 10.79%; `m2_strap` (one M2 drain strap missing) by the core's LVS;
-  `trim_lsb_first` (the register's RTL shifting LSB first, rebuilt by `make logic`) by the logic
-  bench, 19647 disagreements, and again by `trimload_code`, the word 010110 read back as 011010 at
-  every corner.
-- Every locked row is judged at the reset code 100000 with the register as transistors, RSTN held low
-  and SCLK, SDI and SLE held low through 1 kΩ (section 8).
-- The drift row is the specification's "with the bias core extracted": worst 1.77% (slow_hot,
-  1.08 V), inside the 3% stretch bound at every corner.
-- `model_cutoff`: the model's cutoff lies within 0.114% of the whole filter's at every corner and
-  temperature (limit 3%, aim 1%); `model_drift` is the project's row holding the model's drift to the
-  drift limit, so that the rhigh fault must move the model as it moves the transistors.
-- `cutoff_spread` is the untrimmed spread of the absolute cutoff that the specification asks to be
-  reported: 4.02 to 6.29 MHz over the four corners at the reset code. It is a stretch row and gates
-  nothing. The trim closes it: the searched codes are 32 (typ), 48 (slow_cold), 11 (fast_hot) and
-  13 (slow_hot), giving 5.024 to 5.034 MHz at 27 °C and 1.2 V, and over −40 to 85 °C and 1.08 to
-  1.32 V the trimmed cutoff stays within 3.15% of 5.00 MHz (fast_hot; limit 4%).
-- The trim rows are the project's own (the architecture's "Trimmed cutoff"): error from the target
-  at most 0.33% at the corners and 0.59% over 30 mismatch samples at typ (limit 1.5%); steps at most
-  2.03% at the corners and 2.11% over the samples (limit 2.5%), none falling; the end codes reach at
-  least 9.3% beyond the target on each side (limit 7%). Over the 30 samples the trimmed band stays
-  within 3.33% of 5.00 MHz but in sample 28, which reaches 4.73% (stretch row `trim_band_mismatch`).
-- HD3 keeps 5.4 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.6 dB
-  ("Dalgem design failures", note 15).
-- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows and the
-  `trimload` rows are the project's own rows, not the specification's; the five `trim_logic_*`,
-  `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
-- The nine crossings between the locked corners (run X2, outside CI, in run H's clone) met every
-  binding row; the project's 3σ window row, which binds at typical, reads −7.5 mV where a crossing
-  draws its samples at ss with res/cap bcs ("Dalgem design failures", note 32). Their table is in
-  "Dalgem design review", section 4.
+TODO-L-NOTES
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
 serial interface and its timing, the model beside the transistors and the typical curves, drawn by
@@ -163,7 +93,22 @@ capacitance extraction and its own row, and every row of the filter simulates th
 The table below gives each block's figures from run K of "Dalgem design review", section 2
 (`signoff run` on each configuration and `layout/rules.py` on each GDS).
 
-TODO-K-BLOCKS
+| block | size | area | DRC (kit deck) | LVS | wiring | own rows, four corners | LU.b | wide-metal margin |
+|---|---|---|---|---|---|---|---|---|
+| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) | 15.06 µm | 0.110 µm (Metal4) |
+| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) | 13.56 µm | 1.050 µm (Metal1) |
+| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) | 13.56 µm | 1.050 µm (Metal1) |
+| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) | no MOS: nothing to measure | 0.110 µm (Metal4) |
+| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) | 5.88 µm | 1.050 µm (Metal1) |
+| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) | 11.23 µm | 0.110 µm (Metal4) |
+| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | | | |
+
+The register `dalgem_trim` adds its 140 × 140 µm die (44 cells, 1005 µm²; section 10 of the datasheet).
+LU.b is the kit's latch-up rule (N+ outside a well within 20 µm of a substrate tie) and the wide-metal
+margin the smallest spacing beyond the kit's rule beside wide metal, both measured by
+`layout/rules.py`; every block passes both. Each block's own row is printed as its lowest to highest
+figure over the four corners, with its limit in brackets; `vcm_sigma` is the σ of 30 fixed-seed
+mismatch samples at each corner.
 
 - **gm_cell**: tail row D T T T T D, input pair row D A B B A D (the pair written as two units a side),
   load row D P N N P D with OUTP's and OUTN's loads on one centroid, in one NWell; every port on a
@@ -194,49 +139,48 @@ TODO-K-BLOCKS
 
 ## 5. Supply current by block (design review R9)
 
-The table below gives run B3 (`signoff sim signoff/dalgem.toml budget` in run J's clone of commit
-9b3b3c7, 2026-12-25): each block on its own supply source at the reset code, RSTN held low, mean over
-30 to 50 µs of a transient from a 1 µs ramp. Every line but the register's and the fast_hot total
-equals run B2's (run H's clone, with the tie cells).
+The table below gives run B4 (`signoff sim signoff/dalgem.toml budget` at each corner in the working
+tree at commit 82e1455, every block extracted, 2026-12-25): each block on its own supply source at the
+reset code, RSTN held low, mean over 30 to 50 µs of a transient from a 1 µs ramp. Sign-off does not run
+this bench, as no row reads it.
 
 | block | budget at typ | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| four gm_cell (core) | ≤ 90 µA | 64.1 µA | 37.3 µA | 104.8 µA | 104.9 µA |
-| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 18.6 µA | 11.0 µA | 29.9 µA | 29.7 µA |
-| cmfb1 (k = 3) | ≤ 24 µA | 12.4 µA | 7.2 µA | 20.3 µA | 20.3 µA |
-| cmfb2 (k = 1) | ≤ 8 µA | 4.1 µA | 2.4 µA | 6.8 µA | 6.8 µA |
-| vcm_gen | ≤ 6 µA | 3.1 µA | 1.4 µA | 5.7 µA | 5.2 µA |
+| biquad: four gm_cell (core) | ≤ 90 µA | 63.5 µA | 35.6 µA | 104.4 µA | 102.2 µA |
+| cgm_ref (reference, start-up, distribution) | ≤ 32 µA | 18.6 µA | 11.2 µA | 29.2 µA | 29.0 µA |
+| cmfb1 (one cm_sense, three cm_amp) | ≤ 24 µA | 12.3 µA | 6.9 µA | 20.2 µA | 19.8 µA |
+| cmfb2 (one cm_sense, one cm_amp) | ≤ 8 µA | 4.1 µA | 2.3 µA | 6.7 µA | 6.6 µA |
+| vcm_gen | ≤ 6 µA | 2.0 µA | 0.8 µA | 3.9 µA | 3.3 µA |
 | dalgem_trim, RSTN low (leakage) | — | 0.016 µA | 0.001 µA | 0.561 µA | 0.009 µA |
-| total | ≤ 160 µA | 102.4 µA | 59.3 µA | 168.1 µA | 167.0 µA |
-| next stage (bench load, own source, not in the total) | — | 17.5 µA | 9.9 µA | 28.5 µA | 26.1 µA |
+| total | ≤ 160 µA | 100.5 µA | 56.8 µA | 165.0 µA | 160.9 µA |
+| next stage (bench load, own source, not in the total) | — | 17.5 µA | 10.2 µA | 27.8 µA | 25.5 µA |
 
-With RSTN released and the register idle the register draws 0.013 µA at typ and 0.547 µA at fast_hot;
-RSTN's pull-down then takes 0.34 to 0.66 µA from whatever drives the pin high, not from VDD.
+With RSTN released and the register idle the register draws 0.013 µA at typ and 0.547 µA at
+fast_hot (B4); RSTN's pull-down then takes 0.34 to 0.66 µA from whatever drives the pin high, not from
+VDD. The fast_hot total runs 5 µA over the typical budget line, as it did before the blocks were drawn
+(168.1 µA in run B3); the power row binds typical only.
 
 The constant-gm bias raises every current hot and at fast process as mobility falls (the filter's
-monitored tail unit carries 2.8 µA at slow_cold and 7.4 µA at fast_hot); the power row binds typical
-only. A trimmed part runs at the current its code sets: the slow_cold part at code 48 carries about
-5.5 µA a unit at 27 °C, where its reset code gives about 3.9 µA ("Dalgem design failures", note 23).
+monitored tail unit carries 2.85 µA at slow_cold and 7.23 µA at fast_hot, B4). A trimmed part runs at
+the current its code sets: the slow_cold part trims to code 49 (run L), above its reset code's current
+("Dalgem design failures", note 23); the trim bench judges its window there (datasheet, section 6.6).
 
 ## 6. Common-mode window at 1.08 V (design review R6)
 
-The table below gives the window bench of run H at each corner's process, 1.08 V, at −40 and 85 °C.
-The input CM is VCM, and its floor keeps the tails at their knee (gds/Id 1/V); the output CM is the
-higher node CM, and its ceiling keeps the loads at theirs (0.2/V). Each margin is the smaller of the two
-temperatures: the tails bind cold, the loads hot.
+The table below gives the window bench of run L at each corner's process, 1.08 V, at −40 and 85 °C,
+at the reset code. The input CM is VCM, and its floor keeps the tails at their knee (gds/Id 1/V); the
+output CM is the higher node CM, and its ceiling keeps the loads at theirs (0.2/V). Each margin is the
+smaller of the two temperatures: the tails bind cold, the loads hot.
 
 | corner's process | VCM | lowest input CM | node CM | highest output CM | tail margin | load margin |
 |---|---|---|---|---|---|---|
-| typ (tt) | 0.642 / 0.663 V | 0.512 / 0.596 V | 0.650 / 0.670 V | 0.843 / 0.828 V | 67.0 mV | 158.0 mV |
-| slow_cold (ss, wcs) | 0.698 / 0.704 V | 0.544 / 0.618 V | 0.702 / 0.708 V | 0.847 / 0.834 V | 86.7 mV | 126.1 mV |
-| fast_hot (ff, bcs) | 0.595 / 0.632 V | 0.485 / 0.581 V | 0.606 / 0.641 V | 0.840 / 0.821 V | 50.5 mV | 179.1 mV |
-| slow_hot (ss, bcs) | 0.742 / 0.786 V | 0.577 / 0.684 V | 0.743 / 0.782 V | 0.840 / 0.818 V | 101.8 mV | 35.9 mV |
+TODO-L-WINROWS
 
-The CM loops keep at least 19.5 dB of DC gain (loop 1, slow_hot, 1.08 V), and the node CMs sit within
-11 mV of VCM at every corner; the margins take the node CMs as they are. VCM now moves at most 44 mV
-from −40 to 85 °C (slow_hot's process), where it rose 189 mV before vcm_gen's margin became a
-weak-inversion diode ("Dalgem design failures", note 24). The window binds at the loads at slow_hot and
-at the tails elsewhere.
+VCM is the pair replica's Vgs over a follower of the tails' knee (section 1 of the datasheet, review
+V1): it now rises with temperature, about 0.16 V from −40 to 85 °C, as the tails' saturation voltage
+and the pair's Vgs do, and sits 48 to 56 mV over the floor cold at every corner. The window binds at
+the loads at slow_hot and at the tails elsewhere. The trim bench judges the same window at each
+corner's searched code (rows `trim_window` and `trim_window_3sigma`; datasheet, section 6.6).
 
 ## 7. Set-up and use
 
@@ -320,10 +264,12 @@ The folders hold the following.
 
 ## 10. Open items
 
-`signoff/pending` is empty: in run J every row is met at the four corners and every planted fault is
-caught. CI prints the list. Reported and not met: the stretch row `cutoff_spread` (the untrimmed
-spread, which the trim closes), the stretch row `trim_band_mismatch` (one of 30 mismatch samples at
-typ keeps 4.73% of trimmed band where the corners' row allows 4%; "Dalgem design failures", note 31),
-the architecture's HD3 target of −46 dBc at slow_cold (a target, not a limit), and the 3σ window at
-the ss, res/cap bcs crossing (−7.5 mV in run X2, outside the row's typical corner; note 32). The
-crossings were not rerun with the register in the decks.
+`signoff/pending` is empty: in run L every row is met at the four corners with every analog block
+extracted, and every planted fault is caught. CI prints the list. Reported and not met: the stretch
+row `cutoff_spread` (the untrimmed spread, which the trim closes), the stretch row
+`trim_band_mismatch` (TODO-L-BANDMM of trimmed band in the worst of 30 mismatch samples at typ where
+the corners' row allows 4%; "Dalgem design failures", note 31), and the architecture's HD3 target of
+−46 dBc at slow_cold (a target, not a limit: TODO-L-HD3). Open risks, met but with less room than
+before: `startup_1us` at most 0.47% against 1e−4% before the repaired vcm_gen (limit 1%; note 58),
+and PSRR TODO-L-PSRR dB against 61.6 dB before (limit 35 dB; the cause not isolated). The crossings
+other than the one of note 32 were not rerun with the drawn blocks.

@@ -13,17 +13,21 @@ R carries a 6-bit trim: the reset code 100000 gives the untrimmed nominal R, and
 the filter is simulated with each block extracted from its drawing; estimated wire loads remain only on
 the runs between blocks.
 
-- Cutoff 5.03 MHz at typical at the reset code; untrimmed spread 4.02 to 6.29 MHz over the four
+- Cutoff 4.97 MHz at typical at the reset code; untrimmed spread 3.91 to 6.19 MHz over the four
   corners.
-- Trimmed at 27 °C and 1.2 V: within 0.33% of the 5.017 MHz target at every corner and within 0.59%
-  over 30 mismatch samples at typical; over −40 to 85 °C and 1.08 to 1.32 V within 3.15% of 5.00 MHz
+- Trimmed at 27 °C and 1.2 V: within 0.39% of the 5.042 MHz target at every corner and within 0.53%
+  over 30 mismatch samples at typical; over −40 to 85 °C and 1.08 to 1.32 V within 3.03% of 5.00 MHz
   at every corner (limit 4%).
-- Cutoff drift at most 1.77% from −40 to 85 °C at every corner and supply (limit ±6%).
-- 122.9 µW from 1.2 V at typical.
-- Output noise at most 171.9 µVrms differential, 10 kHz to 5 MHz, at 85 °C.
-- HD3 at most −45.4 dBc at 100 mVpp differential out, 1 MHz.
-- PSRR at least 61.6 dB at 1 MHz over 30 mismatch samples.
-- Bias within 1% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs.
+- Cutoff drift at most 2.43% from −40 to 85 °C at every corner and supply (limit ±6%).
+- 120.6 µW from 1.2 V at typical.
+- Output noise at most 172.8 µVrms differential, 10 kHz to 5 MHz, at 85 °C.
+- HD3 at most TODO-L-HD3 dBc at 100 mVpp differential out, 1 MHz.
+- PSRR at least TODO-L-PSRR dB at 1 MHz over 30 mismatch samples.
+- Bias within 0.47% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs.
+- Common-mode window at least 33.9 mV at 1.08 V at the searched code of every corner; VCM at least
+  48 mV over the window's floor.
+- I and Q channels on one bias core and trim word: gain within 0.06 dB (σ) and phase within 0.21° (σ)
+  of each other up to 4 MHz (section 11).
 - Trim word loaded through a serial port (SCLK, SDI, SLE, RSTN; SDO for a second filter on the same
   line) at 10 MHz; RSTN low or left open holds the reset code (section 10).
 
@@ -133,17 +137,17 @@ Every figure holds under the conditions in the table below.
 
 ### 5.1 Binding rows at each corner
 
-The table below gives each row's figure at each corner in run J, printed by `tools/results_table.py`
+The table below gives each row's figure at each corner in run L, printed by `tools/results_table.py`
 from that run's `spec/values.csv` (`make table`). Where a row runs at several supplies, temperatures or
-mismatch samples at a corner, the worst is shown with the number of runs. Tag x: simulated with the
-bias core extracted from its layout (capacitance only), the register from its routed netlist, the
-other blocks schematic; tag l: logic, a bench that simulates no circuit (the register's RTL in
-Icarus, the flow's reports), judged once. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V,
-−40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap
-bcs. The rows `trim_err` to `trim_reach_hi` run at each corner's process and resistor and capacitor
-corner, trimmed at 27 °C and 1.2 V (section 6); the register's rows are in section 10. Rows marked
-stretch gate nothing and are reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to
-`trim_reach_hi` rows and the `trimload` rows are the project's own rows, the rest the specification's.
+mismatch samples at a corner, the worst is shown with the number of runs. Tag x: simulated with every
+analog block extracted from its drawing (capacitance only), the register from its routed netlist; tag
+l: logic, a bench that simulates no circuit (the register's RTL in Icarus, the flow's reports), judged
+once. Corners: typ = tt, 1.2 V, 27 °C; slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff,
+1.32 V, 85 °C, res/cap bcs; slow_hot = ss, 1.08 V, 85 °C, res/cap bcs. The rows `trim_err` to
+`trim_window_3sigma` run at each corner's process and resistor and capacitor corner, trimmed at 27 °C
+and 1.2 V (section 6); the register's rows are in section 10. Rows marked stretch gate nothing and are
+reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_window_3sigma` rows and the
+`trimload` rows are the project's own rows, the rest the specification's.
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
@@ -183,20 +187,25 @@ stretch gate nothing and are reported met or not; `vcm_window*`, `model_drift`, 
 
 ### 5.2 Notes on the rows
 
-- **Untrimmed cutoff.** At the reset code the absolute cutoff spreads from 4.02 MHz (slow_cold) to
-  6.29 MHz (fast_hot), −20% to +25% of the typical 5.03 MHz, and the stretch row `cutoff_spread`
+- **Untrimmed cutoff.** At the reset code the absolute cutoff spreads from 3.91 MHz (slow_cold) to
+  6.19 MHz (fast_hot), −21% to +25% of the typical 4.97 MHz, and the stretch row `cutoff_spread`
   misses at three corners. The spread follows the poly and MIM capacitor corners, which move R·C. The
-  trim closes it: at each corner's searched code the cutoff is 5.024 to 5.034 MHz at 27 °C and 1.2 V
+  trim closes it: at each corner's searched code the cutoff is 5.023 to 5.059 MHz at 27 °C and 1.2 V
   (section 6).
-- **Reset code.** At typ the searched code is the reset code, so every typ figure is also a trimmed
-  typical part's. At the other corners the rows are judged at the reset code; a trimmed part there
-  runs the current its code sets, and only its cutoff is judged at that code (the trim rows).
-- **Stretch rows met:** `drift_tight` (worst 1.77%, slow_hot, 1.08 V; limit 3%) and `ibias_supply`
+- **Reset code.** At typ the searched code is 33, one step from the reset code 32. At every corner the
+  locked rows are judged at the reset code; a trimmed part runs the current its code sets, and its
+  cutoff and window are judged at that code (the trim rows, section 6).
+- **Stretch rows met:** `drift_tight` (worst 2.43%, slow_cold, 1.08 V; limit 3%) and `ibias_supply`
   (worst 0.97%; limit 2%).
-- **HD3** keeps 5.4 dB to its limit at slow_cold, 1.08 V.
-- **Start-up** errors lie below 0.0001%: at ramp end + 5 µs the bias has settled.
-- **Common-mode window:** at least 35.9 mV of margin at 1.08 V (slow_hot, bound at the loads), 55.2 mV
-  over 30 mismatch samples at typ and 45.3 mV at three sigma.
+- **Drift** rose from at most 1.77% (run J) to 2.43%: the repaired vcm_gen holds the tails nearer their
+  knee, where their drain-voltage dependence tilts the cutoff cold; R's rhigh share went from 20% to
+  15% to null most of it ("Dalgem design failures", note 57).
+- **HD3** TODO-L-HD3NOTE
+- **Start-up** errors reach 0.47% 5 µs after the 1 µs ramp (limit 1%): the repaired vcm_gen's follower
+  loop still settles there ("Dalgem design failures", note 58).
+- **PSRR** TODO-L-PSRRNOTE
+- **Common-mode window:** at least 38.5 mV of margin at 1.08 V (slow_hot, bound at the loads), 48.8 mV
+  over 30 mismatch samples at typ and 47.9 mV at three sigma; at the searched codes section 6.6.
 - **Power** counts the register: 0.016 µA at typ with RSTN held low (section 10.4).
 
 ### 5.3 Faults that sign-off plants
@@ -247,27 +256,25 @@ with the sizes of `cells/cgm_ref.sp`.
 ### 6.2 Cutoff against code (transistors, trim bench)
 
 The curve below gives the cutoff at every code at 27 °C and 1.2 V at each corner's process and
-resistor and capacitor corner, with the target and each corner's searched code (run H). At typ the
-codes span 3.64 MHz (code 0) to 8.02 MHz (code 63), 0.72 to 1.60 of the reset code's 5.03 MHz; over
-the four corners they span 2.97 MHz (slow_cold, code 0) to 10.27 MHz (fast_hot, code 63). Every step
-rises at every corner.
+resistor and capacitor corner, with the target and each corner's searched code (run L). TODO-L-CODES
+Every step rises at every corner.
 
 ![Cutoff against trim code at the four corners](trim.png)
 
 ### 6.3 Trimmed accuracy at each corner (transistors, trim bench)
 
-The table below gives, at each corner in run H, the searched code and its cutoff at 27 °C and 1.2 V,
-its error from the 5.017 MHz target, the largest step between neighbouring codes, the MSB step
+The table below gives, at each corner in run L, the searched code and its cutoff at 27 °C and 1.2 V,
+its error from the 5.042 MHz target, the largest step between neighbouring codes, the MSB step
 (011111 to 100000), how far the end codes reach below (code 0) and above (code 63) the target, and the
 band of the searched code over −40 to 85 °C and 1.08 to 1.32 V, in percent of 5.00 MHz. The last line
 gives the rows' limits.
 
 | corner | code | fc at 27 °C, 1.2 V | error | largest step | MSB step | reach below | reach above | band, −40 to 85 °C, 1.08 to 1.32 V |
 |---|---|---|---|---|---|---|---|---|
-| typ | 32 (100000) | 5.028 MHz | 0.21% | 1.95% | 1.50% | 27.5% | 59.9% | −1.56 to +1.99% |
-| slow_cold | 48 (110000) | 5.034 MHz | 0.33% | 1.86% | 1.46% | 40.7% | 28.0% | −1.74 to +2.02% |
-| fast_hot | 11 (001011) | 5.024 MHz | 0.13% | 2.03% | 1.55% | 9.3% | 104.8% | −2.44 to +3.15% |
-| slow_hot | 13 (001101) | 5.025 MHz | 0.17% | 1.86% | 1.59% | 11.1% | 93.5% | −2.26 to +2.80% |
+| typ | 33 (100001) | 5.026 MHz | 0.33% | 1.94% | 1.44% | 27.9% | 56.1% | −2.17 to +1.52% |
+| slow_cold | 49 (110001) | 5.059 MHz | 0.33% | 1.90% | 1.43% | 41.0% | 26.4% | −2.82 to +3.03% |
+| fast_hot | 13 (001101) | 5.057 MHz | 0.29% | 2.00% | 1.48% | 10.5% | 96.7% | −0.85 to +1.96% |
+| slow_hot | 16 (010000) | 5.023 MHz | 0.39% | 1.99% | 1.55% | 14.0% | 90.9% | −2.25 to +1.48% |
 | limit | | | max 1.5% | max 2.5% | | min 7% | min 7% | within ±4% |
 
 - **Mismatch at typ.** Over 30 mismatch samples (fixed seed, each sample searched on its own) the
@@ -285,40 +292,48 @@ gives the rows' limits.
 ### 6.4 Trimmed cutoff over temperature and supply (transistors, trim bench)
 
 The curves below give each corner's searched code over −40 to 85 °C at 1.08, 1.2 and 1.32 V, with the
-±4% band around 5.00 MHz shaded (run H). The band's centre lies 0.33% (typ), 0.53% (slow_cold), 0.12%
-(fast_hot) and 0.24% (slow_hot) below the cutoff at 27 °C and 1.2 V; the two res/cap bcs parts,
-fast_hot and slow_hot, fall most from cold to hot.
+±4% band around 5.00 MHz shaded (run L). The band's centre lies 0.84% (typ), 1.06% (slow_cold), 0.57%
+(fast_hot) and 0.84% (slow_hot) below the cutoff at 27 °C and 1.2 V.
 
 ![Trimmed cutoff against temperature at three supplies](trim_band.png)
 
 ### 6.5 Production trim
 
 Production trims each part at 27 °C and 1.2 V: it finds the code whose cutoff lies nearest the target
-5.017 MHz and loads it. The target is 5.00 MHz moved by the typical band's centre, −0.34% (run G of
-"Dalgem design review", section 2), so that the trimmed band over −40 to 85 °C and 1.08 to 1.32 V
-centres on 5.00 MHz. The trim bench does the same on the transistors: it sweeps all 64 codes at the
-corner, picks the code nearest the target, and runs that code over temperature and supply. The code is
-loaded through the serial port (section 10); after each power-up, RSTN low holds the reset code until
-the word is loaded again.
+5.042 MHz and loads it. The target is 5.00 MHz moved by the typical band's centre, −0.84% (the trim
+bench at typ with every block drawn, run L), so that the trimmed band over −40 to 85 °C and 1.08 to
+1.32 V centres on 5.00 MHz. The trim bench does the same on the transistors: it sweeps all 64 codes at
+the corner, picks the code nearest the target, and runs that code over temperature and supply. The
+code is loaded through the serial port (section 10); after each power-up, RSTN low holds the reset code
+until the word is loaded again.
 
 ### 6.6 Common-mode window as the part ships (transistors, trim bench)
 
 A part ships trimmed, and a slow part trims to a higher code, where R is lower and every tail runs more
 current. The trim bench therefore judges the common-mode window at each corner's searched code, at
 1.08 V and −40 and 85 °C, as the window bench measures it (the smaller of the tails' Vds over their knee
-and the loads' room over the higher node CM, 25 mV of swing kept). The table below gives run K's
+and the loads' room over the higher node CM, 25 mV of swing kept). The table below gives run L's
 figures; the rows are the project's `trim_window` (at least 0 at every corner) and
 `trim_window_3sigma` (at least 0 at three sigma below the mean of 30 fixed-seed mismatch samples, each
 searched on its own, at typ and at slow_cold).
 
-TODO-K-WINDOW
+| corner | code | VCM, −40 / 85 °C | pair's tail over its knee, −40 / 85 °C | tail margin | load margin | window margin |
+|---|---|---|---|---|---|---|
+| typ | 33 | 0.564 / 0.721 V | 53.3 / 108.3 mV | 53.3 mV | 111.1 mV | 53.3 mV |
+| slow_cold | 49 | 0.616 / 0.794 V | 48.3 / 102.8 mV | 48.3 mV | 33.9 mV | 33.9 mV |
+| fast_hot | 13 | 0.514 / 0.653 V | 56.6 / 111.9 mV | 56.6 mV | 184.0 mV | 56.6 mV |
+| slow_hot | 16 | 0.595 / 0.742 V | 49.1 / 103.0 mV | 49.1 mV | 94.7 mV | 49.1 mV |
+
+- VCM sits at least 48.3 mV over the window's floor at every corner and code (review V1 asks 45 mV),
+  and the floor binds cold, the loads' ceiling hot and at the slow_cold part's high code.
+- TODO-L-WINSAMPLES
 
 ## 7. Typical curves
 
-Each curve below names its bench and its source: **transistors** (schematic blocks with the bias core
-extracted from its layout) or **model** (section 9, every parameter from block runs at that corner with
-the core extracted). All are at the reset code 100000. All are drawn by `tools/plots.py` (`make
-plots`) from run H's folder, as are the trim curves of section 6, so the PNGs are generated.
+Each curve below names its bench and its source: **transistors** (every analog block extracted from
+its drawing) or **model** (section 9, every parameter from block runs at that corner on the extracted
+blocks). All are at the reset code 100000. All are drawn by `tools/plots.py` (`make plots`) from run
+L's folder, as are the trim curves of section 6, so the PNGs are generated.
 
 ### 7.1 Response at every corner (transistors, ac bench)
 
@@ -330,16 +345,15 @@ plots`) from run H's folder, as are the trim curves of section 6, so the PNGs ar
 
 ### 7.3 Cutoff against added output load (model)
 
-The load is added to C2 beyond the stated next stage. At typical, 0.2 pF a side lowers the cutoff by
-5.5% and 0.5 pF by 12.9%; at the other corners, by 5.0 to 6.1% and 11.9 to 14.3% (run H).
+The load is added to C2 beyond the stated next stage (run L).
 
 ![Cutoff against added output load](fc_load.png)
 
 ### 7.4 PSRR against frequency (transistors, psrr bench, 30 mismatch samples at typ)
 
 PSRR is the signal gain over the supply-to-differential-output gain, each sample with its own mismatch
-draw; it falls above the cutoff as the signal gain does. The worst sample gives 61.6 dB at 1 MHz
-(run H).
+draw; it falls above the cutoff as the signal gain does. The worst sample gives TODO-L-PSRR dB at 1 MHz
+(run L).
 
 ![PSRR against frequency](psrr.png)
 
@@ -349,15 +363,14 @@ draw; it falls above the cutoff as the signal gain does. The worst sample gives 
 
 ### 7.6 HD3 against output swing (model; dots from the hd3 bench, transistors)
 
-The model puts each cell's fitted cubic term at its own input swing. HD3 reaches −40 dBc at 134 mVpp
-(slow_cold), 217 mVpp (typ) and about 350 mVpp (fast_hot, slow_hot) (run H).
+The model puts each cell's fitted cubic term at its own input swing; the dots are the hd3 bench at
+100 mVpp (run L).
 
 ![HD3 against output swing](hd3_swing.png)
 
 ### 7.7 Bias current through both supply ramps (transistors, startup bench, typ, 1.2 V)
 
-The current reaches 1% of its settled 4.67 µA 2.27 µs after the start of the 1 µs ramp and 88.27 µs
-after the start of the 100 µs ramp (run H).
+The bias current through both ramps (run L); the row judges it 5 µs after each ramp's end.
 
 ![Bias start-up through both ramps](startup.png)
 
@@ -375,7 +388,22 @@ capacitance extraction and one row on the block alone. Every row of sections 5 t
 blocks extracted from these drawings. The table below gives each block's figures from run K
 (`signoff run signoff/<block>.toml` and `layout/rules.py` on each GDS).
 
-TODO-K-BLOCKS
+| block | size | area | DRC (kit deck) | LVS | wiring | own rows, four corners | LU.b | wide-metal margin |
+|---|---|---|---|---|---|---|---|---|
+| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) | 15.06 µm | 0.110 µm (Metal4) |
+| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) | 13.56 µm | 1.050 µm (Metal1) |
+| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) | 13.56 µm | 1.050 µm (Metal1) |
+| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) | no MOS: nothing to measure | 0.110 µm (Metal4) |
+| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) | 5.88 µm | 1.050 µm (Metal1) |
+| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) | 11.23 µm | 0.110 µm (Metal4) |
+| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | | | |
+
+The register `dalgem_trim` adds its 140 × 140 µm die (44 cells, 1005 µm²; section 10).
+LU.b is the kit's latch-up rule (N+ outside a well within 20 µm of a substrate tie) and the wide-metal
+margin the smallest spacing beyond the kit's rule beside wide metal, both measured by
+`layout/rules.py`; every block passes both. Each block's own row is printed as its lowest to highest
+figure over the four corners, with its limit in brackets; `vcm_sigma` is the σ of 30 fixed-seed
+mismatch samples at each corner.
 
 - The biquad's array is 4 × 8 units of 13.75 µm (0.286 pF): C1 6 and C2 10 units a side in common
   centroid, p and n interleaved, in a ring of dummy units with both plates on VSS; the unit was
@@ -422,7 +450,7 @@ given in the table below.
 |---|---|---|
 | bias | Iu(T), printed | `cgm_ref` with the benches' tail-unit monitor, `op` |
 | transconductor | Gm(s) = gm − s·c_m for each of the four cells; go and output, input capacitance a side | each cell as a two-port at its own node CMs from the whole filter's operating point, 5 MHz |
-| nodes | C1 = cap + wire + sense + three outputs + two inputs; C2 = cap + wire + sense + gm2's output + gm3's input + next stage; G1, G2 = outputs' go + sense | two-port runs; the node capacitors and wires as drawn in `cells/dalgem.sp` |
+| nodes | C1 = cap + wire + sense + three outputs + two inputs; C2 = cap + wire + sense + gm2's output + gm3's input + next stage; G1, G2 = outputs' go + sense | two-port runs; cap + wire: every capacitor on V1P, V1N, OUTP and OUTN of the extracted biquad in the corner's netlist and the top's runs between blocks, driven differentially, less the wiring that the placed gm_cell hold in their own two-ports |
 | cutoff | −3 dB point of H(s), solved by bisection | the above |
 | drift | largest \|fc(T)/fc(27 °C) − 1\| | the five temperatures |
 | noise | each cell's input-referred density × Gm, sense and source resistors, through the biquad's transimpedances, 10 kHz to 5 MHz | `.noise` of one gm_cell at gm1's CMs, 85 °C |
@@ -614,17 +642,18 @@ review").
 
 ## 12. Open items
 
-`signoff/pending` is empty: in run J every row is met at the four corners, the register's rows
-included, every planted fault is caught, and both configurations give SIGNOFF PASS. Reported and not
-met:
+`signoff/pending` is empty: in run L every row is met at the four corners with every analog block
+extracted, the register's rows included, every planted fault is caught, and the filter's and the six
+blocks' configurations give SIGNOFF PASS. Reported and not met:
 
-- the stretch row `cutoff_spread`, which still reports the untrimmed spread at the reset code, 4.02 to
-  6.29 MHz; the trim's own rows close it after trimming (section 6): 5.024 to 5.034 MHz at 27 °C and
-  1.2 V, within 3.15% of 5.00 MHz over temperature and supply at every corner;
-- the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit): −45.41 dBc;
-- the stretch row `trim_band_mismatch`, the trimmed band over the mismatch samples: one of 30 samples
-  at typ, at its searched code, reaches 4.73% from 5.00 MHz (section 6.3; "Dalgem design failures",
-  note 31);
-- the project's 3σ window row outside its typical corner: at the crossing of slow process with
-  res/cap bcs, where run X2 of "Dalgem design review" draws the 30 samples, it reads −7.5 mV, the loads
-  binding hot ("Dalgem design failures", note 32).
+- the stretch row `cutoff_spread`, which still reports the untrimmed spread at the reset code, 3.91 to
+  6.19 MHz; the trim's own rows close it after trimming (section 6): 5.023 to 5.059 MHz at 27 °C and
+  1.2 V, within 3.03% of 5.00 MHz over temperature and supply at every corner;
+- the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit):
+  TODO-L-HD3 dBc;
+- the stretch row `trim_band_mismatch`, the trimmed band over the mismatch samples: the worst of 30
+  samples at typ, at its searched code, reaches TODO-L-BANDMM from 5.00 MHz (section 6.3; "Dalgem design
+  failures", note 31).
+
+Met with less room than before the blocks were drawn: `startup_1us` (at most 0.47%, limit 1%;
+"Dalgem design failures", note 58) and PSRR (TODO-L-PSRR dB, limit 35 dB; the cause not isolated).

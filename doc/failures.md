@@ -151,14 +151,16 @@ core's schematic, unless run H is named.
     mismatch that moves the cutoff also moves its slope, which a trim at 27 °C cannot take out; the
     devices that carry it were not isolated. Not fixed: the project's band row is judged at the
     corners, and the stretch row `trim_band_mismatch` reports the samples.
-32. **The 3σ window at ss, res/cap bcs fell to −7.5 mV at its crossing (open).** With its 30 mismatch
+32. **The 3σ window at ss, res/cap bcs fell to −7.5 mV at its crossing (closed; see the end of this note).** With its 30 mismatch
     samples drawn there (run X2), the window at slow process and low-resistance poly is bound by the
     loads hot: VCM 0.786 V at 85 °C, 1.08 V, where the ceiling is 0.818 V (run H). Cause: vcm_gen's diode
     (note 24) adds a second NMOS threshold to VCM, while the window's floor holds one (the pair's) and
     its ceiling none, so VCM sits high at slow process and low at fast. The project's 3σ row binds at
     typical, where it reads 45.4 mV; it read 5.5 mV at this crossing before (run X). Not fixed here: a
     margin element that follows the pair's overdrive rather than its threshold is the next change to
-    vcm_gen.
+    vcm_gen. Closed by the repaired vcm_gen (notes 50 to 59): at the same crossing, 30 samples at 1.08 V,
+    the window reads 14.49 mV at 3σ and at least 14.19 mV in every sample (run X3 of "Dalgem design
+    review", section 2).
 
 ## 8. Core layout with the trim
 
