@@ -84,9 +84,9 @@ def boxes(cell, layer):
 # -----------------------------------------------------------------------------
 # Device sizes: read from the subcircuit, um
 # -----------------------------------------------------------------------------
-def lines_of(path, subckt):
-    """(line number, words) of each element line of the subckt."""
-    inside = False
+def read_devices(path, subckt):
+    """Instance: (pcell, w, l, m, ng) of each kit device line of the subckt."""
+    devices, inside = {}, False
     for n, line in enumerate(open(path), 1):
         words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
@@ -96,14 +96,8 @@ def lines_of(path, subckt):
             inside = words[1] == subckt
         elif head == ".ends":
             inside = False
-        elif inside:
-            yield n, words
-
-
-def read_devices(path, subckt):
-    """Instance: (pcell, w, l, m, ng) of each kit device line of the subckt."""
-    devices = {words[0]: device(words, f"{path}:{n}")
-               for n, words in lines_of(path, subckt) if not is_instance(words)}
+        elif inside and not is_instance(words):
+            devices[words[0]] = device(words, f"{path}:{n}")
     if not devices:
         sys.exit(f"draw.py: no devices in subckt {subckt} of {path}")
     return devices
@@ -111,7 +105,19 @@ def read_devices(path, subckt):
 
 def read_instances(path, subckt):
     """Instance: (cell, nets) of each subcircuit line (no kit device) of the subckt."""
-    return {words[0]: (words[-1], words[1:-1]) for _, words in lines_of(path, subckt) if is_instance(words)}
+    found, inside = {}, False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == subckt
+        elif head == ".ends":
+            inside = False
+        elif inside and is_instance(words):
+            found[words[0]] = (words[-1], words[1:-1])
+    return found
 
 
 def read_ports(path, subckt):
@@ -125,9 +131,17 @@ def read_ports(path, subckt):
 
 def read_nets(path, subckt):
     """Instance: its nets (the words before the model) of each kit device line of the subckt."""
-    found = {}
-    for _, words in lines_of(path, subckt):
-        if not is_instance(words):
+    found, inside = {}, False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = words[1] == subckt
+        elif head == ".ends":
+            inside = False
+        elif inside and not is_instance(words):
             model = next(w for w in words if w in PCELLS)
             found[words[0]] = words[1:words.index(model)]
     return found
