@@ -87,7 +87,13 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
      - ``.ci/run`` on a clean clone of commit 82e1455 beside the specification's folder, empty HOME:
        ``make layout`` (six blocks), pytest, ``make rules``, ``make logic``, ``signoff run`` on
        ``cgm_ref``, ``gm_cell``, ``biquad``, ``cm_sense``, ``cm_amp``, ``vcm_gen`` and the filter
-     - TODO-L-RUN
+     - 147 pytest cases passed; rules PASS on the six blocks; each block SIGNOFF PASS as K; filter
+       SIGNOFF PASS with every analog block extracted: 31 of 31 spec items met at the four corners,
+       ``trim_window`` and ``trim_window_3sigma`` included, ``signoff/pending`` empty; faults
+       ``mirror_image`` (9.89 MHz), ``rhigh_only`` (drift 11.99 to 13.52%), ``rhigh_only_model``
+       (12.02 to 13.53%), ``trim_lsb_first`` (19647) and ``trim_lsb_first_load`` (2 bits at every
+       corner) caught, ``m2_strap`` caught by the core's LVS; 45 min 28 s (spec check 1890 s, faults
+       705 s)
    * - K
      - the same on a clean clone of commit 7951475 (the blocks as in L)
      - 147 pytest cases passed; rules PASS on the six blocks; each block's configuration SIGNOFF PASS
@@ -379,7 +385,7 @@ run that covers it with the figure it gave.
      - ``cmfb`` split into two leaves with no parameter, ``cm_sense`` and ``cm_amp``; cmfb1 is one sense
        and three amplifiers, cmfb2 one of each, both drawn and signed off on their own
      - L: ``cmfb_pm`` 59.37 to 66.32° at the four corners (limit 45°); ``vcm_window_mismatch``
-       TODO-L-D2; both blocks SIGNOFF PASS on their own (K)
+       48.81 mV over 30 samples at typ, 47.9 mV at 3σ; both blocks SIGNOFF PASS on their own (K)
    * - D3
      - the model bench's filter deck lacks ``biquad`` and its passives reader finds no C1 or C2 in
        ``dalgem_core``; pointed at schematic caps it misses the wiring
@@ -388,14 +394,15 @@ run that covers it with the figure it gave.
        V1P, V1N, OUTP and OUTN of the extracted ``biquad`` and the top's runs between blocks, driven
        differentially, less the wiring that the placed ``gm_cell`` hold in their own two-ports ("Dalgem
        design failures", note 42)
-     - L: ``model_cutoff`` at most TODO-L-D3 at the four corners (limit 3%, aim 1%); ``rhigh_only``
-       caught by ``model_drift`` (TODO-L-D3F)
+     - L: ``model_cutoff`` at most 0.72% at the four corners (limit 3%, aim 1%); ``rhigh_only``
+       caught by ``model_drift`` (12.02 to 13.53%)
    * - D4
      - the window bench's tail probes name the cells' inner nets, which an extracted ``biquad`` renames
      - serious
      - TAIL1 to TAIL4 are ``biquad`` ports labelled on metal and nets of ``dalgem_open``; the window and
        trim benches share one probe list (``benches/window_op.sp``)
-     - L: ``vcm_window`` 38.48 to 56.45 mV at the four corners, TODO-L-D4
+     - L: ``vcm_window`` 38.48 to 56.45 mV at the four corners, ``vcm_window_mismatch`` 48.81 mV,
+       ``vcm_window_3sigma`` 47.9 mV, the probes on TAIL1 to TAIL4
    * - D5
      - single C1 and C2 squares cannot be an array in LVS, and a coarse unit moves the cutoff
      - moderate
@@ -418,7 +425,7 @@ run that covers it with the figure it gave.
        VBN, so VCM follows the tails' knee plus a margin; R's rhigh share to 15% to null the drift this
        brought ("Dalgem design failures", notes 57 and 59); new rows ``trim_window`` and
        ``trim_window_3sigma`` at the searched code
-     - L: ``trim_window`` 33.94 to 56.58 mV at the four corners, ``trim_window_3sigma`` TODO-L-V1;
+     - L: ``trim_window`` 33.94 to 56.58 mV at the four corners, ``trim_window_3sigma`` 47.8 mV (typ) and 17.8 mV (slow_cold);
        the pair's tail 48.3 mV over its knee cold at worst; K: ``vcm_sigma`` at most 2.25 mV; X3:
        14.49 mV at 3σ at the ss, res/cap bcs crossing
 

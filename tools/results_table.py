@@ -67,7 +67,7 @@ def main(folder):
     got = {}
     with open(Path(folder) / "spec" / "values.csv", newline="") as fh:
         for rec in csv.DictReader(fh):
-            corner = rec["where"].split()[0]
+            corner = rec["where"].split()[0].rstrip(",")
             t = "l" if rows[rec["row"]]["figure"].split(".")[0] in logic else tag
             got.setdefault(rec["row"], {}).setdefault(corner, []).append((float(rec["value"]), t))
     print("| row | limit | unit | " + " | ".join(CORNERS) + " |")

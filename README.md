@@ -5,7 +5,7 @@ low-pass filter with a 5 MHz cutoff, on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08
 85 °C). A constant-gm (beta-multiplier) reference biases every transconductor at the current density of
 its reference device, so each gm tracks 1/R of a poly resistor mix and the cutoff holds over temperature.
 R carries a 6-bit trim: the reset code 100000 holds the untrimmed nominal, and a production trim at
-27 °C and 1.2 V puts the cutoff within 0.33% of its target at every corner. The trim word is loaded
+27 °C and 1.2 V puts the cutoff within 0.39% of its target at every corner. The trim word is loaded
 through a serial register, `dalgem_trim`, the filter's first logic: SystemVerilog taken through the
 kit's stock OpenROAD flow and simulated in every whole-circuit deck as the kit's stdcell transistors.
 Every analog block is drawn and signed off on its own with its wiring extracted: the bias core
@@ -64,7 +64,8 @@ outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of
 The table below gives each row's figure at each corner, as `signoff` judged it in run L of "Dalgem
 design review", section 2: `.ci/run` on a clean clone of commit 82e1455 beside the specification's
 folder with an empty HOME, 2026-12-25, this machine's 8 cores (`make layout`, pytest, `make rules`,
-`make logic`, then `signoff run` on the six blocks' configurations and the filter's; TODO-L-TIME). It
+`make logic`, then `signoff run` on the six blocks' configurations and the filter's; 45 min 28 s in
+all, the filter's spec check 1890 s and its faults 705 s). It
 is printed by `tools/results_table.py` from that run's `spec/values.csv` (`make table`). Where a row
 runs at several supplies, temperatures or mismatch samples at a corner, the worst is shown with the
 number of runs. Each figure is tagged **x** (simulated with every analog block extracted from its
@@ -74,13 +75,89 @@ slow_cold = ss, 1.08 V, −40 °C, res/cap wcs; fast_hot = ff, 1.32 V, 85 °C, r
 1.08 V, 85 °C, res/cap bcs (rows with `at` run their own supplies or temperatures there; the trim rows
 run at each corner's process and resistor and capacitor corner, trimmed at 27 °C and 1.2 V).
 
-TODO-L-TABLE
+| row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| cutoff | 4.5 to 5.5 | MHz | 4.97 x | row not bound here | row not bound here | row not bound here |
+| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 4.97 x | 3.911 x (missed) | 6.192 x (missed) | 5.856 x (missed) |
+| drift | max 6 | % | 1.585 x [3 runs] | 2.426 x [3 runs] | 1.279 x [3 runs] | 1.54 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 1.585 x [3 runs] | 2.426 x [3 runs] | 1.279 x [3 runs] | 1.54 x [3 runs] |
+| psrr | min 35 | dB | 53.78 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| startup_1us | max 1 | % | 0.4543 x [3 runs] | 0.3194 x [3 runs] | 0.4681 x [3 runs] | 0.4469 x [3 runs] |
+| startup_100us | max 1 | % | 5.788e-07 x [3 runs] | 8.472e-05 x [3 runs] | 4.723e-08 x [3 runs] | 7.122e-07 x [3 runs] |
+| hd3 | max -40 | dBc | -53.72 x [3 runs] | -45.08 x [3 runs] | -61.6 x [3 runs] | -61.83 x [3 runs] |
+| noise | max 250 | uVrms | 171.9 x | 172.8 x | 167.6 x | 170.3 x |
+| power | max 250 | uW | 120.6 x | row not bound here | row not bound here | row not bound here |
+| ibias_supply | max 2 (stretch) | % | 0.87 x | 0.9417 x | 0.7973 x | 0.968 x |
+| model_cutoff | max 3 | % | 0.6644 x | 0.6194 x | 0.7196 x | 0.7117 x |
+| cmfb_pm | min 45 | deg | 63.99 x [3 runs] | 66.32 x [3 runs] | 59.37 x [3 runs] | 60.92 x [3 runs] |
+| trim_logic_failures | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_reset_unknown | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_route_violations | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_slow | min 0 | ns | 0.368 l | row not bound here | row not bound here | row not bound here |
+| trim_slack_fast | min 0 | ns | 0.125 l | row not bound here | row not bound here | row not bound here |
+| vcm_window | min 0 | mV | 53.31 x | 49.26 x | 56.45 x | 38.48 x |
+| vcm_window_mismatch | min 0 | mV | 48.81 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 47.9 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| trim_err | max 1.5 | % | 0.3275 x | 0.3276 x | 0.2852 x | 0.388 x |
+| trim_err_mismatch | max 1.5 | % | 0.5256 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_band | max 4 | % | 2.17 x | 3.026 x | 1.964 x | 2.25 x |
+| trim_band_mismatch | max 4 (stretch) | % | 4.919 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_step | max 2.5 | % | 1.94 x | 1.897 x | 2.002 x | 1.99 x |
+| trim_step_mismatch | max 2.5 | % | 2.133 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
+| trim_reach_lo | min 7 | % | 27.93 x | 41.03 x | 10.51 x | 14.04 x |
+| trim_reach_hi | min 7 | % | 56.15 x | 26.44 x | 96.68 x | 90.87 x |
+| trim_window | min 0 | mV | 53.27 x | 33.94 x | 56.58 x | 49.09 x |
+| trim_window_3sigma | min 0 (3sigma) | mV | 47.8 x [2 runs] | 17.76 x [2 runs] | row not bound here | row not bound here |
+| trimload_code | max 0 | count | 0 x | 0 x | 0 x | 0 x |
+| trimload_current | max 0.5 | % | 0.03242 x | 0.0004159 x | 1.832e-05 x | 0.001275 x |
+| model_drift | max 6 | % | 1.538 x | 2.413 x | 0.9179 x | 1.475 x |
 
-TODO-L-NOTES
+- Verdict of that run: **SIGNOFF PASS** for the filter, with every analog block extracted, and for
+  each of the six blocks' own configurations (DRC, LVS, extraction, own rows): every row is met at the
+  four corners, the register's and the trim window's included, and `signoff/pending` is empty. Every
+  planted fault was caught: `mirror_image` by the cutoff, 9.89 MHz at typ; `rhigh_only` by the drift,
+  11.99 to 13.52% in 12 of 12 runs, and again by the model's drift, 12.02 to 13.53%; `m2_strap` by the
+  core's LVS; `trim_lsb_first` by the logic bench, 19647 disagreements, and again by `trimload_code`,
+  2 bits wrong at every corner.
+- Every locked row is judged at the reset code 100000 with the register as transistors, RSTN held low
+  and SCLK, SDI and SLE held low through 1 kΩ (section 8); every analog block is simulated from its
+  extracted drawing.
+- The drift row is the specification's "with the bias core extracted", now with every block
+  extracted: worst 2.43% (slow_cold, 1.08 V), inside the 3% stretch bound at every corner. It rose from
+  1.77% (run J) when the repaired vcm_gen put the tails nearer their knee; R's rhigh share went from
+  20% to 15% to null most of it ("Dalgem design failures", note 57).
+- `model_cutoff`: the model's cutoff lies within 0.72% of the whole filter's at every corner and
+  temperature (limit 3%, aim 1%); `model_drift` is the project's row holding the model's drift to the
+  drift limit, so that the rhigh fault must move the model as it moves the transistors.
+- `cutoff_spread` is the untrimmed spread of the absolute cutoff that the specification asks to be
+  reported: 3.91 to 6.19 MHz over the four corners at the reset code. It is a stretch row and gates
+  nothing. The trim closes it: the searched codes are 33 (typ), 49 (slow_cold), 13 (fast_hot) and
+  16 (slow_hot), giving 5.023 to 5.059 MHz at 27 °C and 1.2 V, and over −40 to 85 °C and 1.08 to
+  1.32 V the trimmed cutoff stays within 3.03% of 5.00 MHz (slow_cold; limit 4%).
+- The trim rows are the project's own (the architecture's "Trimmed cutoff"): error from the target
+  at most 0.39% at the corners and 0.53% over 30 mismatch samples at typ (limit 1.5%); steps at most
+  2.00% at the corners and 2.13% over the samples (limit 2.5%), none falling; the end codes reach at
+  least 10.5% beyond the target on each side (limit 7%). Over the 30 samples the worst trimmed band
+  reaches 4.92% (stretch row `trim_band_mismatch`, note 31).
+- `trim_window` and `trim_window_3sigma` judge the common-mode window of the part as it ships, at each
+  corner's searched code (review V1): at least 33.9 mV at the corners, 47.8 mV (typ) and 17.8 mV
+  (slow_cold) at three sigma over 30 samples, each sample searched on its own.
+- HD3 keeps 5.1 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.9 dB
+  ("Dalgem design failures", note 15).
+- Start-up reaches 0.47% of its settled bias 5 µs after the 1 µs ramp (limit 1%), against 1e−4% before
+  vcm_gen's follower loop (note 58); PSRR fell from 61.6 to 53.8 dB (limit 35 dB), the cause not
+  isolated.
+- `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows, the
+  `trim_window` rows and the `trimload` rows are the project's own rows, not the specification's; the
+  five `trim_logic_*`, `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
+- The crossing of slow process with res/cap bcs, where the 3σ window read −7.5 mV before (note 32),
+  reads 14.49 mV at 3σ on the present circuits (run X3); the other crossings were not rerun.
 
-The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim, the
-serial interface and its timing, the model beside the transistors and the typical curves, drawn by
-`tools/plots.py` (`make plots`, generated) from run H.
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim and
+the window at the searched code, the serial interface and its timing, the model beside the
+transistors, the drawn blocks, the I and Q pair's matching and the typical curves, drawn by
+`tools/plots.py` (`make plots`, generated) from run L.
 
 ## 4. Layout
 
@@ -174,7 +251,10 @@ smaller of the two temperatures: the tails bind cold, the loads hot.
 
 | corner's process | VCM | lowest input CM | node CM | highest output CM | tail margin | load margin |
 |---|---|---|---|---|---|---|
-TODO-L-WINROWS
+| typ (tt) | 0.563 / 0.718 V | 0.510 / 0.613 V | 0.574 / 0.714 V | 0.843 / 0.828 V | 53.3 mV | 114.6 mV |
+| slow_cold (ss, wcs) | 0.589 / 0.734 V | 0.540 / 0.634 V | 0.601 / 0.730 V | 0.847 / 0.834 V | 49.3 mV | 104.1 mV |
+| fast_hot (ff, bcs) | 0.539 / 0.707 V | 0.483 / 0.599 V | 0.551 / 0.702 V | 0.840 / 0.822 V | 56.4 mV | 120.1 mV |
+| slow_hot (ss, bcs) | 0.617 / 0.790 V | 0.569 / 0.695 V | 0.627 / 0.780 V | 0.840 / 0.819 V | 48.3 mV | 38.5 mV |
 
 VCM is the pair replica's Vgs over a follower of the tails' knee (section 1 of the datasheet, review
 V1): it now rises with temperature, about 0.16 V from −40 to 85 °C, as the tails' saturation voltage
@@ -194,21 +274,23 @@ register's logic bench), GNU make, and Python 3.11 with numpy, pytest and gdstk
 (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
 Run the tests (the command CI runs): the pytest cases of the measurement module, the model, the trim
-search, the logic and flow benches' readers and the layout rules, the layout and its two kit rules, the
-register through the stock flow, the core's sign-off, the filter's sign-off (the model, trim, logic,
-flow and `trimload` benches and the planted faults included), and the list of open items:
+search, the logic and flow benches' readers and the layout rules, the six layouts and their two kit
+rules, the register through the stock flow, each drawn block's sign-off, the filter's sign-off (the
+model, trim, logic, flow and `trimload` benches and the planted faults included), and the list of open
+items:
 
     make test
 
 `.ci/run` checks the machine's tools (the stock flow, OpenROAD, Yosys and Icarus among them), installs
 the Python packages and runs `make test`, which builds the register from its RTL through the stock flow
 before sign-off; SIGNOFF FAIL or ERROR fails it, SIGNOFF OPEN (everything that fails is on
-`signoff/pending`) passes. Measured on a clean clone of commit 39a2542 beside the specification's
-folder, with an empty HOME, 2026-12-25, on this machine's 8 cores: `.ci/run` took 13 min 36 s wall
-(`make test` 815 s: the flow 41 s, the filter's spec check 471 s, its faults 274 s), inside the
-30-minute aim; 145 pytest cases passed, the rules PASS, both lock checks passed, `cgm_ref` and the
-filter both gave SIGNOFF PASS with every planted fault caught and `signoff/pending` empty, and the
-filter's results and model tables equal run J's.
+`signoff/pending`) passes. Measured on a clean clone of commit 82e1455 beside the specification's
+folder, with an empty HOME, 2026-12-25, on this machine's 8 cores (run L): `.ci/run` took 45 min 28 s
+wall (`make test` 2727 s: the flow 40 s, the filter's spec check 1890 s, its faults 705 s), over the
+30-minute aim: the trim bench's 30 samples at slow_cold for `trim_window_3sigma`, with every block
+extracted, take most of the spec check. 147 pytest cases passed, the rules PASS on the six blocks,
+both lock checks passed, the six blocks and the filter all gave SIGNOFF PASS with every planted fault
+caught, and `signoff/pending` was empty.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
@@ -267,9 +349,9 @@ The folders hold the following.
 `signoff/pending` is empty: in run L every row is met at the four corners with every analog block
 extracted, and every planted fault is caught. CI prints the list. Reported and not met: the stretch
 row `cutoff_spread` (the untrimmed spread, which the trim closes), the stretch row
-`trim_band_mismatch` (TODO-L-BANDMM of trimmed band in the worst of 30 mismatch samples at typ where
+`trim_band_mismatch` (4.92% of trimmed band in the worst of 30 mismatch samples at typ where
 the corners' row allows 4%; "Dalgem design failures", note 31), and the architecture's HD3 target of
-−46 dBc at slow_cold (a target, not a limit: TODO-L-HD3). Open risks, met but with less room than
+−46 dBc at slow_cold (a target, not a limit: −45.08 dBc). Open risks, met but with less room than
 before: `startup_1us` at most 0.47% against 1e−4% before the repaired vcm_gen (limit 1%; note 58),
-and PSRR TODO-L-PSRR dB against 61.6 dB before (limit 35 dB; the cause not isolated). The crossings
+and PSRR 53.8 dB against 61.6 dB before (limit 35 dB; the cause not isolated). The crossings
 other than the one of note 32 were not rerun with the drawn blocks.

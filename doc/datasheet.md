@@ -21,8 +21,8 @@ the runs between blocks.
 - Cutoff drift at most 2.43% from −40 to 85 °C at every corner and supply (limit ±6%).
 - 120.6 µW from 1.2 V at typical.
 - Output noise at most 172.8 µVrms differential, 10 kHz to 5 MHz, at 85 °C.
-- HD3 at most TODO-L-HD3 dBc at 100 mVpp differential out, 1 MHz.
-- PSRR at least TODO-L-PSRR dB at 1 MHz over 30 mismatch samples.
+- HD3 at most −45.1 dBc at 100 mVpp differential out, 1 MHz.
+- PSRR at least 53.8 dB at 1 MHz over 30 mismatch samples.
 - Bias within 0.47% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs.
 - Common-mode window at least 33.9 mV at 1.08 V at the searched code of every corner; VCM at least
   48 mV over the window's floor.
@@ -72,7 +72,7 @@ The blocks and the signal path are drawn below.
 
 The transfer function is
 `H(s) = Gm1·Gm2 / ((s·C1 + Gm4 + G1)·(s·C2 + G2) + Gm2·Gm3)`, DC gain Gm1/Gm3 less the node losses
-G1 and G2: −0.39 to −0.54 dB over the four corners (transistors, ac bench, run H).
+G1 and G2: −0.39 to −0.52 dB over the four corners (transistors, ac bench, run L).
 
 R is a fixed rppd strip (10.18 kΩ) and rhigh strip (3.47 kΩ, 15% of R at the reset code) over six binary
 rppd segments, each shorted by an NMOS switch whose gate is a trim bit (section 6). The trim register
@@ -93,7 +93,7 @@ The pins of the top cell `dalgem` are listed in the table below.
 |---|---|---|
 | INP, INN | analog input | differential input; common mode set by the driver from VCM |
 | OUTP, OUTN | analog output | differential output: the C2 nodes, unbuffered, common mode held at VCM by cmfb2 |
-| VCM | analog output | common-mode reference for the driver, from vcm_gen; 0.59 to 0.79 V at 1.08 V over the four corners, each at −40 and 85 °C (transistors, window bench, run H, reset code) |
+| VCM | analog output | common-mode reference for the driver, from vcm_gen; 0.54 to 0.79 V at 1.08 V over the four corners, each at −40 and 85 °C (transistors, window bench, run L, reset code) |
 | SCLK | digital input | serial clock, 10 MHz at most; idle low |
 | SDI | digital input | serial data, MSB first, sampled on SCLK rising |
 | SLE | digital input | latch enable: high at an SCLK rising edge moves the shifted word to TRIM |
@@ -151,39 +151,41 @@ reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_windo
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
-| cutoff | 4.5 to 5.5 | MHz | 5.028 x | row not bound here | row not bound here | row not bound here |
-| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 5.028 x | 4.02 x (missed) | 6.29 x (missed) | 6.014 x (missed) |
-| drift | max 6 | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| drift_tight | max 3 (stretch) | % | 0.9329 x [3 runs] | 0.451 x [3 runs] | 1.704 x [3 runs] | 1.767 x [3 runs] |
-| psrr | min 35 | dB | 61.59 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| startup_1us | max 1 | % | 1.763e-06 x [3 runs] | 9.128e-05 x [3 runs] | 8.748e-07 x [3 runs] | 1.214e-06 x [3 runs] |
-| startup_100us | max 1 | % | 1.77e-07 x [3 runs] | 2.232e-07 x [3 runs] | 1.359e-06 x [3 runs] | 1.611e-07 x [3 runs] |
-| hd3 | max -40 | dBc | -53.77 x [3 runs] | -45.41 x [3 runs] | -61.71 x [3 runs] | -62.11 x [3 runs] |
-| noise | max 250 | uVrms | 171.3 x | 171.9 x | 166.8 x | 168.8 x |
-| power | max 250 | uW | 122.9 x | row not bound here | row not bound here | row not bound here |
-| ibias_supply | max 2 (stretch) | % | 0.8652 x | 0.9362 x | 0.7938 x | 0.9666 x |
-| model_cutoff | max 3 | % | 0.1018 x | 0.09557 x | 0.113 x | 0.1132 x |
-| cmfb_pm | min 45 | deg | 64.53 x [3 runs] | 67.74 x [3 runs] | 60.31 x [3 runs] | 62.02 x [3 runs] |
+| cutoff | 4.5 to 5.5 | MHz | 4.97 x | row not bound here | row not bound here | row not bound here |
+| cutoff_spread | 4.5 to 5.5 (stretch) | MHz | 4.97 x | 3.911 x (missed) | 6.192 x (missed) | 5.856 x (missed) |
+| drift | max 6 | % | 1.585 x [3 runs] | 2.426 x [3 runs] | 1.279 x [3 runs] | 1.54 x [3 runs] |
+| drift_tight | max 3 (stretch) | % | 1.585 x [3 runs] | 2.426 x [3 runs] | 1.279 x [3 runs] | 1.54 x [3 runs] |
+| psrr | min 35 | dB | 53.78 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| startup_1us | max 1 | % | 0.4543 x [3 runs] | 0.3194 x [3 runs] | 0.4681 x [3 runs] | 0.4469 x [3 runs] |
+| startup_100us | max 1 | % | 5.788e-07 x [3 runs] | 8.472e-05 x [3 runs] | 4.723e-08 x [3 runs] | 7.122e-07 x [3 runs] |
+| hd3 | max -40 | dBc | -53.72 x [3 runs] | -45.08 x [3 runs] | -61.6 x [3 runs] | -61.83 x [3 runs] |
+| noise | max 250 | uVrms | 171.9 x | 172.8 x | 167.6 x | 170.3 x |
+| power | max 250 | uW | 120.6 x | row not bound here | row not bound here | row not bound here |
+| ibias_supply | max 2 (stretch) | % | 0.87 x | 0.9417 x | 0.7973 x | 0.968 x |
+| model_cutoff | max 3 | % | 0.6644 x | 0.6194 x | 0.7196 x | 0.7117 x |
+| cmfb_pm | min 45 | deg | 63.99 x [3 runs] | 66.32 x [3 runs] | 59.37 x [3 runs] | 60.92 x [3 runs] |
 | trim_logic_failures | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
 | trim_reset_unknown | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
 | trim_route_violations | max 0 | count | 0 l | row not bound here | row not bound here | row not bound here |
 | trim_slack_slow | min 0 | ns | 0.368 l | row not bound here | row not bound here | row not bound here |
 | trim_slack_fast | min 0 | ns | 0.125 l | row not bound here | row not bound here | row not bound here |
-| vcm_window | min 0 | mV | 66.96 x | 86.72 x | 50.53 x | 35.94 x |
-| vcm_window_mismatch | min 0 | mV | 55.15 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| vcm_window_3sigma | min 0 (3sigma) | mV | 45.34 x [2 runs] | row not bound here | row not bound here | row not bound here |
-| trim_err | max 1.5 | % | 0.2096 x | 0.3308 x | 0.1342 x | 0.1656 x |
-| trim_err_mismatch | max 1.5 | % | 0.5878 x [30 runs] | row not bound here | row not bound here | row not bound here |
-| trim_band | max 4 | % | 1.995 x | 2.022 x | 3.145 x | 2.796 x |
-| trim_band_mismatch | max 4 (stretch) | % | 4.73 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
-| trim_step | max 2.5 | % | 1.946 x | 1.86 x | 2.028 x | 1.859 x |
-| trim_step_mismatch | max 2.5 | % | 2.11 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window | min 0 | mV | 53.31 x | 49.26 x | 56.45 x | 38.48 x |
+| vcm_window_mismatch | min 0 | mV | 48.81 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| vcm_window_3sigma | min 0 (3sigma) | mV | 47.9 x [2 runs] | row not bound here | row not bound here | row not bound here |
+| trim_err | max 1.5 | % | 0.3275 x | 0.3276 x | 0.2852 x | 0.388 x |
+| trim_err_mismatch | max 1.5 | % | 0.5256 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_band | max 4 | % | 2.17 x | 3.026 x | 1.964 x | 2.25 x |
+| trim_band_mismatch | max 4 (stretch) | % | 4.919 x (missed) [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim_step | max 2.5 | % | 1.94 x | 1.897 x | 2.002 x | 1.99 x |
+| trim_step_mismatch | max 2.5 | % | 2.133 x [30 runs] | row not bound here | row not bound here | row not bound here |
 | trim_monotonic | max 0 | count | 0 x | 0 x | 0 x | 0 x |
-| trim_reach_lo | min 7 | % | 27.47 x | 40.75 x | 9.329 x | 11.14 x |
-| trim_reach_hi | min 7 | % | 59.88 x | 27.95 x | 104.8 x | 93.46 x |
+| trim_reach_lo | min 7 | % | 27.93 x | 41.03 x | 10.51 x | 14.04 x |
+| trim_reach_hi | min 7 | % | 56.15 x | 26.44 x | 96.68 x | 90.87 x |
+| trim_window | min 0 | mV | 53.27 x | 33.94 x | 56.58 x | 49.09 x |
+| trim_window_3sigma | min 0 (3sigma) | mV | 47.8 x [2 runs] | 17.76 x [2 runs] | row not bound here | row not bound here |
 | trimload_code | max 0 | count | 0 x | 0 x | 0 x | 0 x |
-| trimload_current | max 0.5 | % | 5.527e-07 x | 5.29e-07 x | 1.745e-05 x | 2.25e-07 x |
-| model_drift | max 6 | % | 0.8704 x | 0.4514 x | 1.516 x | 1.771 x |
+| trimload_current | max 0.5 | % | 0.03242 x | 0.0004159 x | 1.832e-05 x | 0.001275 x |
+| model_drift | max 6 | % | 1.538 x | 2.413 x | 0.9179 x | 1.475 x |
 
 ### 5.2 Notes on the rows
 
@@ -200,28 +202,29 @@ reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_windo
 - **Drift** rose from at most 1.77% (run J) to 2.43%: the repaired vcm_gen holds the tails nearer their
   knee, where their drain-voltage dependence tilts the cutoff cold; R's rhigh share went from 20% to
   15% to null most of it ("Dalgem design failures", note 57).
-- **HD3** TODO-L-HD3NOTE
+- **HD3** keeps 5.1 dB to its limit at slow_cold, 1.08 V.
 - **Start-up** errors reach 0.47% 5 µs after the 1 µs ramp (limit 1%): the repaired vcm_gen's follower
   loop still settles there ("Dalgem design failures", note 58).
-- **PSRR** TODO-L-PSRRNOTE
+- **PSRR** is at least 53.8 dB over the 30 samples, against 61.6 dB before the blocks were drawn
+  (run J); the cause of the fall was not isolated.
 - **Common-mode window:** at least 38.5 mV of margin at 1.08 V (slow_hot, bound at the loads), 48.8 mV
   over 30 mismatch samples at typ and 47.9 mV at three sigma; at the searched codes section 6.6.
 - **Power** counts the register: 0.016 µA at typ with RSTN held low (section 10.4).
 
 ### 5.3 Faults that sign-off plants
 
-Run J applied each planted fault to a copy of the design, rebuilt what the fault touches and reran
-its row at every corner, in the filter's sign-off and, for `m2_strap`, the core's; the table below
-gives what each gave. Every row that a fault fails is met without it.
+Run L applied each planted fault to a copy of the design, rebuilt what the fault touches and reran its
+row at every corner, in the filter's sign-off and, for `m2_strap`, the core's; the table below gives
+what each gave. Every row that a fault fails is met without it.
 
-| fault (a deliberate test bug, `tests/faults/`) | row that must fail | run J |
+| fault (a deliberate test bug, `tests/faults/`) | row that must fail | run L |
 |---|---|---|
-| `mirror_image`: the reference as its mirror image, netlist and layout | cutoff | caught: 9.71 MHz at typ |
-| `rhigh_only`: R drawn wholly in rhigh, the fixed strip and every trim unit strip, at the same 22.9 kΩ at the reset code | drift | caught: 10.19 to 10.81%, 12 of 12 runs outside |
-| `rhigh_only` again | the model's drift | caught: 10.20 to 10.79%, 4 of 4 corners outside |
+| `mirror_image`: the reference as its mirror image, netlist and layout | cutoff | caught: 9.89 MHz at typ |
+| `rhigh_only`: R drawn wholly in rhigh, the fixed strip and every trim unit strip, at the same 22.9 kΩ at the reset code | drift | caught: 11.99 to 13.52%, 12 of 12 runs outside |
+| `rhigh_only` again | the model's drift | caught: 12.02 to 13.53%, 4 of 4 corners outside |
 | `m2_strap`: one M2 drain strap missing in the drawn core | LVS of `cgm_ref` | caught: 16 NMOS in the layout, 15 in the schematic (parallel ones as one) |
 | `trim_lsb_first`: the register's RTL shifts the word LSB first; rebuilt by `make logic` | the logic bench's failures | caught: 19647 disagreements |
-| `trim_lsb_first` again | `trimload_code` | caught: word 010110 read back as 011010, 2 bits wrong at each of the four corners |
+| `trim_lsb_first` again | `trimload_code` | caught: 2 bits wrong at each of the four corners |
 
 ## 6. Trimmed cutoff
 
@@ -256,8 +259,10 @@ with the sizes of `cells/cgm_ref.sp`.
 ### 6.2 Cutoff against code (transistors, trim bench)
 
 The curve below gives the cutoff at every code at 27 °C and 1.2 V at each corner's process and
-resistor and capacitor corner, with the target and each corner's searched code (run L). TODO-L-CODES
-Every step rises at every corner.
+resistor and capacitor corner, with the target and each corner's searched code (run L). At typ the
+codes span 3.63 MHz (code 0) to 7.87 MHz (code 63), 0.73 to 1.58 of the reset code's 4.97 MHz; over
+the four corners they span 2.97 MHz (slow_cold, code 0) to 9.92 MHz (fast_hot, code 63). Every step
+rises at every corner.
 
 ![Cutoff against trim code at the four corners](trim.png)
 
@@ -278,15 +283,11 @@ gives the rows' limits.
 | limit | | | max 1.5% | max 2.5% | | min 7% | min 7% | within ±4% |
 
 - **Mismatch at typ.** Over 30 mismatch samples (fixed seed, each sample searched on its own) the
-  searched codes run from 25 to 37. The worst error is 0.59% (sample 20; row `trim_err_mismatch`,
-  limit 1.5%) and the worst step 2.11% (sample 4; row `trim_step_mismatch`, limit 2.5%); the MSB step
-  runs from 1.09 to 1.93%, no step falls, and the end codes reach at least 20.7% below and 52.1% above
-  the target.
+  searched codes run from 30 to 38. The worst error is 0.53% (row `trim_err_mismatch`, limit 1.5%) and
+  the worst step 2.13% (row `trim_step_mismatch`, limit 2.5%); no step falls.
 - **Band with mismatch.** The stretch row `trim_band_mismatch` reports the band over the mismatch
-  samples and gates nothing. At their searched codes the worst error from 5.00 MHz over −40 to 85 °C
-  and 1.08 to 1.32 V runs from 1.62 to 3.33% in 29 of the 30 samples; sample 28 (code 25) reaches
-  +4.73% at −40 °C and 1.32 V and −3.50% at 85 °C and 1.08 V ("Dalgem design failures", note 31;
-  section 12).
+  samples and gates nothing: the worst sample, at its searched code, reaches 4.92% from 5.00 MHz over
+  −40 to 85 °C and 1.08 to 1.32 V ("Dalgem design failures", note 31; section 12).
 - The largest step bounds the error of the nearest code at half a step, about 1%, inside the 1.5% row.
 
 ### 6.4 Trimmed cutoff over temperature and supply (transistors, trim bench)
@@ -326,7 +327,9 @@ searched on its own, at typ and at slow_cold).
 
 - VCM sits at least 48.3 mV over the window's floor at every corner and code (review V1 asks 45 mV),
   and the floor binds cold, the loads' ceiling hot and at the slow_cold part's high code.
-- TODO-L-WINSAMPLES
+- Over 30 fixed-seed mismatch samples, each searched on its own, the margin is at least 49.1 mV at
+  typ (codes 30 to 38; 47.8 mV at 3σ) and at least 21.0 mV at slow_cold (codes 46 to 53; 17.8 mV at
+  3σ, σ 5.6 mV), where the loads bind at the high codes.
 
 ## 7. Typical curves
 
@@ -352,7 +355,7 @@ The load is added to C2 beyond the stated next stage (run L).
 ### 7.4 PSRR against frequency (transistors, psrr bench, 30 mismatch samples at typ)
 
 PSRR is the signal gain over the supply-to-differential-output gain, each sample with its own mismatch
-draw; it falls above the cutoff as the signal gain does. The worst sample gives TODO-L-PSRR dB at 1 MHz
+draw; it falls above the cutoff as the signal gain does. The worst sample gives 53.8 dB at 1 MHz
 (run L).
 
 ![PSRR against frequency](psrr.png)
@@ -456,26 +459,28 @@ given in the table below.
 | noise | each cell's input-referred density × Gm, sense and source resistors, through the biquad's transimpedances, 10 kHz to 5 MHz | `.noise` of one gm_cell at gm1's CMs, 85 °C |
 | HD3 | each cell's cubic current c3·X³/4 at its input swing X, through the transimpedances at 3 MHz | DC sweep of one gm_cell, ±0.1 V, fifth-order fit |
 
-The table below sets the model beside the transistors at each corner in run H, printed by
+The table below sets the model beside the transistors at each corner in run L, printed by
 `tools/results_table.py --model` from the model bench's figures; the transistor figure is in
 brackets (cutoff, drift and noise from the model bench's own whole-filter runs, HD3 from the hd3
 bench at the corner's supply).
 
 | figure | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|
-| cutoff at 27 C | MHz | 5.032 (5.028) | 4.032 (4.029) | 6.394 (6.387) | 6.129 (6.122) |
-| largest cutoff error, -40 to 85 C | % | 0.1018 | 0.09557 | 0.113 | 0.1132 |
-| drift, -40 to 85 C | % | 0.8704 (0.8756) | 0.4514 (0.451) | 1.516 (1.511) | 1.771 (1.767) |
-| noise at 85 C, 10 kHz to 5 MHz | uVrms | 171.6 (171.3) | 172.1 (171.9) | 167.3 (166.8) | 168.8 (168.8) |
-| HD3 at 100 mVpp, 1 MHz | dBc | -53.48 (-53.93) | -45.02 (-45.41) | -61.67 (-62.04) | -61.92 (-62.11) |
+| cutoff at 27 C | MHz | 5.002 (4.97) | 4.032 (4.008) | 6.292 (6.248) | 5.958 (5.917) |
+| largest cutoff error, -40 to 85 C | % | 0.6644 | 0.6194 | 0.7196 | 0.7117 |
+| drift, -40 to 85 C | % | 1.538 (1.543) | 2.413 (2.426) | 0.9179 (0.8972) | 1.475 (1.492) |
+| noise at 85 C, 10 kHz to 5 MHz | uVrms | 172 (171.9) | 172.7 (172.8) | 167.8 (167.6) | 170.2 (170.3) |
+| HD3 at 100 mVpp, 1 MHz | dBc | -53.42 (-53.85) | -44.67 (-45.08) | -61.58 (-61.96) | -61.59 (-61.83) |
 
-Where the model holds and where it stops (run H):
+Where the model holds and where it stops (run L):
 
-- **Cutoff:** within 0.114% of the transistors at every corner and temperature (limit 3%, aim 1%).
-  Each Gm carries the pair's transcapacitance c_m, 15 to 18 fF at the corners' own temperatures;
-  without it the first model read the cutoff low ("Dalgem design failures", note 19).
-- **Drift and noise:** within 0.01 percentage points and 0.5 µVrms of the transistors.
-- **HD3:** 0.2 to 0.5 dB above the transistors, so on the safe side. The model keeps only the pairs'
+- **Cutoff:** within 0.72% of the transistors at every corner and temperature (limit 3%, aim 1%),
+  against 0.114% before the blocks were drawn: the node capacitance now comes from the extracted
+  biquad, less the placed cells' own wiring, which the two-ports hold ("Dalgem design failures",
+  note 42); the segmented sense strings add a little (note 47). Each Gm carries the pair's
+  transcapacitance c_m; without it the first model read the cutoff low (note 19).
+- **Drift and noise:** within 0.03 percentage points and 0.2 µVrms of the transistors.
+- **HD3:** 0.2 to 0.4 dB above the transistors, so on the safe side. The model keeps only the pairs'
   cubic term; the output conductances' nonlinearity, the loads' and the CM loops' are left out.
 - **Not in the model:** the 1 kΩ source with gm1's input capacitance (42 to 49 fF a side over the
   corners, a pole near 3.5 GHz), mismatch, the common-mode path, and the trim: the model stays at the
@@ -650,10 +655,10 @@ blocks' configurations give SIGNOFF PASS. Reported and not met:
   6.19 MHz; the trim's own rows close it after trimming (section 6): 5.023 to 5.059 MHz at 27 °C and
   1.2 V, within 3.03% of 5.00 MHz over temperature and supply at every corner;
 - the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit):
-  TODO-L-HD3 dBc;
+  −45.08 dBc;
 - the stretch row `trim_band_mismatch`, the trimmed band over the mismatch samples: the worst of 30
-  samples at typ, at its searched code, reaches TODO-L-BANDMM from 5.00 MHz (section 6.3; "Dalgem design
+  samples at typ, at its searched code, reaches 4.92% from 5.00 MHz (section 6.3; "Dalgem design
   failures", note 31).
 
 Met with less room than before the blocks were drawn: `startup_1us` (at most 0.47%, limit 1%;
-"Dalgem design failures", note 58) and PSRR (TODO-L-PSRR dB, limit 35 dB; the cause not isolated).
+"Dalgem design failures", note 58) and PSRR (53.8 dB, limit 35 dB; the cause not isolated).
