@@ -1,8 +1,7 @@
 * ==================================================================================================
 * drift.sp    Cutoff drift over -40 to 85 C (fc_drift_pct)
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}

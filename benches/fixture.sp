@@ -1,14 +1,14 @@
 * ==================================================================================================
-* fixture.sp    Source, filter, load, serial port, bias monitor
+* fixture.sp    Source, load, serial port, bias monitor
 * ==================================================================================================
-* Top-level lines, not a subcircuit: decks probe xd.xo.* and i(vmon) by name.
+* Top-level lines, not a subcircuit: decks probe xd.xo.* and i(vmon) by name; the filter xd comes
+* from benches/top.sp, top4.sp or top4s.sp, whose bias cores share one path.
 .include benches/driver.sp
 .include benches/next_stage.sp
 .include benches/serial.sp
 
-* --- source, filter, load -------------------------------------------------------------------------
+* --- source, load ---------------------------------------------------------------------------------
 xs     vin   vcm  inp inn  driver                     ; 1 kohm a side, around the VCM pin
-xd     inp   inn  outp outn  vcm  sclk sdi sle rstn sdo  vdd 0  dalgem
 xl     outp  outn  vcm xd.xo.vbn xd.xo.vbp  vddl 0  next_stage
 xser   0 0 0 0  sclk sdi sle rstn  serial_src          ; reset held, lines low
 

@@ -1,8 +1,7 @@
 * ==================================================================================================
 * hd3.sp    Third harmonic at 100 mVpp out, 1 MHz
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 .param ain=0.01                                       ; resized from the AC gain
 

@@ -1,8 +1,7 @@
 * ==================================================================================================
 * ibias.sp    Bias current against a slow supply sweep
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies: corner, 1.2 V reference, 1.08 V, 1.32 V --------------------------------------------
 * 20 mV/us at most: far slower than the bias loop.

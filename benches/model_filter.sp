@@ -2,8 +2,7 @@
 * model_filter.sp    Whole filter for the model bench
 * ==================================================================================================
 * The model bench puts the corner's header and cells above this deck.
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}

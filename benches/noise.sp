@@ -1,8 +1,7 @@
 * ==================================================================================================
 * noise.sp    Differential output noise, 10 kHz to 5 MHz
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}

@@ -47,10 +47,10 @@ def live_op(name="live.txt", fig="iref_ua"):
 
 
 # --- cutoff: ac, drift ----------------------------------------------------------------------------
-def cutoff(freq, h):
+def cutoff(freq, h, order=2):
     """fc of a stable low-pass (R1)."""
     fc = m.f3db(freq, h)
-    m.lowpass_check(freq, h, fc)
+    m.lowpass_check(freq, h, fc, order)
     return fc
 
 
@@ -62,6 +62,55 @@ def ac():
     figure("dc_gain_db", 20 * np.log10(abs(h[0])))
     figure("phase_fc_deg", m.phase_at(f, h, fc))
     figure("fc_mhz", fc / 1e6)
+
+
+# --- fourth order: response, passband, stopband (Q3) ----------------------------------------------
+ORDER4     = 4
+STOP_F     = (10e6, 20e6)     # Hz, the neighbour channel and the next
+
+
+def shape4(f, h, tag=""):
+    """Figures of one fourth-order response, every one printed before the low-pass gate."""
+    fc = m.f3db(f, h)
+    figure(f"fc{tag}_mhz", fc / 1e6)
+    figure(f"phase_fc{tag}_deg", m.phase_at(f, h, fc))
+    figure(f"passband_dev{tag}_db", m.butterworth_dev_db(f, h, fc, ORDER4))
+    for fs in STOP_F:
+        figure(f"stop{fs / 1e6:g}{tag}_db", m.atten_db(f, h, fs))
+    return fc
+
+
+def ac4():
+    """Reset code: the untrimmed product's cutoff and its shape."""
+    live_op()
+    d = data("ac.txt")
+    f, h = d["frequency"], d["h"]
+    figure("dc_gain_db", 20 * np.log10(abs(h[0])))
+    fc = shape4(f, h)
+    m.lowpass_check(f, h, fc, ORDER4)
+
+
+PASS_T     = (27, -40, 85)
+PASS_V     = (1.2, 1.08, 1.32)
+
+
+def pass4():
+    """Searched code: passband and stopband over temperature and supply, worst of each printed."""
+    live_op()
+    runs = {}
+    for t in PASS_T:
+        for v in PASS_V:
+            d = data(f"pass_t{t}_v{v:g}.txt")
+            tag = f"_{'m' if t < 0 else ''}{abs(t)}c_{round(v * 100)}"
+            runs[tag] = (d["frequency"], d["h"], shape4(d["frequency"], d["h"], tag))
+    figure("fc_lo_mhz", min(r[2] for r in runs.values()) / 1e6)
+    figure("fc_hi_mhz", max(r[2] for r in runs.values()) / 1e6)
+    figure("passband_dev_db", max(m.butterworth_dev_db(f, h, fc, ORDER4)
+                                  for f, h, fc in runs.values()))
+    for fs in STOP_F:
+        figure(f"stop{fs / 1e6:g}_db", min(m.atten_db(f, h, fs) for f, h, _ in runs.values()))
+    for f, h, fc in runs.values():
+        m.lowpass_check(f, h, fc, ORDER4)
 
 
 TEMPS = (-40, -15, 27, 55, 85)
@@ -398,7 +447,7 @@ def iq():
         figure(f"dphase_{tag}m_deg", float(np.degrees(np.angle(ratio))))
 
 
-BENCHES = {f.__name__: f for f in (ac, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
+BENCHES = {f.__name__: f for f in (ac, ac4, pass4, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
                                    window, vcm, budget, trimload, iq)}
 
 if __name__ == "__main__":

@@ -1,8 +1,7 @@
 * ==================================================================================================
 * power.sp    Filter supply power in a settled transient (p_uw)
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  pwl(0 0 1u {vdd})

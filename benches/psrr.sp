@@ -1,8 +1,7 @@
 * ==================================================================================================
 * psrr.sp    Supply rejection over frequency and output offset
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies ------------------------------------------------------------------------------------
 * The load's PMOS gates sit on VBP: a quiet load rail would pin VBP and cost about 15 dB.

@@ -1,8 +1,7 @@
 * ==================================================================================================
 * startup.sp    Bias current after a supply ramp, against live
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 .param tramp=1u ikick=0
 

@@ -1,8 +1,7 @@
 * ==================================================================================================
 * window.sp    Common-mode headroom at -40 and 85 C (R6)
 * ==================================================================================================
-.include cells/dalgem.sp
-.include benches/fixture.sp
+.include benches/top.sp
 
 * --- supplies -------------------------------------------------------------------------------------
 vdd    vdd   0  {vdd}

@@ -198,19 +198,42 @@ def gain_at(freq, h, f) -> complex:
     return complex(mag * math.cos(phi), mag * math.sin(phi))
 
 
-def lowpass_check(freq, h, fc, tol_deg: float = 30.0) -> None:
-    """Left-half-plane low-pass or MeasureError: positive DC gain, phase at fc -90 +/- tol_deg.
+def lowpass_check(freq, h, fc, order: int = 2, tol_deg: float = 30.0) -> None:
+    """Left-half-plane low-pass or MeasureError: positive DC gain, phase at fc -45*order +/- tol_deg.
 
     A right-half-plane pole pair has the same |h|, with +90 deg at fc."""
+    if int(order) != order or order < 1:
+        raise MeasureError(f"order must be a positive integer, not {order!r}")
     freq, h = _sweep(freq, h)
     phase = _unwrapped_phase_deg(h)
     if abs(phase[0]) > DC_PHASE_TOL_DEG:
         raise MeasureError(f"low-frequency phase is {phase[0]:.1f} deg at {freq[0]:g} Hz: "
                            f"the gain is not positive (need within +/-{DC_PHASE_TOL_DEG:g} deg of 0)")
     phase_fc = _interp_logf(freq, phase, fc)
-    if abs(phase_fc + 90.0) > tol_deg:
+    want = -45.0 * order
+    if abs(phase_fc - want) > tol_deg:
         raise MeasureError(f"phase at fc = {float(fc):g} Hz is {phase_fc:.1f} deg, "
-                           f"not -90 +/- {tol_deg:g} deg (right-half-plane poles or wrong order?)")
+                           f"not {want:g} +/- {tol_deg:g} deg (right-half-plane poles or wrong order?)")
+
+
+def butterworth_dev_db(freq, h, fc, order: int) -> float:
+    """Largest |dB| of |h|/|h(low)| from the Butterworth of `order` at fc, from the lowest f to fc."""
+    if int(order) != order or order < 1:
+        raise MeasureError(f"order must be a positive integer, not {order!r}")
+    freq, h = _sweep(freq, h)
+    fc = float(fc)
+    if not math.isfinite(fc) or not freq[0] < fc <= freq[-1]:
+        raise MeasureError(f"fc = {fc:g} Hz is outside the data [{freq[0]:g}, {freq[-1]:g}] Hz")
+    band = freq <= fc
+    ideal = -10.0 * np.log10(1.0 + (freq[band] / fc) ** (2 * order))
+    rel = _db(h[band]) - _db(h[0])
+    return float(np.max(np.abs(rel - ideal)))
+
+
+def atten_db(freq, h, f) -> float:
+    """Attenuation at f below the low-frequency gain, dB (positive when down)."""
+    freq, h = _sweep(freq, h)
+    return float(_db(h[0]) - _interp_logf(freq, _db(h), f))
 
 
 # --- distortion -----------------------------------------------------------------------------------

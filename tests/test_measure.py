@@ -9,6 +9,8 @@ import pytest
 
 from dalgem.measure import (
     MeasureError,
+    atten_db,
+    butterworth_dev_db,
     f3db,
     gain_at,
     harmonics,
@@ -84,6 +86,40 @@ def test_lowpass_check_rejects_rhp_pair():
     assert f3db(freq, h_rhp) == pytest.approx(FC, rel=1e-3)        # same f3db
     with pytest.raises(MeasureError, match="phase at fc"):
         lowpass_check(freq, h_rhp, FC)
+
+
+def butterworth4(freq, q_b=1.307):
+    """Two sections at one w0, Q 0.541 and q_b: the fourth-order Butterworth at q_b = 1.307."""
+    s = 2j * math.pi * freq
+    return np.prod([W0**2 / (s**2 + W0 / q * s + W0**2) for q in (0.541, q_b)], axis=0)
+
+
+def test_butterworth4_gate_takes_the_order():
+    freq = sweep()
+    h = butterworth4(freq)
+    fc = f3db(freq, h)
+    assert fc == pytest.approx(FC, rel=2e-3)
+    lowpass_check(freq, h, fc, order=4)
+    with pytest.raises(MeasureError, match="-90"):
+        lowpass_check(freq, h, fc)                 # a second-order gate refuses it
+
+
+def test_butterworth4_passband_and_stopband():
+    freq = sweep(per_decade=200)
+    h = butterworth4(freq)
+    fc = f3db(freq, h)
+    assert butterworth_dev_db(freq, h, fc, 4) < 0.01
+    assert atten_db(freq, h, 2 * FC) == pytest.approx(10 * math.log10(1 + 2**8), abs=0.05)
+    assert atten_db(freq, h, 4 * FC) == pytest.approx(10 * math.log10(1 + 4**8), abs=0.05)
+
+
+def test_butterworth4_straight_damping_shows_in_the_passband():
+    freq = sweep(per_decade=200)
+    h = butterworth4(freq, q_b=-2.2)                # section b's damping wired straight
+    fc = f3db(freq, h)
+    assert butterworth_dev_db(freq, h, fc, 4) > 2   # printed before any refusal
+    with pytest.raises(MeasureError):
+        lowpass_check(freq, h, fc, order=4)
 
 
 def test_lowpass_check_rejects_negative_gain():

@@ -1,0 +1,8 @@
+* ==================================================================================================
+* top4.sp    Fourth-order filter with its register in the fixture
+* ==================================================================================================
+.include cells/dalgem4.sp
+.include benches/fixture.sp
+
+* --- filter, reset code ---------------------------------------------------------------------------
+xd     inp   inn  outp outn  vcm  sclk sdi sle rstn sdo  vdd 0  dalgem4
