@@ -4,7 +4,7 @@
 CONFIG     := signoff/dalgem.toml
 CORE       := signoff/cgm_ref.toml
 BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml signoff/cm_sense.toml signoff/cm_amp.toml \
-              signoff/vcm_gen.toml
+              signoff/vcm_gen.toml signoff/biquad_a.toml signoff/biquad_b.toml
 CROSS      := tools/crossings.toml
 MATCH      := tools/matching.toml
 BENCHES    := ac drift psrr startup hd3 noise power ibias cmfb window model trim budget trimload \
@@ -15,7 +15,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
 DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds build/layout/cm_amp.gds \
-              build/layout/vcm_gen.gds
+              build/layout/vcm_gen.gds build/layout/biquad_a.gds build/layout/biquad_b.gds
 export PYTHON_EXE
 
 .PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
@@ -27,12 +27,14 @@ test: unit rules signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# --- drawn blocks (GDS under build/, never committed); biquad places the drawn gm_cell ---------------
+# --- drawn blocks (GDS under build/, never committed); the biquads place the drawn gm_cell ----------
 layout:
 	@PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk
 	$(PYTHON) layout/cgm_ref.py $(GDS)
 	$(PYTHON) layout/gm_cell.py build/layout/gm_cell.gds
 	$(PYTHON) layout/biquad.py build/layout/biquad.gds
+	$(PYTHON) layout/biquad.py build/layout/biquad_a.gds biquad_a
+	$(PYTHON) layout/biquad.py build/layout/biquad_b.gds biquad_b
 	$(PYTHON) layout/cm_sense.py build/layout/cm_sense.gds
 	$(PYTHON) layout/cm_amp.py build/layout/cm_amp.gds
 	$(PYTHON) layout/vcm_gen.py build/layout/vcm_gen.gds

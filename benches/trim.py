@@ -2,6 +2,7 @@
 # ==================================================================================================
 # trim.py    Trim bench: cutoff against code, searched code, band
 # ==================================================================================================
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,8 @@ AC         = "ac dec 100 10k 100meg"
 SAME_REL   = 1e-4         # sweep and band decks agree at the searched code
 SAME_DRAW  = 5e-3         # window and band decks' Iu: a new draw moves it 2% (sigma, slow_cold, run K)
 WINDOW_V   = 1.08         # V, common-mode window at the lowest supply (benches/window_op.sp)
+ORDER      = {"dalgem": 2, "dalgem4": 4}            # the low-pass gate's order, each top
+SEARCH4    = ROOT / "benches" / "search4.sp"      # the fourth order's searched decks hold its target
 fig = post.figure
 
 
@@ -45,10 +48,10 @@ def run(tag, code, t, v):
     return lines
 
 
-def simulate(name, title, runs):
+def simulate(top, name, title, runs):
     """One deck for a list of (tag, code, temperature, supply); cutoff of each, bias guarded."""
     body = [line for r in runs for line in run(*r)]
-    ngspice(name, deck("trim.sp", title, {"RUNS": "\n".join(body)}))
+    ngspice(name, deck("trim.sp", title, {"TOP": top, "RUNS": "\n".join(body)}))
     ops = [data(f"{tag}_op.txt") for tag, *_ in runs]
     low = min(range(len(runs)), key=lambda i: float(ops[i]["imon"][0]))
     high = max(range(len(runs)), key=lambda i: float(ops[i]["vsu"][0]))
@@ -58,16 +61,29 @@ def simulate(name, title, runs):
     fc = []
     for tag, *_ in runs:
         a = data(f"{tag}_ac.txt")
-        fc.append(post.cutoff(a["frequency"], a["h"]))
+        fc.append(post.cutoff(a["frequency"], a["h"], ORDER[top]))
     return fc
+
+
+def target_of(top):
+    """The 27 C, 1.2 V target: dalgem's from its band centre, dalgem4's as its searched decks set it."""
+    if top == "dalgem":
+        return tr.target(AIM, CENTRE_PCT)
+    found = re.findall(r"^set ftarget = (\S+)$", SEARCH4.read_text(), re.M)
+    if len(found) != 1:
+        raise BenchError(f"{SEARCH4.name}: {len(found)} 'set ftarget' lines, not one")
+    return float(found[0])
 
 
 # ==================================================================================================
 # Bench
 # ==================================================================================================
 def main():
-    target = tr.target(AIM, CENTRE_PCT)
-    fc = simulate("trim_sweep.sp", "trim bench: every code",
+    top = sys.argv[1] if len(sys.argv) > 1 else "dalgem"
+    if top not in ORDER or len(sys.argv) > 2:
+        raise BenchError(f"usage: trim.py [{'|'.join(ORDER)}]")
+    target = target_of(top)
+    fc = simulate(top, "trim_sweep.sp", f"trim bench: every code of {top}",
                   [(f"c{c:02d}", c, TRIM_T, TRIM_V) for c in range(tr.CODES)])
     for c, f in enumerate(fc):
         fig(f"fc_c{c:02d}_mhz", f / 1e6)
@@ -83,7 +99,8 @@ def main():
     fig("reach_hi_pct", s.reach_hi)
 
     runs = [(f"t{t + 40:03d}_v{round(v * 100)}", s.code, t, v) for t in TEMPS for v in SUPPLIES]
-    band = simulate("trim_band.sp", f"trim bench: code {s.code} over temperature and supply", runs)
+    band = simulate(top, "trim_band.sp", f"trim bench: code {s.code} of {top}, temperature and supply",
+                    runs)
     again = band[runs.index(next(r for r in runs if r[2] == TRIM_T and r[3] == TRIM_V))]
     if abs(again / s.fc - 1) > SAME_REL:
         raise BenchError(f"code {s.code}: the band deck gives {again:.6g} Hz at the trim condition, "
@@ -94,6 +111,8 @@ def main():
     fig("band_hi_pct", hi)
     fig("band_err_pct", max(-lo, hi))
 
+    if top != "dalgem":
+        return          # dalgem4's window is its own bench (window4)
     # window of the part as it ships: the searched code, lowest supply, -40 and 85 C
     levels = {f"T{k}": str(WINDOW_V if b else 0) for k, b in enumerate(tr.bits(s.code))}
     ngspice("trim_window.sp", deck("trim_window.sp", f"trim bench: window at code {s.code}",

@@ -1,8 +1,9 @@
 * ==================================================================================================
 * trim.sp    Analog top with its trim code from the bench
 * ==================================================================================================
-* The trim bench puts the corner's header and cells above this deck and fills its runs.
-.include cells/dalgem.sp
+* The trim bench puts the corner's header and cells above this deck, names the top and fills its
+* runs.
+.include cells/@TOP@.sp
 .include benches/driver.sp
 .include benches/next_stage.sp
 
@@ -21,7 +22,7 @@ vt5    t5    0  0
 * --- source, analog top, load ---------------------------------------------------------------------
 vin    vin   0  dc 0 ac 1
 xs     vin   vcm  inp inn  driver                     ; 1 kohm a side
-xd     inp   inn  outp outn  vcm  t0 t1 t2 t3 t4 t5  vdd 0  dalgem_analog
+xd     inp   inn  outp outn  vcm  t0 t1 t2 t3 t4 t5  vdd 0  @TOP@_analog
 xl     outp  outn  vcm xd.xo.vbn xd.xo.vbp  vddl 0  next_stage
 
 * --- bias monitor, as benches/fixture.sp ----------------------------------------------------------

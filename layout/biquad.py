@@ -1,6 +1,7 @@
 # =============================================================================
 # biquad.py  --  drawn layout of the Dalgem biquad core
 # =============================================================================
+import math
 import os
 import sys
 
@@ -20,7 +21,6 @@ CELL_GDS = os.path.join(os.path.dirname(os.path.abspath(OUT)), f"{CELL}.gds")   
 # Floor plan: one cell row over a channel of buses over the capacitor array
 # -----------------------------------------------------------------------------
 ORDER   = ["xgm1", "xgm4", "xgm3", "xgm2"]    # cell row, left to right; others follow
-ROWS    = 4                                    # active rows of the capacitor array
 # Buses (Metal3), top down: P and N of a pair adjacent, each pair between two quiet buses
 BUSES   = ["VDD", "VBP", "VCMFB1", "INP", "INN", "VCMFB2", "V1P", "V1N", "VBN", "OUTP", "OUTN", "VSS"]
 PAIRS   = [("INP", "INN"), ("V1P", "V1N"), ("OUTP", "OUTN")]
@@ -41,7 +41,7 @@ TV1_W     = 0.42    # TopVia1 (TV1.a)
 TV1_ENC   = 0.42    # TopMetal1 over TopVia1 (TV1.d)
 ISLAND_W  = 0.62    # Metal5 island: TopVia1 + 0.1 (TV1.c)
 PAD_W     = 0.60    # Metal4 landing under an island
-TRACK_P   = 3.00    # Metal4 tracks under a column, kept apart: less coupling
+TRACK_P   = 3.00    # Metal4 tracks under a column, kept apart: less coupling (at most)
 LINE_W    = 0.30    # Metal4 line
 VSS_STEP  = 1.50    # VSS link positions tried across a corner dummy
 BUS_W     = 0.50
@@ -84,8 +84,8 @@ def read_groups(block):
     for net, k in top.items():
         if net.endswith("P") and net[:-1] + "N" in top:
             n = top[net[:-1] + "N"]
-            if caps[k][3] != caps[n][3] or caps[k][3] % 2:
-                sys.exit(f"biquad.py: {k} and {n} need one even unit count a side")
+            if caps[k][3] != caps[n][3]:
+                sys.exit(f"biquad.py: {k} and {n} need one unit count a side")
             if nets[k][1] != "VSS" or nets[n][1] != "VSS":
                 sys.exit(f"biquad.py: {k} and {n} need their bottom plates on VSS")
             groups.append((k, n, caps[k][3]))
@@ -97,27 +97,52 @@ def read_groups(block):
 # -----------------------------------------------------------------------------
 # Capacitor array: common centroid, P and N interleaved
 # -----------------------------------------------------------------------------
-def pattern(groups):
+def shape(units, px, room):
+    """Rows and columns, both even: the fewest places with the dummy ring, then the fewest rows, in
+    an array no wider than room; spare places are dummies."""
+    if units % 4:
+        sys.exit(f"biquad.py: {units} units: the two sides' totals must be even")
+    fits = []
+    for rows in range(2, units + 1, 2):
+        cols = 2 * math.ceil(units / rows / 2)
+        if (cols + 2) * px <= room:
+            fits.append(((rows + 2) * (cols + 2), rows, cols))
+    if not fits:
+        sys.exit(f"biquad.py: {units} units fit no array under {room:g} um")
+    return min(fits)[1:]
+
+
+def pattern(groups, rows, cols):
     """(row, col): device key. P units on even (row + col), each group's P set symmetric under a
-    half turn about the centre (one centroid), its N set the P set's mirror across the columns."""
+    half turn about the centre (one centroid), its N set the P set's mirror across the columns. An
+    odd group's last unit shares a half turn with another odd group's, nearest the centre; spare
+    positions, farthest out, stay dummies."""
     units = 2 * sum(m for *_, m in groups)
-    if units % (2 * ROWS):
-        sys.exit(f"biquad.py: {units} units do not fill {ROWS} rows of an even count")
-    cols = units // ROWS
-    pairs = sorted({min((r, c), (ROWS - 1 - r, cols - 1 - c))
-                    for r in range(ROWS) for c in range(cols) if (r + c) % 2 == 0},
-                   key=lambda rc: ((rc[0] - (ROWS - 1) / 2) ** 2 + (rc[1] - (cols - 1) / 2) ** 2, rc))
-    grid, left = {}, list(pairs)
+    pairs = sorted({min((r, c), (rows - 1 - r, cols - 1 - c))
+                    for r in range(rows) for c in range(cols) if (r + c) % 2 == 0},
+                   key=lambda rc: ((rc[0] - (rows - 1) / 2) ** 2 + (rc[1] - (cols - 1) / 2) ** 2, rc))
+    grid, left = {}, pairs[:units // 4]          # spares: the pairs beyond, farthest out
+
+    def put(r, c, p, n):
+        grid[(r, c)] = p
+        grid[(r, cols - 1 - c)] = n
+
+    odd = [(p, n) for p, n, m in groups if m % 2]
+    if len(odd) % 2:
+        sys.exit("biquad.py: odd unit counts must come in pairs of groups")
+    for (p1, n1), (p2, n2) in zip(odd[::2], odd[1::2]):
+        r, c = left.pop(0)
+        put(r, c, p1, n1)
+        put(rows - 1 - r, cols - 1 - c, p2, n2)
     for p, n, m in groups:                      # fewest first, spread over the free pairs
         k = m // 2
-        take = [left[int((i + 0.5) * len(left) / k)] for i in range(k)]
+        take = [left[int((i + 0.5) * len(left) / k)] for i in range(k)] if k else []
         for r, c in take:
             left.remove((r, c))
-            for rr, cc in ((r, c), (ROWS - 1 - r, cols - 1 - c)):
-                grid[(rr, cc)] = p
-                grid[(rr, cols - 1 - cc)] = n
+            for rr, cc in ((r, c), (rows - 1 - r, cols - 1 - c)):
+                put(rr, cc, p, n)
     assert len(grid) == units and not left
-    return grid, cols
+    return grid
 
 
 # -----------------------------------------------------------------------------
@@ -149,9 +174,7 @@ def build():
     block = Block(NAME, NETLIST, OUT, {DUMMY: None})
     cells = read_cells()
     groups, nets = read_groups(block)
-    grid, cols = pattern(groups)
     block.dummies[DUMMY] = groups[0][0]
-    check_units(block, list(grid.values()))
     top = block.lib.new_cell(NAME)
     d = Drawing(block, top)
     gm, ports = load_cell(block.lib)
@@ -165,12 +188,19 @@ def build():
     # rows apart by the lane: island, its tab, then TM1.b to the next top plate and MIM.e
     gap_y = ISLAND + TV1_W / 2 + TV1_ENC + max(TM1_SP + out, MIM_SP) + 0.05
     px, py = snap(w + GAP_X), snap(w + gap_y)
+    (cx0, _), (cx1, _) = gm.bounding_box()
+    least = snap(cx1 - cx0 + CELL_GAP)
+    nrows, cols = shape(2 * sum(m for *_, m in groups), px, len(cells) * least - CELL_GAP)
+    grid = pattern(groups, nrows, cols)
+    check_units(block, list(grid.values()))
     net_of = {key: nets[key][0] for key in set(grid.values())}
     order = [net_of[p] for p, _, _ in groups]
     offset = {}                                  # net: track offset from a column's centre
+    # track pitch: at most TRACK_P, less where a small unit must keep every tab over its plate
+    track = min(TRACK_P, math.floor((w - TAB_W) / (2 * len(groups) - 1) * 100) / 100)
     for g, (p, n, _) in enumerate(groups):
-        offset[net_of[p]] = (-(len(groups) - g) + 0.5) * TRACK_P
-        offset[net_of[n]] = ((len(groups) - g) - 0.5) * TRACK_P
+        offset[net_of[p]] = (-(len(groups) - g) + 0.5) * track
+        offset[net_of[n]] = ((len(groups) - g) - 0.5) * track
     partner = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
 
     # Buses
@@ -180,7 +210,7 @@ def build():
     missing = nets_used - set(buses) - set(tails)
     if missing:
         sys.exit(f"biquad.py: no bus for {sorted(missing)}")
-    arr_top = (ROWS + 1) * py + w                # top dummy row's MIM top, array from y = 0
+    arr_top = (nrows + 1) * py + w                # top dummy row's MIM top, array from y = 0
     bus_y = {b: snap(arr_top + BUS_LIFT + BUS_P * (len(buses) - 1 - i)) for i, b in enumerate(buses)}
     floor = snap(bus_y[buses[0]] + STUB_ROOM)
 
@@ -197,7 +227,7 @@ def build():
         for c in range(cols):
             cx = x0 + c * px + w / 2
             for net in order + [partner[n] for n in order]:
-                rows = [r for r in range(ROWS) if net_of[grid[(r, c)]] == net]
+                rows = [r for r in range(nrows) if net_of.get(grid.get((r, c))) == net]
                 if rows:
                     y_low = min(rows) * py + py + w + ISLAND
                     found.append((cx + offset[net], y_low - PAD_W / 2, highest(net) + 0.3, net, "cap"))
@@ -207,13 +237,11 @@ def build():
         return sum(1 for a in found for b in against
                    if abs(a[0] - b[0]) < CLEAR and a[1] < b[2] and b[1] < a[2])
 
-    (cx0, _), (cx1, _) = gm.bounding_box()
-    least = snap(cx1 - cx0 + CELL_GAP)
     x0 = snap((len(cells) * least - CELL_GAP) / 2 - (cols * px - GAP_X) / 2)
     lines = lines_at(x0)
 
     # Cell row at one pitch: the least pitch and start, in 0.1 um steps over a column pitch each,
-    # at which no cell's stub comes near a line of the array
+    # at which no cell's stub comes near a line of the array; else each cell at its own step
     def cell_stubs(x, conn):
         found = []
         for port, (sx, sy) in ports.items():
@@ -235,12 +263,26 @@ def build():
     row = next(((j, q) for j in range(span + 1) for q in range(span)
                 if all(clear(k, conn, k * (int(round(least / step)) + j) + q - span // 2)
                        for k, conn in enumerate(cells.values()))), None)
-    if row is None:
-        sys.exit("biquad.py: no pitch keeps the cells' stubs off the array's lines")
-    pitch, start = snap(least + row[0] * step), snap((row[1] - span // 2) * step)
+    if row is not None:
+        pitch, start = snap(least + row[0] * step), snap((row[1] - span // 2) * step)
+        at = [(start + k * pitch) / step for k in range(len(cells))]
+    else:                                        # no one pitch: the narrowest row of free places
+        def greedy(first):
+            at, i = [], first
+            for k, conn in enumerate(cells.values()):
+                i = next((j for j in range(i, i + 20 * span) if clear(k, conn, j)), None)
+                if i is None:
+                    return None
+                at.append(i)
+                i += int(round(least / step))
+            return at
+        found = [r for r in (greedy(f) for f in range(-3 * span, 3 * span)) if r]
+        if not found:
+            sys.exit("biquad.py: no place keeps a cell's stubs off the array's lines")
+        at = min(found, key=lambda r: (r[-1] - r[0], abs(r[-1] + r[0])))
     stubs = []
     for k, conn in enumerate(cells.values()):
-        x = snap(start + k * pitch - cx0)
+        x = snap(at[k] * step - cx0)
         top.add(gdstk.Reference(gm, (x, floor)))
         stubs += cell_stubs(x, conn)
 
@@ -258,7 +300,7 @@ def build():
         sys.exit("biquad.py: a corner dummy has no room for its VSS link")
 
     # Units: tab, TopVia1, island or tongue; bottom plates bridged into one VSS plate
-    for r in range(-1, ROWS + 1):
+    for r in range(-1, nrows + 1):
         for c in range(-1, cols + 1):
             xm, ym = snap(x0 + c * px), snap((r + 1) * py)
             key = grid.get((r, c), DUMMY)
@@ -276,9 +318,9 @@ def build():
                 d.square(M4, tx, yi, PAD_W)
             if c < cols:                          # along the row
                 rect(top, M5, xm + w + PLATE - 0.01, ym - PLATE, xm + px - PLATE + 0.01, ym + w + PLATE)
-            if c in (-1, cols) and r < ROWS:      # up the dummy columns
+            if c in (-1, cols) and r < nrows:      # up the dummy columns
                 rect(top, M5, xm - PLATE, ym + w + PLATE - 0.01, xm + w + PLATE, ym + py - PLATE + 0.01)
-            if r == ROWS and c in links:          # VSS link to the channel
+            if r == nrows and c in links:          # VSS link to the channel
                 for dx in (links[c],):
                     rect(top, M5, xm + w / 2 + dx - ISLAND_W / 2, ym + w,
                          xm + w / 2 + dx + ISLAND_W / 2, yi + ISLAND_W / 2)
@@ -309,7 +351,7 @@ def build():
         d.text(net, M3, lo - 0.5, y)
 
     block.write(top)
-    print(f"{NAME}: {len(cells)} {CELL}, {ROWS} x {cols} units of {w:g} um, "
+    print(f"{NAME}: {len(cells)} {CELL}, {nrows} x {cols} units of {w:g} um, "
           + ", ".join(f"{net_of[p]}/{net_of[n]} {m}" for p, n, m in groups))
 
 
