@@ -2,6 +2,7 @@
 # Makefile  --  Dalgem build, sign-off and design runs
 # =====================================================================================================
 CONFIG     := signoff/dalgem.toml
+CONFIG4    := signoff/dalgem4.toml
 CORE       := signoff/cgm_ref.toml
 BLOCKS     := signoff/gm_cell.toml signoff/biquad.toml signoff/cm_sense.toml signoff/cm_amp.toml \
               signoff/vcm_gen.toml signoff/biquad_a.toml signoff/biquad_b.toml
@@ -56,11 +57,12 @@ $(TRIM_SP):
 
 $(TRIM_GDS): $(TRIM_SP)
 
-# --- sign-off: the drawn blocks, then the filter with them extracted and the register built ----------
+# --- sign-off: the drawn blocks, then both filters with them extracted and the register built -------
 signoff: layout logic
 	signoff run $(CORE)
 	@for c in $(BLOCKS); do signoff run $$c || exit 1; done
 	signoff run $(CONFIG)
+	signoff run $(CONFIG4)
 
 pending:
 	@echo "== signoff/pending: open items (unmet or not built yet) =="
@@ -104,6 +106,8 @@ png: layout
 	$(PYTHON_EXE) layout/render.py $(GDS) doc/cgm_ref_layout.png
 	$(PYTHON_EXE) layout/render.py build/layout/gm_cell.gds doc/gm_cell_layout.png 600 700
 	$(PYTHON_EXE) layout/render.py build/layout/biquad.gds doc/biquad_layout.png 900 820
+	$(PYTHON_EXE) layout/render.py build/layout/biquad_a.gds doc/biquad_a_layout.png 860 900
+	$(PYTHON_EXE) layout/render.py build/layout/biquad_b.gds doc/biquad_b_layout.png 900 780
 	$(PYTHON_EXE) layout/render.py build/layout/cm_sense.gds doc/cm_sense_layout.png 500 800
 	$(PYTHON_EXE) layout/render.py build/layout/cm_amp.gds doc/cm_amp_layout.png 600 600
 	$(PYTHON_EXE) layout/render.py build/layout/vcm_gen.gds doc/vcm_gen_layout.png 900 600

@@ -32,16 +32,8 @@ def tag(t):
 # ==================================================================================================
 def subckt(text, name):
     """Words of each line of one subcircuit, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
     found, inside = [], False
-    for line in joined:
-        f = line.split()
+    for f in subckt_lines(text):
         if f[0].lower() == ".subckt":
             inside = f[1].lower() == name
         elif f[0].lower() == ".ends":

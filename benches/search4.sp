@@ -5,6 +5,9 @@
 * part is judged as it ships, at the code its test would load. A higher code, a higher cutoff.
 .control
 set num_threads=1
+* KLU: a whole-filter AC about 2.5 times faster; a deck that runs .noise sets `option sparse` again
+* (KLU breaks .noise).
+option klu
 * --- the corner's temperature and supply, restored after the search -----------------------------
 op
 let tcnow = v(ntemp)
@@ -12,7 +15,8 @@ let vcnow = v(vdd)
 set tcorner = "$&tcnow"
 set vcorner = "$&vcnow"
 * --- target: 5.00 MHz centred over -40 to 85 C, 1.08 to 1.32 V -----------------------------------
-set ftarget = 5.0424e6
+* 5.00 MHz / (1 - 0.68%): the typical band's centre against its 27 C, 1.2 V cutoff (bench trim4).
+set ftarget = 5.034e6
 option temp=27
 alter vdd dc=1.2
 alter vddl dc=1.2

@@ -21,7 +21,8 @@ TRIM_T     = 27           # C, production trim
 TRIM_V     = 1.2          # V
 TEMPS      = (-40, -15, 27, 55, 85)
 SUPPLIES   = (1.08, 1.2, 1.32)
-AC         = "ac dec 100 10k 100meg"
+AC         = {"dalgem":  "ac dec 100 10k 100meg",
+              "dalgem4": "ac dec 50 10k 30meg"}      # the searched decks' grid (search4)
 SAME_REL   = 1e-4         # sweep and band decks agree at the searched code
 SAME_DRAW  = 5e-3         # window and band decks' Iu: a new draw moves it 2% (sigma, slow_cold, run K)
 WINDOW_V   = 1.08         # V, common-mode window at the lowest supply (benches/window_op.sp)
@@ -33,7 +34,7 @@ fig = post.figure
 # ==================================================================================================
 # Runs
 # ==================================================================================================
-def run(tag, code, t, v):
+def run(top, tag, code, t, v):
     """One operating point and AC at a code, temperature and supply."""
     lines = [f"option temp={t}", f"alter vdd dc={v}", f"alter vddl dc={v}"]
     lines += [f"alter vt{k} dc={v if b else 0}" for k, b in enumerate(tr.bits(code))]
@@ -41,7 +42,7 @@ def run(tag, code, t, v):
               "let imon = -i(vmon)",
               "let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)",
               f"wrdata {tag}_op.txt imon vsu",
-              AC,
+              AC[top],
               "let h = v(outp) - v(outn)",
               f"wrdata {tag}_ac.txt h",
               "destroy all"]
@@ -50,7 +51,7 @@ def run(tag, code, t, v):
 
 def simulate(top, name, title, runs):
     """One deck for a list of (tag, code, temperature, supply); cutoff of each, bias guarded."""
-    body = [line for r in runs for line in run(*r)]
+    body = [line for r in runs for line in run(top, *r)]
     ngspice(name, deck("trim.sp", title, {"TOP": top, "RUNS": "\n".join(body)}))
     ops = [data(f"{tag}_op.txt") for tag, *_ in runs]
     low = min(range(len(runs)), key=lambda i: float(ops[i]["imon"][0]))

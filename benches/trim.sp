@@ -32,6 +32,8 @@ xmon   nmon  xd.xo.vbn 0 0  sg13_lv_nmos w=16u l=4u   ; one tail unit, Iu
 * --- runs -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
+* KLU: a whole-filter AC about 2.5 times faster
+option klu
 set wr_vecnames
 set wr_singlescale
 @RUNS@

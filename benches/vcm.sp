@@ -12,8 +12,8 @@ xv     vcm   vbn  vdd 0  vcm_gen
 
 * --- a transconductor's input pair at VCM, on its four tail units --------------------------------
 ed     nd    0    vcm 0  1                            ; drains at VCM, as the node CMs
-xpa    nd    vcm  tail 0  sg13_lv_nmos w=3u l=2u
-xpb    nd    vcm  tail 0  sg13_lv_nmos w=3u l=2u
+xpa    nd    vcm  tail 0  sg13_lv_nmos w=1.5u l=2u m=2  ; gm_cell's pair: two units a side
+xpb    nd    vcm  tail 0  sg13_lv_nmos w=1.5u l=2u m=2
 xt     tail  vbn  0 0  sg13_lv_nmos w=16u l=4u m=4
 
 * --- tail knee: one tail unit's drain swept -------------------------------------------------------

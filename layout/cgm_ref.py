@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import (M1, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, STRIP_GAP, TRACK, WELL_GAP,
+from common import (M1, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, STRIP_GAP, TRACK, WELL_GAP,
                   Block, Drawing, Placed, boxes, check_units, draw_caps, draw_row, draw_straps, hull, ring,
                   row_base, snap, tap)
 

@@ -4,7 +4,7 @@
 import os
 import sys
 
-from draw import (M1, RING_GAP, RING_W, ROOT, SPINE_P, TRACK, Block, Drawing, check_units,
+from common import (M1, RING_GAP, RING_W, ROOT, SPINE_P, TRACK, Block, Drawing, check_units,
                   draw_caps, draw_row, draw_straps, ring, row_base, snap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "cm_sense.gds")

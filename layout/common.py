@@ -1,5 +1,5 @@
 # =============================================================================
-# draw.py  --  shared drawing of the Dalgem blocks
+# common.py  --  what the block scripts share: rows, straps, rings, caps
 # =============================================================================
 # Device rows, straps, spines, tap rings and labels on the kit's PCells; each block's script holds its
 # own floor plan and matching.
@@ -84,9 +84,9 @@ def boxes(cell, layer):
 # -----------------------------------------------------------------------------
 # Device sizes: read from the subcircuit, um
 # -----------------------------------------------------------------------------
-def read_devices(path, subckt):
-    """Instance: (pcell, w, l, m, ng) of each kit device line of the subckt."""
-    devices, inside = {}, False
+def lines_of(path, subckt):
+    """(line number, words) of each element line of the subckt."""
+    inside = False
     for n, line in enumerate(open(path), 1):
         words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
@@ -96,28 +96,22 @@ def read_devices(path, subckt):
             inside = words[1] == subckt
         elif head == ".ends":
             inside = False
-        elif inside and not is_instance(words):
-            devices[words[0]] = device(words, f"{path}:{n}")
+        elif inside:
+            yield n, words
+
+
+def read_devices(path, subckt):
+    """Instance: (pcell, w, l, m, ng) of each kit device line of the subckt."""
+    devices = {words[0]: device(words, f"{path}:{n}")
+               for n, words in lines_of(path, subckt) if not is_instance(words)}
     if not devices:
-        sys.exit(f"draw.py: no devices in subckt {subckt} of {path}")
+        sys.exit(f"common.py: no devices in subckt {subckt} of {path}")
     return devices
 
 
 def read_instances(path, subckt):
     """Instance: (cell, nets) of each subcircuit line (no kit device) of the subckt."""
-    found, inside = {}, False
-    for line in open(path):
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == subckt
-        elif head == ".ends":
-            inside = False
-        elif inside and is_instance(words):
-            found[words[0]] = (words[-1], words[1:-1])
-    return found
+    return {words[0]: (words[-1], words[1:-1]) for _, words in lines_of(path, subckt) if is_instance(words)}
 
 
 def read_ports(path, subckt):
@@ -126,22 +120,14 @@ def read_ports(path, subckt):
         words = line.split(";")[0].split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == subckt:
             return [w for w in words[2:] if "=" not in w]
-    sys.exit(f"draw.py: no subckt {subckt} in {path}")
+    sys.exit(f"common.py: no subckt {subckt} in {path}")
 
 
 def read_nets(path, subckt):
     """Instance: its nets (the words before the model) of each kit device line of the subckt."""
-    found, inside = {}, False
-    for line in open(path):
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == subckt
-        elif head == ".ends":
-            inside = False
-        elif inside and not is_instance(words):
+    found = {}
+    for _, words in lines_of(path, subckt):
+        if not is_instance(words):
             model = next(w for w in words if w in PCELLS)
             found[words[0]] = words[1:words.index(model)]
     return found
@@ -154,17 +140,17 @@ def is_instance(words):
 def device(words, where):
     model = next((w for w in words if w in PCELLS), None)
     if not words[0].startswith("x") or model is None:
-        sys.exit(f"draw.py: {where}: no kit device in '{' '.join(words)}'")
+        sys.exit(f"common.py: {where}: no kit device in '{' '.join(words)}'")
     p = dict(w.split("=", 1) for w in words[words.index(model) + 1:])
     if set(p) - {"w", "l", "m", "ng", "b"} or p.get("b", "0") != "0":
-        sys.exit(f"draw.py: {where}: parameters the layout does not draw: {p}")
+        sys.exit(f"common.py: {where}: parameters the layout does not draw: {p}")
     try:
         w, l = (float(p[k].removesuffix("u")) for k in ("w", "l"))
         m, ng = int(p.get("m", "1")), int(p.get("ng", "1"))
     except (KeyError, ValueError):
-        sys.exit(f"draw.py: {where}: w and l in um ('u'), integer m and ng are needed")
+        sys.exit(f"common.py: {where}: w and l in um ('u'), integer m and ng are needed")
     if ng < 1 or (ng > 1 and PCELLS[model] not in ("nmos", "pmos")):
-        sys.exit(f"draw.py: {where}: ng={ng} on a {PCELLS[model]}")
+        sys.exit(f"common.py: {where}: ng={ng} on a {PCELLS[model]}")
     return PCELLS[model], w, l, m, ng
 
 
@@ -198,7 +184,7 @@ def draw_pcells(lib, devices, folder):
     """Instance: its PCell, drawn once a size into folder and added to lib."""
     python = os.environ.get("PYTHON_EXE")
     if not python:
-        sys.exit("draw.py: PYTHON_EXE (a Python with the klayout module) is not set")
+        sys.exit("common.py: PYTHON_EXE (a Python with the klayout module) is not set")
     os.makedirs(folder, exist_ok=True)
     helper = os.path.join(ROOT, "layout", "pcell.py")
     names, cells = {}, {c.name: c for c in lib.cells}

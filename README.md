@@ -163,7 +163,7 @@ transistors, the drawn blocks, the I and Q pair's matching and the typical curve
 
 Every analog block is drawn by a short script on the kit's PCells (gdstk; each device's w, l, ng and m
 read from its subcircuit in `cells/`), with the rows, straps, spines, rings and labels that the scripts
-share in `layout/draw.py`; `make layout` writes the GDS into `build/layout/`, and `layout/render.py`
+share in `layout/common.py`; `make layout` writes the GDS into `build/layout/`, and `layout/render.py`
 (`make png`) drew each PNG below from that GDS, so the PNGs are generated. Every block has its own
 configuration of kind analog (`signoff/<block>.toml`): zero errors in the kit's DRC deck, an LVS match,
 capacitance extraction and its own row, and every row of the filter simulates the blocks extracted.
@@ -337,7 +337,7 @@ The folders hold the following.
 | `flow/` | `logic.sh`, the one script of `make logic`; the flow's `config.mk`, `constraint.sdc` and its small Tcl settings (tracks, routing layers, pins); `slack.tcl`, the derated slack and pin timing at each corner; `spice.py`, the generator of the register's SPICE subcircuit from the routed netlist |
 | `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `biquad` (four gm_cell, C1, C2), `cm_sense`, `cm_amp`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core`, the biquad with the wire loads between blocks; `dalgem_chan`, one channel with its CM reference and CM loops on a bias from outside; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port) |
 | `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load, idle serial port and bias monitor that they share; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its decks `trim.sp` and `trim_window.sp`; `window_op.sp`, the window's probes and analysis, shared by the window and trim benches; `iq.sp`, the I and Q pair on one bias core; `gm.sp`, `bq.sp`, `sense.sp`, `amp.sp`, `vcm.sp`, each drawn block's own bench; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
-| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `draw.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
+| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `common.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
 | `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
 | `signoff/` | the filter's sign-off configuration, one for each drawn block, the locked limits' copy and `pending`, the open items |

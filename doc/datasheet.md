@@ -414,7 +414,7 @@ mismatch samples at each corner.
   design failures", note 39). With one unit for every capacitor the sections of a later fourth-order
   filter take their ratios in whole units.
 - cm_sense holds no MOS, so LU.b has nothing to measure there; its wide-metal rule is measured.
-- `layout/draw.py` holds what the scripts share; each script holds its floor plan and matching.
+- `layout/common.py` holds what the scripts share; each script holds its floor plan and matching.
 
 ### 8.2 Drawings
 
