@@ -352,8 +352,44 @@ def trim_band(spec, source):
     save(fig, "trim_band")
 
 
+# --- fourth order: response at the searched code, Butterworth mask ---------------------------------
+ORDER4   = 4
+STOPS4   = ((10e6, 21), (20e6, 44))   # Hz, least attenuation (stop10, stop20)
+PASS4_DB = 0.5                        # passband4
+
+
+def response4(spec, source):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
+    for c in CORNERS:
+        d = m.read_wrdata(spec / "pass4" / c / "pass_t27_v1.2.txt")
+        f, h = d["frequency"], d["h"]
+        fc = m.f3db(f, h)
+        rel = 20 * np.log10(np.abs(h) / np.abs(h[0]))
+        a1.semilogx(f, rel, label=f"{c}: fc {fc / 1e6:.2f} MHz")
+        band = f <= fc
+        ideal = -10 * np.log10(1 + (f[band] / fc) ** (2 * ORDER4))
+        a2.semilogx(f[band], rel[band] - ideal)
+    f = np.logspace(5, np.log10(3e7), 300)
+    a1.semilogx(f, -10 * np.log10(1 + (f / 5e6) ** (2 * ORDER4)), "k--", lw=0.8,
+                label="Butterworth, 5.00 MHz")
+    for fs, att in STOPS4:
+        a1.plot([fs, 3e7], [-att, -att], color="red", lw=1.2)
+    a1.set_ylim(-60, 3)
+    a1.set_ylabel("gain re low f (dB)")
+    a1.legend(fontsize=7, loc="lower left")
+    for lim in (-PASS4_DB, PASS4_DB):
+        a2.axhline(lim, color="red", lw=1.2)
+    a2.set_ylim(-0.7, 0.7)
+    a2.set_ylabel("from Butterworth (dB)")
+    a2.set_xlabel("frequency (Hz)")
+    for a in (a1, a2):
+        a.grid(True, which="both", lw=0.3)
+    fig.suptitle(f"dalgem4 at the searched code, 27 C, 1.2 V, pass4 bench ({source})", fontsize=10)
+    save(fig, "response4")
+
+
 PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load, hd3_swing,
-                                 model_error, trim, trim_band)}
+                                 model_error, trim, trim_band, response4)}
 
 if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/dalgem")

@@ -2,8 +2,8 @@
 # =====================================================================================================
 # results_table.py  --  results tables from a sign-off run
 # =====================================================================================================
-# python3 tools/results_table.py [build/signoff/dalgem] [--model]; reads spec/values.csv and the
-# limits, or with --model the model bench's printed figures.
+# python3 tools/results_table.py [build/signoff/dalgem|build/signoff/dalgem4] [--model]; reads
+# spec/values.csv and the rows of the run's configuration, or with --model the model bench's figures.
 # Worst figure at a corner over its supplies, temperatures and samples.
 # Tag x: every analog block extracted (Magic, C only), the register from its routed netlist; p: some
 # blocks extracted; s: every block schematic; l: logic, a bench with no corners that simulates no
@@ -16,12 +16,13 @@ from pathlib import Path
 
 CORNERS = ("typ", "slow_cold", "fast_hot", "slow_hot")
 LIMITS  = ("signoff/dalgem.limits.toml", "signoff/dalgem.toml")
+CONFIGS = {"dalgem": LIMITS, "dalgem4": ("signoff/dalgem4.toml",)}   # by the run folder's name
 
 
 # --- limits ------------------------------------------------------------------------------------------
-def limits():
+def limits(files):
     rows = {}
-    for f in LIMITS:
+    for f in files:
         for r in tomllib.loads(Path(f).read_text()).get("spec", []):
             rows[r["name"]] = r
     return rows
@@ -43,14 +44,14 @@ def worst(r, v):
 
 
 # --- table -------------------------------------------------------------------------------------------
-def logic_benches():
-    benches = tomllib.loads(Path(LIMITS[1]).read_text()).get("bench", [])
+def logic_benches(files):
+    benches = tomllib.loads(Path(files[-1]).read_text()).get("bench", [])
     return {b["name"] for b in benches if "no_corners" in b}
 
 
-def extraction(folder):
+def extraction(folder, files):
     """x, p or s: how many of the configuration's analog cells the run simulated extracted."""
-    cells = tomllib.loads(Path(LIMITS[1]).read_text())["library"]["cells"]
+    cells = tomllib.loads(Path(files[-1]).read_text())["library"]["cells"]
     drawn = []
     for c in cells:
         net = Path(folder) / "netlists" / f"{c}.spice"
@@ -61,9 +62,12 @@ def extraction(folder):
 
 
 def main(folder):
-    rows = limits()
-    tag = extraction(folder)
-    logic = logic_benches()
+    files = CONFIGS.get(Path(folder).name)
+    if files is None:
+        sys.exit(f"results_table.py: no configuration for a run folder named {Path(folder).name}")
+    rows = limits(files)
+    tag = extraction(folder, files)
+    logic = logic_benches(files)
     got = {}
     with open(Path(folder) / "spec" / "values.csv", newline="") as fh:
         for rec in csv.DictReader(fh):
