@@ -190,7 +190,8 @@ def hd3():
 K_B = 1.380649e-23
 
 
-def noise():
+def noise(band=(0.8, 1.25)):
+    """Output noise; the witness's 4kTR ratio held inside `band`."""
     _, live = live_op()
     # witness: kit resistors make thermal noise
     r = float(np.real(live["vrw"][0])) / 1e-6
@@ -198,8 +199,10 @@ def noise():
     vw = float(np.real(data("rnoise.txt")["onoise_spectrum"][0]))
     ratio = vw**2 / (4 * K_B * tk * r)
     figure("rnoise_ratio", ratio)
-    if not 0.8 < ratio < 1.25:
-        raise m.MeasureError(f"witness rppd noise is {ratio:.2f} x 4kTR: resistor noise not modelled")
+    if not band[0] < ratio < band[1]:
+        raise m.MeasureError(f"witness rppd noise is {ratio:.3f} x 4kTR at {tk - 273.15:g} C, "
+                             f"outside {band[0]} to {band[1]}: resistor noise not modelled, "
+                             "or the deck not at the corner's temperature")
     d = data("noise.txt")
     figure("vn_uvrms", m.integrate_noise(d["frequency"], d["onoise_spectrum"], 10e3, 5e6) * 1e6)
 
@@ -425,6 +428,75 @@ def trimload():
     figure("moved_db", gain["word"] - gain["reset"])
 
 
+# --- fourth order: noise, distortion, out-of-band IIP3 --------------------------------------------
+# hd3_4 and hd3_4r use hd3() unchanged (benches/hd3_body.sp writes the same records).
+# A searched deck restores the corner's temperature after its search at 27 C: the witness, at 85 C,
+# would read 0.84 x 4kTR had it stayed at 27 C, so its band is narrowed to tell the two apart.
+WITNESS_BAND4 = (0.95, 1.05)
+
+
+def noise4():
+    noise(WITNESS_BAND4)
+
+
+IIP3_TONES = (11e6, 18e6)             # Hz, the neighbour channels' blockers
+IIP3_F     = 2 * 11e6 - 18e6          # Hz, IM3 in band: 4 MHz
+IIP3_PIN   = (-30, -24)               # dBVp a tone, differential: iip3_oob.sp's levels
+IIP3_REC   = (2e-6, 4e-6)             # s, settled record: 2 periods of the 1 MHz grid
+IIP3_SLOPE = (2.5, 3.5)               # dB of IM3 a dB of input: third order, uncompressed
+TONE_TOL   = 0.1                      # dB, each tone against the level asked for
+
+
+def dbv(a):
+    return 20 * np.log10(a)
+
+
+def iip3_oob():
+    """Input-referred IIP3 from the IM3 at 4 MHz, at two levels 6 dB apart.
+
+    Pin     = each tone's peak at the source, differential, dBVp (measured in the record)
+    IM3_in  = |IM3 at the output| / |H(4 MHz)|, dBVp: the product referred to the input through the
+              filter's own gain at its frequency
+    IIP3    = Pin + (Pin - IM3_in) / 2, dBVp; the worse of the two levels is the figure
+    slope   = d(IM3_in) / d(Pin): 3 for a third-order product read below compression"""
+    live_op()
+    g = data("iip3_gain.txt")
+    h = {f: m.gain_at(g["frequency"], g["h"], f) for f in (IIP3_F,) + IIP3_TONES}
+    for f, hf in h.items():
+        figure(f"gain_{f / 1e6:g}m_db", dbv(abs(hf)))
+    pin, im3_in, iip3 = [], [], []
+    for p in IIP3_PIN:
+        tag = f"{'m' if p < 0 else ''}{abs(p)}"
+        e = data(f"iip3_live_p{p}.txt")
+        check_live(e["imon"][-1], e["vsu"][-1], f"end of the {p} dBVp transient", f"iref_end_{tag}_ua")
+        d = data(f"iip3_p{p}.txt")
+        t = d["time"]
+        dt = float(np.median(np.diff(t)))
+        keep = (t >= IIP3_REC[0] - dt / 4) & (t < IIP3_REC[1] - dt / 2)
+        a_in = m.tone_amplitudes(t[keep], d["vid"][keep], IIP3_TONES)
+        a_out = m.tone_amplitudes(t[keep], d["vod"][keep], IIP3_TONES + (IIP3_F,))
+        pin.append(dbv(np.mean(a_in)))
+        im3_in.append(dbv(a_out[2] / abs(h[IIP3_F])))
+        iip3.append(pin[-1] + (pin[-1] - im3_in[-1]) / 2)
+        figure(f"pin_{tag}_dbvp", pin[-1])
+        for k, f in enumerate(IIP3_TONES):
+            # each tone's large-signal gain against the AC gain: compression, dB
+            figure(f"tone{f / 1e6:g}_out_{tag}_dbvp", dbv(a_out[k]))
+            figure(f"comp{f / 1e6:g}_{tag}_db", dbv(a_out[k] / a_in[k]) - dbv(abs(h[f])))
+        figure(f"im3_out_{tag}_dbvp", dbv(a_out[2]))
+        figure(f"im3_in_{tag}_dbvp", im3_in[-1])
+        figure(f"iip3_{tag}_dbvp", iip3[-1])
+        if max(abs(dbv(a_in) - p)) > TONE_TOL:
+            raise m.MeasureError(f"input tones {dbv(a_in)[0]:.2f} and {dbv(a_in)[1]:.2f} dBVp, "
+                                 f"not {p} dBVp each")
+    slope = (im3_in[1] - im3_in[0]) / (pin[1] - pin[0])
+    figure("im3_slope", slope)
+    figure("iip3_dbvp", min(iip3))
+    if not IIP3_SLOPE[0] <= slope <= IIP3_SLOPE[1]:
+        raise m.MeasureError(f"IM3 slope {slope:.2f} dB/dB, not 3 +/- 0.5: compressed, or the "
+                             "product at the numerical floor; no IIP3 is read off it")
+
+
 # --- entry ----------------------------------------------------------------------------------------
 # --- I and Q pair: offsets, cutoff, gain and phase match -------------------------------------------
 IQ_FREQS = (1e6, 2.5e6, 4e6)
@@ -448,7 +520,7 @@ def iq():
 
 
 BENCHES = {f.__name__: f for f in (ac, ac4, pass4, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window, vcm, budget, trimload, iq)}
+                                   window, vcm, budget, trimload, iq, noise4, iip3_oob)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

@@ -17,6 +17,7 @@ __all__ = [
     "lowpass_check",
     "harmonics",
     "hd_dbc",
+    "tone_amplitudes",
     "integrate_noise",
     "phase_margin",
 ]
@@ -237,26 +238,16 @@ def atten_db(freq, h, f) -> float:
 
 
 # --- distortion -----------------------------------------------------------------------------------
-def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
-    """Peak amplitudes of harmonics 1..n of f0.
-
-    Coherent record only: uniform steps, whole periods M, t[-1] - t[0] + dt = M / f0.
-    No window: A_k = 2 |V[k*M]| / N."""
+def _uniform_record(t, v):
+    """Checked record: (t, v) as float arrays, uniform steps; dt."""
     t = _array(t, float, "t")
     v = _array(v, float, "v")
-    f0 = float(f0)
     if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
         raise MeasureError("t and v must be 1-D arrays of the same length")
-    if int(n) != n or n < 1:
-        raise MeasureError(f"n must be a positive integer, not {n!r}")
-    n = int(n)
     if t.size < 4:
         raise MeasureError(f"{t.size} samples; too few for a spectrum")
     if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
         raise MeasureError("NaN or inf in t or v")
-    if not math.isfinite(f0) or f0 <= 0.0:
-        raise MeasureError(f"f0 must be positive, not {f0!r}")
-
     steps = np.diff(t)
     dt = float(np.mean(steps))
     if np.any(steps <= 0.0):
@@ -265,12 +256,35 @@ def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
     if spread >= UNIFORM_STEP_SPREAD:
         raise MeasureError(f"record is not uniformly sampled (step spread {spread:.2g}, "
                            f"limit {UNIFORM_STEP_SPREAD:g}; use linearize)")
+    return t, v, dt
 
-    periods = (t[-1] - t[0] + dt) * f0
+
+def _whole_periods(t, dt, f) -> int:
+    """Periods of f in the record, a whole number or MeasureError."""
+    f = float(f)
+    if not math.isfinite(f) or f <= 0.0:
+        raise MeasureError(f"frequency must be positive, not {f!r}")
+    periods = (t[-1] - t[0] + dt) * f
     m = round(periods)
     if m < 1 or abs(periods - m) > COHERENT_TOL_PERIODS:
-        raise MeasureError(f"record holds {periods:.6f} periods of {f0:g} Hz, "
+        raise MeasureError(f"record holds {periods:.6f} periods of {f:g} Hz, "
                            "not a whole number: non-coherent record")
+    return m
+
+
+def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
+    """Peak amplitudes of harmonics 1..n of f0.
+
+    Coherent record only: uniform steps, whole periods M, t[-1] - t[0] + dt = M / f0.
+    No window: A_k = 2 |V[k*M]| / N."""
+    f0 = float(f0)
+    if int(n) != n or n < 1:
+        raise MeasureError(f"n must be a positive integer, not {n!r}")
+    n = int(n)
+    t, v, dt = _uniform_record(t, v)
+    if not math.isfinite(f0) or f0 <= 0.0:
+        raise MeasureError(f"f0 must be positive, not {f0!r}")
+    m = _whole_periods(t, dt, f0)
     N = t.size
     if n * m >= N / 2:
         raise MeasureError(f"harmonic {n} of {f0:g} Hz is at or above Nyquist "
@@ -278,6 +292,23 @@ def harmonics(t, v, f0, n: int = 5) -> np.ndarray:
 
     spectrum = np.fft.rfft(v - np.mean(v))
     return 2.0 * np.abs(spectrum[m * np.arange(1, n + 1)]) / N
+
+
+def tone_amplitudes(t, v, freqs) -> np.ndarray:
+    """Peak amplitudes at each of `freqs` (two tones, their products).
+
+    Coherent record only: uniform steps, whole periods of every frequency (a common grid).
+    No window: A = 2 |V[m]| / N, m the periods of that frequency in the record."""
+    freqs = _array(freqs, float, "freqs")
+    if freqs.ndim != 1 or freqs.size < 1:
+        raise MeasureError("freqs must be a 1-D array of one frequency or more")
+    t, v, dt = _uniform_record(t, v)
+    N = t.size
+    bins = np.array([_whole_periods(t, dt, f) for f in freqs])
+    if np.any(bins >= N / 2):
+        raise MeasureError(f"a frequency is at or above Nyquist ({N} samples, bins {bins.tolist()})")
+    spectrum = np.fft.rfft(v - np.mean(v))
+    return 2.0 * np.abs(spectrum[bins]) / N
 
 
 def hd_dbc(t, v, f0, k: int = 3) -> float:

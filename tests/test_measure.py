@@ -20,6 +20,7 @@ from dalgem.measure import (
     phase_at,
     phase_margin,
     read_wrdata,
+    tone_amplitudes,
 )
 
 # --- known answers --------------------------------------------------------------------------------
@@ -176,6 +177,42 @@ def test_harmonic_above_nyquist_raises():
     t, v = sine_record(samples_per_period=8)
     with pytest.raises(MeasureError, match="Nyquist"):
         harmonics(t, v, F0, n=5)
+
+
+# --- two tones and their IM3 ----------------------------------------------------------------------
+F_GRID = 1e6                      # Hz, the record's grid
+F1, F2 = 11e6, 18e6               # Hz, the tones
+F_IM3  = 2 * F1 - F2              # 4 MHz
+IM3_DB = -57.0                    # dB below each tone
+
+
+def two_tone_record(periods=2, dt=1e-9):
+    """Two tones of 0.05 Vp, an IM3 at IM3_DB, a 7 MHz IM2, on a 1 MHz grid."""
+    t = dt * np.arange(round(periods / F_GRID / dt))
+    a, a3 = 0.05, 0.05 * 10 ** (IM3_DB / 20)
+    v = (0.6 + a * np.sin(2 * math.pi * F1 * t) + a * np.sin(2 * math.pi * F2 * t + 1.1)
+         + a3 * np.sin(2 * math.pi * F_IM3 * t + 0.3) + 1e-4 * np.sin(2 * math.pi * 7e6 * t))
+    return t, v
+
+
+def test_two_tones_and_im3_known():
+    t, v = two_tone_record()
+    a = tone_amplitudes(t, v, [F1, F2, F_IM3])
+    assert a[0] == pytest.approx(0.05, rel=1e-9)
+    assert a[1] == pytest.approx(0.05, rel=1e-9)
+    assert 20 * math.log10(a[2] / a[0]) == pytest.approx(IM3_DB, abs=1e-6)
+
+
+def test_tone_off_the_grid_raises():
+    t, v = two_tone_record()
+    with pytest.raises(MeasureError, match="non-coherent"):
+        tone_amplitudes(t, v, [F1, 4.5e5])
+
+
+def test_tone_above_nyquist_raises():
+    t, v = two_tone_record(dt=50e-9)                # 20 MHz sampling
+    with pytest.raises(MeasureError, match="Nyquist"):
+        tone_amplitudes(t, v, [F1])
 
 
 # --- noise integration ----------------------------------------------------------------------------
