@@ -270,10 +270,10 @@ def tian(loop):
     return v["frequency"], -1 / (1 - 1 / (2 * (b * c - a * d) + a + d))
 
 
-def cmfb():
+def cmfb(loops=(1, 2)):
     live_op()
     pms = []
-    for loop in (1, 2):
+    for loop in loops:
         f, t = tian(loop)
         r = m.phase_margin(f, t)
         sign = 1 if np.real(r["dc_gain"]) > 0 else -1
@@ -519,8 +519,60 @@ def iq():
         figure(f"dphase_{tag}m_deg", float(np.degrees(np.angle(ratio))))
 
 
+# --- fourth order: common-mode loops, window, start-up, supply, power -----------------------------
+# startup4, psrr4 and power4 share dalgem's deck bodies: startup(), psrr() and power() serve them.
+LOOPS4     = ("a1", "a2", "b1", "b2")     # a's v1, a's output MID, b's v1, the output
+
+
+def cmfb4():
+    """Each loop broken in turn, the other three closed; the worst margin is pm_deg."""
+    cmfb(LOOPS4)
+
+
+# Node CMs and the tails whose pairs take their gates there; a's gm1 takes VCM (the input).
+NODES4     = {"a1": ("cma1", ("ta2", "ta4")),     # a's v1: gm2, gm4 of a
+              "a2": ("cma2", ("ta3", "tb1")),     # MID: gm3 of a, gm1 of b
+              "b1": ("cmb1", ("tb2", "tb4")),     # b's v1: gm2, gm4 of b
+              "b2": ("cmb2", ("tb3",))}           # output: gm3 of b; the next stage is the bench's
+LIVE4      = ("vcm", "vsup", "cma1", "cma2", "cmb1", "cmb2", "ta1", "ta2", "ta3", "ta4",
+              "tb1", "tb2", "tb3", "tb4")
+
+
+def window4():
+    """Margin at each node CM: its tails' Vds over their knee, the loads' room above it."""
+    node = {n: [] for n in NODES4}
+    tails, loads, inp = [], [], []
+    for t in (-40, 85):
+        tag = f"{'m' if t < 0 else ''}{abs(t)}c"
+        _, d = live_op(f"live_{t}.txt", f"iref_{tag}_ua")
+        s = data(f"sat_{t}.txt")
+        knee_t = vdsat(s["v-sweep"], s["it"], KNEE_TAIL)
+        knee_l = vdsat(s["v-sweep"], s["il"], KNEE_LOAD)
+        g = {k: float(np.real(d[k][0])) for k in LIVE4}
+        ocm_hi = g["vsup"] - knee_l - SWING
+        figure(f"vcm_{tag}_v", g["vcm"])
+        figure(f"vdsat_tail_{tag}_v", knee_t)
+        figure(f"vsdsat_load_{tag}_v", knee_l)
+        figure(f"ocm_hi_{tag}_v", ocm_hi)
+        inp.append(g["ta1"] - knee_t)                              # VCM over the floor
+        for n, (cm, ts) in NODES4.items():
+            lo = min(g[k] for k in ts) - knee_t
+            hi = ocm_hi - g[cm]
+            figure(f"cm_{n}_{tag}_v", g[cm])
+            node[n].append(min(lo, hi))
+            tails.append(lo)
+            loads.append(hi)
+    figure("margin_in_mv", min(inp) * 1e3)
+    for n in NODES4:
+        figure(f"margin_{n}_mv", min(node[n]) * 1e3)
+    figure("tail_margin_mv", min(tails + inp) * 1e3)
+    figure("load_margin_mv", min(loads) * 1e3)
+    figure("vcm_margin_mv", min(tails + inp + loads) * 1e3)
+
+
 BENCHES = {f.__name__: f for f in (ac, ac4, pass4, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
-                                   window, vcm, budget, trimload, iq, noise4, iip3_oob)}
+                                   window, vcm, budget, trimload, iq, noise4, iip3_oob, cmfb4,
+                                   window4)}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:

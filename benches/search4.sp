@@ -3,6 +3,8 @@
 * ==================================================================================================
 * Placed after the analog top's fixture (benches/top4s.sp) and before a deck's own .control: the
 * part is judged as it ships, at the code its test would load. A higher code, a higher cutoff.
+* Hazard: the deck's input source must carry `ac 1`; with a DC-only input the search's response is
+* zero and its dB fails.
 .control
 set num_threads=1
 * KLU: a whole-filter AC about 2.5 times faster; a deck that runs .noise sets `option sparse` again

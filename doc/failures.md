@@ -287,3 +287,46 @@ core's schematic, unless run H is named.
     the samples at slow_cold). Fix: the check's tolerance to 0.5%; why the two decks' operating points
     differ by 0.3% there (KLU in the window deck, SPARSE in the band deck, are the decks' one
     difference besides the saturation replicas) was not isolated.
+
+## 11. Fourth-order channel filter (dalgem4)
+
+Figures in notes 62 to 71 come from `signoff sim` runs and the sections' own configurations while
+designing, 2026-12-26, named where they set a size.
+
+62. **One 0.31 pF unit could not give both sections one f0.** Cause: biquad_b's C2 is about four such
+    units, so one unit moves its f0 by about 4%, and the node losses push b's drawn C1/C2 to about 2.6
+    rather than the lossless 1.71; the best 14.1 to 14.3 µm units left the two f0 3.4 to 6.6% apart.
+    Fix: one 9.2 µm unit (0.128 pF) for both arrays, C1:C2 of 8:30 (a) and 26:10 (b): f0 5.035 and
+    5.016 MHz, Q 0.535 and 1.302 extracted at typ (section benches).
+63. **The first extraction pulled f0 to 4.69 MHz (a) and 4.82 MHz (b) with 10.45 µm units.** Cause: the
+    sections' arrays carry about twice the biquad's wiring, 0.23 to 0.43 pF a node. Fix: counts picked
+    again with each node's wiring taken from that extraction.
+64. **layout/biquad.py refused unit counts that do not fill four rows.** Fix: rows and columns chosen
+    from the count (the fewest places with the dummy ring), spare places drawn as dummies; a first rule
+    (fewest spares) gave a 38 × 2 array 590 µm tall. The biquad's GDS is unchanged.
+65. **No one cell pitch kept the cells' stubs clear of the denser array tracks; then TM1.b and V3.a.**
+    Causes: the tracks under a column crowd at 26 units; tabs at ±4.5 µm overhung a 10.45 µm plate; the
+    shrunk pitch fell off the 10 nm grid (0.185 µm vias). Fixes: the narrowest row of free places as a
+    fall-back, the track pitch shrunk so every tab stays over its plate, and floored to 0.01 µm.
+66. **The section bench stopped when run extracted ("unknown subckt gm_cell").** Cause: the next-stage
+    load places gm_cell alone, as in D1. Fix: gm_cell listed in both sections' configurations; the
+    bench body includes cm_sense, which those configurations do not list.
+67. **The noise deck at the searched code printed no figure ("no such plot named noise1").** Cause: the
+    search's AC runs renumber ngspice's plots, and the deck picked its noise plots by name. Fix: by
+    position; the second-order filter's noise spectra are unchanged byte for byte.
+68. **At the reset code the fourth order misses HD3 at slow_cold: −38.64 dBc against −40 (open,
+    stretch row `hd3_4_reset`).** Cause, as review Q2 expects: the sections' third harmonics add, at
+    the low current of a slow part at the reset code. The part as it ships, at its searched code,
+    reads −44.32 dBc (row `hd3_4`). A mend for the reset code is the linearised transconductor.
+69. **The IIP3 deck's record window was tied to a 1 ns step.** Found while checking the step (a 0.5 ns
+    copy), before any run failed. Fix: the window takes its step from the record.
+70. **A whole-filter AC of dalgem4 took 7 s of its 11.6 s run (trim bench, one code).** Cause: 400
+    frequencies on the SPARSE solver with every block extracted. Fix: KLU in the trim and search decks
+    (the same response within 3e−7, the run 4.5 s); the second-order trim bench's figures are unchanged
+    to six digits. The trim's band and window decks now share one solver, which note 61 named as their
+    one difference.
+71. **A searched deck with a DC-only input stopped in its search (`db(0)`).** Cause: the search reads
+    the response of the deck's own input source. Fix: the window deck's input carries `ac 1`, which
+    moves neither its operating point nor its sweeps; the search's header names the hazard.
+72. **cmfb4 took 89 s of CPU for its eight whole-filter AC runs with the register's transistors.** Fix:
+    KLU; the margins the same within 1e−4°, 31 s.
