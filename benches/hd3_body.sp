@@ -6,7 +6,7 @@
 vdd    vdd   0  {vdd}
 vddl   vddl  0  {vdd}                                 ; next stage's own
 
-* --- input: amplitude set from the AC gain ---------------------------------------------------------
+* --- input: amplitude set from the AC gain --------------------------------------------------------
 vin    vin   0  dc 0 ac 1 sin(0 0.01 1meg)
 
 * --- analysis -------------------------------------------------------------------------------------

@@ -19,12 +19,16 @@ op
 let imon = -i(vmon)
 let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
 wrdata live.txt imon vsu
-* response at the trim condition, then at the four extremes of temperature and supply
+* response at the trim condition, then over temperature and supply, the bias live at each
 foreach t 27 -40 85
   option temp=$t
   foreach v 1.2 1.08 1.32
     alter vdd dc=$v
     alter vddl dc=$v
+    op
+    let imon = -i(vmon)
+    let vsu = v(xd.xo.xbias.sug) - v(xd.xo.xbias.sus)
+    wrdata pass_live_t{$t}_v{$v}.txt imon vsu
     ac dec 100 10k 100meg
     let h = v(outp) - v(outn)
     wrdata pass_t{$t}_v{$v}.txt h

@@ -81,13 +81,16 @@ def shape4(f, h, tag=""):
 
 
 def ac4():
-    """Reset code: the untrimmed product's cutoff and its shape."""
+    """Reset code: the untrimmed product's cutoff and its shape.
+
+    The low-pass gate is a row here (lowpass4, on phase_fc_deg), not a refusal: sign-off voids every
+    figure of a run whose post exits non-zero, so a refusal would hide the passband figure that
+    catches a peaking fault (Q3)."""
     live_op()
     d = data("ac.txt")
     f, h = d["frequency"], d["h"]
     figure("dc_gain_db", 20 * np.log10(abs(h[0])))
-    fc = shape4(f, h)
-    m.lowpass_check(f, h, fc, ORDER4)
+    shape4(f, h)
 
 
 PASS_T     = (27, -40, 85)
@@ -100,8 +103,9 @@ def pass4():
     runs = {}
     for t in PASS_T:
         for v in PASS_V:
-            d = data(f"pass_t{t}_v{v:g}.txt")
             tag = f"_{'m' if t < 0 else ''}{abs(t)}c_{round(v * 100)}"
+            live_op(f"pass_live_t{t}_v{v:g}.txt", f"iref{tag}_ua")     # each condition's op
+            d = data(f"pass_t{t}_v{v:g}.txt")
             runs[tag] = (d["frequency"], d["h"], shape4(d["frequency"], d["h"], tag))
     figure("fc_lo_mhz", min(r[2] for r in runs.values()) / 1e6)
     figure("fc_hi_mhz", max(r[2] for r in runs.values()) / 1e6)

@@ -2,7 +2,7 @@
 * psrr_body.sp    Supply and signal gains, output offset
 * ==================================================================================================
 
-* --- supplies ------------------------------------------------------------------------------------
+* --- supplies -------------------------------------------------------------------------------------
 * The load's PMOS gates sit on VBP: a quiet load rail would pin VBP and cost about 15 dB.
 vdd    vdd   0  dc {vdd} ac 0
 vddl   vddl  0  dc {vdd} ac 0                         ; same ripple: one rail

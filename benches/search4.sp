@@ -10,20 +10,20 @@ set num_threads=1
 * KLU: a whole-filter AC about 2.5 times faster; a deck that runs .noise sets `option sparse` again
 * (KLU breaks .noise).
 option klu
-* --- the corner's temperature and supply, restored after the search -----------------------------
+* --- the corner's temperature and supply, restored after the search -------------------------------
 op
 let tcnow = v(ntemp)
 let vcnow = v(vdd)
 set tcorner = "$&tcnow"
 set vcorner = "$&vcnow"
-* --- target: 5.00 MHz centred over -40 to 85 C, 1.08 to 1.32 V -----------------------------------
+* --- target: 5.00 MHz centred over -40 to 85 C, 1.08 to 1.32 V ------------------------------------
 * 5.00 MHz / (1 - 0.68%): the typical band's centre against its 27 C, 1.2 V cutoff (bench trim4).
 set ftarget = 5.034e6
 option temp=27
 alter vdd dc=1.2
 alter vddl dc=1.2
 alter et5 gain=0
-* --- bisection, most significant bit first: a bit stays set while fc is at or below the target ---
+* --- bisection, most significant bit first: a bit stays set while fc is at or below the target ----
 set code = 0
 set clo = -1
 set flo = 0
@@ -48,7 +48,7 @@ foreach k 5 4 3 2 1 0
     set flo = "$&fc"
   end
 end
-* --- code 0, not yet run when every try lay above the target -------------------------------------
+* --- code 0, not yet run when every try lay above the target --------------------------------------
 * The last try above the target is always code + 1: the two neighbours are known but for code 0.
 if $clo < 0
   ac dec 50 10k 30meg
@@ -59,7 +59,7 @@ if $clo < 0
   set clo = 0
   set flo = "$&search_fc_lo"
 end
-* --- the nearer neighbour; the corner's temperature and supply, the TRIM bits following it -------
+* --- the nearer neighbour; the corner's temperature and supply, the TRIM bits following it --------
 let elo = abs($flo / $ftarget - 1)
 let ehi = abs($fhi / $ftarget - 1)
 if ($chi < 64) & (ehi < elo)

@@ -28,7 +28,7 @@ cwv1n  v1n   0    {40*cw3}
 bcm1   fb1   0    v = max(0, min(v(vdd), v(vbp) + 100 * (v(cm1) - v(vcm))))
 bcm2   fb2   0    v = max(0, min(v(vdd), v(vbp) + 100 * (v(cm2) - v(vcm))))
 
-* --- inputs from ideal sources at VCM; the following input and its wire as load ------------------
+* --- inputs from ideal sources at VCM; the following input and its wire as load -------------------
 eip    inp   vcm  vin 0   0.5
 ein    inn   vcm  vin 0  -0.5
 vin    vin   0    dc 0 ac 1

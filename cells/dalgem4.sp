@@ -66,7 +66,7 @@ cwfa1   FBA1    VSS  {85*cw3}    ; 85 um, three units' outputs joined
 cwfb1   FBB1    VSS  {85*cw3}
 .ends dalgem4_chan
 
-*--- dalgem4_open: the filter with its blocks' supplies, the four loops and the trim code out ---------
+*--- dalgem4_open: the filter with its blocks' supplies, the four loops and the trim code out --------
 .subckt dalgem4_open INP INN OUTP OUTN VCM FBA1 FBA1G FBA2 FBA2G FBB1 FBB1G FBB2 FBB2G
 +                    T0 T1 T2 T3 T4 T5 VDDC VDDB VDDV VDDM VSS
 xch   INP INN OUTP OUTN V1AP V1AN MIDP MIDN V1BP V1BN VCM
@@ -82,7 +82,7 @@ xo  INP INN   OUTP OUTN  VCM  FBA1 FBA1 FBA2 FBA2 FBB1 FBB1 FBB2 FBB2  TRIM0 TRI
 +   TRIM5  VDD VDD VDD VDD  VSS  dalgem4_open
 .ends dalgem4_analog
 
-*--- dalgem4: the channel filter with its trim register -----------------------------------------------
+*--- dalgem4: the channel filter with its trim register ----------------------------------------------
 .subckt dalgem4 INP INN OUTP OUTN VCM SCLK SDI SLE RSTN SDO VDD VSS
 *   in        out        vcm  loops, each closed          trim code          supplies
 xo  INP INN   OUTP OUTN  VCM  FBA1 FBA1 FBA2 FBA2 FBB1 FBB1 FBB2 FBB2  T0 T1 T2 T3 T4 T5
