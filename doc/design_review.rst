@@ -18,7 +18,9 @@ whole-circuit deck; every figure that H and J share is equal to four digits but 
 names under J.
 The review of the plan for the drawn filter core adds D1 to D5 and its minor notes, and the review of
 the trimmed R as built adds V1; runs K and L cover them, with every analog block drawn and extracted, and
-run M gives the I and Q pair's matching.
+run M gives the I and Q pair's matching. The review of the plan for the fourth-order channel filter adds
+Q1 to Q5 and its minor notes; run N1 covers them, the whole of ``dalgem4``'s configuration with every
+analog block extracted, and run N is the clean-clone CI of both filters.
 
 
 2. Runs
@@ -83,6 +85,15 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
      - the same verdicts as H; every figure, both results tables and every fault's figure equal to
        H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
+   * - N1
+     - ``signoff run signoff/dalgem4.toml`` in the working tree at commit 2fb861d, 2026-12-26, beside
+       ``signoff run signoff/dalgem.toml`` on the same tree (28 min 20 s; spec check 1370 s, faults
+       329 s)
+     - SIGNOFF OPEN: 21 of 22 spec items met at the four corners, ``model4_cutoff`` open on
+       ``signoff/pending`` (no bench yet); faults ``biquad_b_straight`` (``passband4_reset`` 2.03 to
+       2.59 dB) and ``rhigh_only4`` (``trim4_band`` 12.51 to 13.82%) caught; the figures of the
+       README's fourth-order table and the datasheet's section 12. Alone on the machine at commit
+       4851fd6, the spec check took 588 s
    * - L
      - ``.ci/run`` on a clean clone of commit 82e1455 beside the specification's folder, empty HOME:
        ``make layout`` (six blocks), pytest, ``make rules``, ``make logic``, ``signoff run`` on
@@ -428,6 +439,64 @@ run that covers it with the figure it gave.
      - L: ``trim_window`` 33.94 to 56.58 mV at the four corners, ``trim_window_3sigma`` 47.8 mV (typ) and 17.8 mV (slow_cold);
        the pair's tail 48.3 mV over its knee cold at worst; K: ``vcm_sigma`` at most 2.25 mV; X3:
        14.49 mV at 3σ at the ss, res/cap bcs crossing
+
+   * - Q1
+     - noise of the cascade at 85 °C: the second section passes the first's noise at unity in band and
+       peaks it by up to 3 dB, and a doubled damping cell in ``biquad_a`` adds its own: about 340 µVrms
+       against 300
+     - serious
+     - ``biquad_a`` takes its low Q from C1/C2 with one damping cell (8 : 30 units drawn); row
+       ``noise4`` at 350 µVrms, 85 °C, searched; the lever of ``biquad_b`` at 1.5 times gm and C not
+       taken, the row met without it
+     - N1: ``noise4`` 269.7 to 286.9 µVrms at the four corners
+   * - Q2
+     - the sections' third harmonics add nearly in phase: about −39 dBc at slow_cold at the reset code
+     - serious
+     - ``hd3_4`` judged at the searched code, the part as it ships; the reset code's figure printed
+       beside it (stretch row ``hd3_4_reset``, its own deck on the register held in reset); the
+       linearised transconductor not taken, the row met without it
+     - N1: ``hd3_4`` −42.42 dBc at worst (slow_cold, code 49); ``hd3_4_reset`` −38.41 dBc there,
+       missed and gating nothing ("Dalgem design failures", note 68)
+   * - Q3
+     - the second-order ``ac`` gate (−90 ± 30° at fc) refuses every healthy fourth order, and a
+       refusal of the damping fault catches nothing; a netlist-only patch never reaches the extracted
+       block
+     - serious
+     - the gate takes the order (−45°·n ± 30°, ``dalgem/measure.py``) and the phase is printed; the
+       passband and stopband figures are printed before any refusal; on the reset-code deck ``ac4``
+       the gate is a row, ``lowpass4``, since sign-off voids every figure of a run whose post refuses
+       ("Dalgem design failures", note 73); the fault patches ``cells/biquad_b.sp``, which
+       ``layout/biquad.py`` draws from, with ``build = "make layout"``
+     - N1: ``lowpass4`` −180.1 to −172.0°; ``biquad_b_straight`` caught by ``passband4_reset``, 2.03 to
+       2.59 dB at the four corners; ``dalgem``'s ``ac`` rows as in L (4.97 MHz at typ)
+   * - Q4
+     - plain decks share no results, so passband, stopband, HD3, IIP3, noise and window would run at
+       the reset code (``stop10`` about 16 dB at fast_hot)
+     - serious
+     - ``benches/search4.sp``: each searched deck bisects the TRIM sources of ``dalgem4_analog`` in
+       ``.control`` at 27 °C and 1.2 V, keeps the nearer neighbour, prints the code and restores the
+       corner; a sample keeps its draw (one ngspice run); ``trim4`` sweeps every code; the spec check's
+       time measured alone before CI (588 s)
+     - N1: searched codes 35, 49, 15, 19 in every searched deck, equal to ``trim4``'s; ``stop10``
+       22.76 dB and ``stop20`` 46.54 dB at worst; ``trim4_err`` at most 0.65%, 0.69% over 30 samples
+   * - Q5
+     - the 3σ window ran at typ, where it cannot fail, around a small VCM margin
+     - serious
+     - VCM at least 45 mV over the floor in the ``vcm_gen`` repair (V1); ``window4`` at each of the
+       four node CMs at the searched code, 1.08 V, −40 and 85 °C, with its 3σ over 30 samples at
+       slow_cold and slow_hot
+     - N1: ``window4`` 33.94 to 56.56 mV; ``window4_3sigma`` 11.17 mV (slow_cold) and 34.02 mV
+       (slow_hot); ``vcm_gen``'s own ``vcm_margin`` at least 47.1 mV with the pair as drawn
+   * - Q-minor
+     - heavier bias nets for start-up; passband against the low-frequency gain; one unit for both
+       sections; the window and CM-loop decks; the I and Q pair's core
+     - minor
+     - ``startup4`` at every corner (slow_cold run first while designing); ``passband4`` against the
+       low-frequency gain; one unit for both arrays, 9.2 µm (0.128 pF) rather than 0.31 pF, which
+       could not hold one f0 ("Dalgem design failures", note 62); ``window4.sp`` and ``cmfb4.sp``
+       ``dalgem4``'s own decks; the I and Q pair of ``dalgem4`` follows in a later part
+     - N1: ``startup4_1us`` at most 0.76% (fast_hot), 0.48% at slow_cold; the sections' f0 0.4% apart
+       at typ, 0.55% at most; ``cmfb4_pm`` at least 59.6° on the worst of the four loops
 
 4. Crossings
 ============

@@ -154,6 +154,47 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 - The crossing of slow process with res/cap bcs, where the 3σ window read −7.5 mV before (note 32),
   reads 14.49 mV at 3σ on the present circuits (run X3); the other crossings were not rerun.
 
+The fourth-order channel filter `dalgem4` (the architecture's "Fourth-order channel filter"; the
+datasheet's section 12) has its own configuration, `signoff/dalgem4.toml`, with the project's own
+rows, not locked. The table below gives each row's worst figure at each corner in run N1 of "Dalgem
+design review", section 2 (`signoff run signoff/dalgem4.toml` on commit 2fb861d, every analog block
+extracted), printed by `tools/results_table.py build/signoff/dalgem4`, tagged as above.
+
+| row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| cutoff4 | 4.5 to 5.5 | MHz | 4.891 x | row not bound here | row not bound here | row not bound here |
+| lowpass4 | -210 to -150 | deg | -178.4 x | -180.1 x | -176.7 x | -172 x |
+| passband4_reset | max 0.5 | dB | 0.1256 x | 0.05754 x | 0.1961 x | 0.3764 x |
+| passband4 | max 0.5 | dB | 0.3175 x | 0.4268 x | 0.2924 x | 0.2975 x |
+| passband4_mismatch | max 0.5 | dB | 0.3605 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| stop10 | min 21 | dB | 22.76 x | 22.86 x | 23.02 x | 22.81 x |
+| stop20 | min 44 | dB | 46.54 x | 46.64 x | 46.84 x | 46.62 x |
+| trim4_err_mismatch | max 1.5 | % | 0.6859 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim4_err | max 1.5 | % | 0.4684 x | 0.6485 x | 0.08965 x | 0.4359 x |
+| trim4_band | max 4 | % | 2.178 x | 3.741 x | 1.896 x | 2.228 x |
+| noise4 | max 350 | uVrms | 278.5 x | 269.7 x | 285.2 x | 286.9 x |
+| hd3_4 | max -40 | dBc | -48.18 x | -42.42 x | -51.61 x | -52.34 x |
+| hd3_4_reset | max -40 (stretch) | dBc | -47.46 x | -38.41 x (missed) | -55.61 x | -55.23 x |
+| iip3_oob | min -10 | dBVp | -4.696 x | -7.384 x | -2.901 x | -2.459 x |
+| iip3_slope | 2.5 to 3.5 | dB/dB | 2.997 x | 2.982 x | 3.001 x | 3.002 x |
+| cmfb4_pm | min 45 | deg | 64.63 x | 68.86 x | 59.59 x | 65.13 x |
+| window4 | min 0 | mV | 53.18 x | 33.94 x | 56.56 x | 48.97 x |
+| window4_3sigma | min 0 (3sigma) | mV | row not bound here | 11.17 x [2 runs] | row not bound here | 34.02 x [2 runs] |
+| startup4_1us | max 1 | % | 0.6397 x | 0.4775 x | 0.7553 x | 0.0654 x |
+| startup4_100us | max 1 | % | 4.445e-07 x | 0.0001065 x | 1.129e-07 x | 1.28e-07 x |
+| psrr4 | min 35 | dB | 52.61 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| power4 | max 300 | uW | 216.5 x | row not bound here | row not bound here | row not bound here |
+| model4_cutoff | max 3 | % | not measured | not measured | not measured | not measured |
+
+- Verdict of that run: **SIGNOFF OPEN**: every row met at the four corners but `model4_cutoff`, whose
+  bench comes with the cascade's model in a later part and which stands in `signoff/pending`; both
+  planted faults caught (`biquad_b_straight` by `passband4_reset`, 2.03 to 2.59 dB; `rhigh_only4` by
+  `trim4_band`, 12.51 to 13.82%). `biquad_b_c1_open` is caught by `biquad_b`'s own LVS.
+- The rows marked searched in the architecture run at the deck's own searched code: 35 (typ), 49
+  (slow_cold), 15 (fast_hot) and 19 (slow_hot), the codes of the `trim4` sweep.
+- `hd3_4_reset` (stretch) prints the reset code's HD3 beside `hd3_4`: −38.41 dBc at slow_cold, against
+  −42.42 dBc at the searched code ("Dalgem design failures", note 68).
+
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, these figures, the trim and
 the window at the searched code, the serial interface and its timing, the model beside the
 transistors, the drawn blocks, the I and Q pair's matching and the typical curves, drawn by
@@ -178,8 +219,13 @@ The table below gives each block's figures from run K of "Dalgem design review",
 | `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) | no MOS: nothing to measure | 0.110 µm (Metal4) |
 | `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) | 5.88 µm | 1.050 µm (Metal1) |
 | `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) | 11.23 µm | 0.110 µm (Metal4) |
+| `biquad_a` | 196.36 × 206.92 µm | 40631 µm² | no violation | 32 devices, 16 ports | 1189.9 fF | `q` 0.532 to 0.535 (0.525 to 0.557) | 13.56 µm | 1.050 µm (Metal1) |
+| `biquad_b` | 211.96 × 181.38 µm | 38445 µm² | no violation | 32 devices, 16 ports | 1185.3 fF | `q` 1.265 to 1.312 (1.242 to 1.372) | 13.56 µm | 1.050 µm (Metal1) |
 | the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | | | |
+| `dalgem4`'s blocks | biquad_a, biquad_b, one cgm_ref, one vcm_gen, four cm_sense, eight cm_amp | 123922 µm² | | | | | | |
 
+The sections' rows come from their configurations and `layout/rules.py`, run in the helper's tree on
+the files of commit 7d886fc (and again in the CI run of section 7).
 The register `dalgem_trim` adds its 140 × 140 µm die (44 cells, 1005 µm²; section 10 of the datasheet).
 LU.b is the kit's latch-up rule (N+ outside a well within 20 µm of a substrate tie) and the wide-metal
 margin the smallest spacing beyond the kit's rule beside wide metal, both measured by
@@ -196,6 +242,9 @@ mismatch samples at each corner.
   plates (TopMetal1) on the signal, bottom plates one Metal5 sheet on VSS; the p and n routes of each
   pair equal in length and layer. `layout/biquad.py` reads the cell count and the unit counts from the
   netlist, so the fourth-order sections are the same script on two more netlists.
+- **biquad_a, biquad_b** (`dalgem4`'s sections): the same script; one 9.2 µm unit (0.128 pF) for
+  both arrays, C1 : C2 of 8 : 30 in an 8 × 10 array with four spare places as dummies (a) and 26 : 10
+  in 6 × 12 (b), rows and columns chosen from the count (datasheet, section 12).
 - **cm_sense**: twelve 50 µm rhigh segments a side between dummy strips, the two 75 fF bypass caps
   beside the ports. It holds no MOS, so LU.b has nothing to measure there; only the wide-metal rule runs.
 - **cm_amp**: amplifier pair and PMOS diodes as ABBA units, one 16 µm tail finger (narrow fingers
@@ -207,6 +256,8 @@ mismatch samples at each corner.
   with R's fixed part now 10.18 kΩ of rppd and 3.47 kΩ of rhigh.
 
 ![biquad layout](doc/biquad_layout.png)
+
+![biquad_a layout](doc/biquad_a_layout.png) ![biquad_b layout](doc/biquad_b_layout.png)
 
 ![gm_cell layout](doc/gm_cell_layout.png) ![cm_amp layout](doc/cm_amp_layout.png)
 
@@ -335,19 +386,22 @@ The folders hold the following.
 |---|---|
 | `rtl/` | `dalgem_trim.sv`, the serial trim register (SystemVerilog) |
 | `flow/` | `logic.sh`, the one script of `make logic`; the flow's `config.mk`, `constraint.sdc` and its small Tcl settings (tracks, routing layers, pins); `slack.tcl`, the derated slack and pin timing at each corner; `spice.py`, the generator of the register's SPICE subcircuit from the routed netlist |
-| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `biquad` (four gm_cell, C1, C2), `cm_sense`, `cm_amp`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core`, the biquad with the wire loads between blocks; `dalgem_chan`, one channel with its CM reference and CM loops on a bias from outside; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port) |
-| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, filter, next-stage load, idle serial port and bias monitor that they share; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its decks `trim.sp` and `trim_window.sp`; `window_op.sp`, the window's probes and analysis, shared by the window and trim benches; `iq.sp`, the I and Q pair on one bias core; `gm.sp`, `bq.sp`, `sense.sp`, `amp.sp`, `vcm.sp`, each drawn block's own bench; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
-| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `common.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
+| `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `biquad` (four gm_cell, C1, C2), `cm_sense`, `cm_amp`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core`, the biquad with the wire loads between blocks; `dalgem_chan`, one channel with its CM reference and CM loops on a bias from outside; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port); `biquad_a` and `biquad_b`, the fourth order's sections; the top `dalgem4.sp` (`dalgem4_core`, `dalgem4_chan`, `dalgem4_open`, `dalgem4_analog`, `dalgem4`, as the second order's levels) |
+| `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, next-stage load, idle serial port and bias monitor that they share; `top.sp`, `top4.sp` and `top4s.sp`, the filter placed in it (`dalgem`, `dalgem4` at the reset code, `dalgem4_analog` at its searched code); `search4.sp`, the searched code found in `.control`; `*_body.sp`, the analysis of a figure that both tops measure, each top's deck a few lines around it (`ac`, `noise`, `hd3`, `psrr`, `power`, `startup` and their `4` decks); `ac4.sp`, `pass4.sp`, `iip3_oob.sp`, `cmfb4.sp`, `window4.sp`, `dalgem4`'s own; `section.sp` with `bqa.sp` and `bqb.sp`, the sections' own benches; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its decks `trim.sp` and `trim_window.sp`; `window_op.sp`, the window's probes and analysis, shared by the window and trim benches; `iq.sp`, the I and Q pair on one bias core; `gm.sp`, `bq.sp`, `sense.sp`, `amp.sp`, `vcm.sp`, each drawn block's own bench; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
+| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py` for `biquad`, `biquad_a` and `biquad_b`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `common.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
 | `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
-| `signoff/` | the filter's sign-off configuration, one for each drawn block, the locked limits' copy and `pending`, the open items |
+| `signoff/` | the filter's sign-off configuration, `dalgem4.toml` for the fourth order, one for each drawn block, the locked limits' copy and `pending`, the open items |
 | `tools/` | generators of the results tables, the plots, the crossings' table and the I and Q pair's table; `crossings.toml`, the crossing corners; `matching.toml`, the I and Q pair's design run |
 | `doc/` | the datasheet, "Dalgem design review" (findings, runs, crossings), "Dalgem design failures", and the plots |
 
 ## 10. Open items
 
-`signoff/pending` is empty: in run L every row is met at the four corners with every analog block
-extracted, and every planted fault is caught. CI prints the list. Reported and not met: the stretch
+`signoff/pending` holds one row, `dalgem4`'s `model4_cutoff`: the cascade's model and its bench follow
+in a later part, with the I and Q pair of `dalgem4` and the power-down mode. CI prints the list. For
+`dalgem`, in run L every row is met at the four corners with every analog block extracted, and every
+planted fault is caught. `dalgem4`'s stretch row `hd3_4_reset` misses at slow_cold (−38.41 dBc, the
+reset code; the searched code meets `hd3_4` at −42.42 dBc). Reported and not met: the stretch
 row `cutoff_spread` (the untrimmed spread, which the trim closes), the stretch row
 `trim_band_mismatch` (4.92% of trimmed band in the worst of 30 mismatch samples at typ where
 the corners' row allows 4%; "Dalgem design failures", note 31), and the architecture's HD3 target of

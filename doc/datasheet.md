@@ -30,6 +30,9 @@ the runs between blocks.
   of each other up to 4 MHz (section 11).
 - Trim word loaded through a serial port (SCLK, SDI, SLE, RSTN; SDO for a second filter on the same
   line) at 10 MHz; RSTN low or left open holds the reset code (section 10).
+- A fourth-order channel filter, `dalgem4`, on the same blocks, bias and register: Butterworth within
+  0.43 dB, at least 22.8 dB down at 10 MHz and 46.5 dB at 20 MHz, trimmed within 3.74% of 5.00 MHz
+  over temperature and supply, 216.5 µW (section 12).
 
 The figures of sections 5, 6 and 8 come from run K of "Dalgem design review", section 2: `.ci/run` on a
 clean clone of commit 7951475 beside the specification's folder with an empty HOME, 2026-12-25, this
@@ -287,7 +290,7 @@ gives the rows' limits.
   the worst step 2.13% (row `trim_step_mismatch`, limit 2.5%); no step falls.
 - **Band with mismatch.** The stretch row `trim_band_mismatch` reports the band over the mismatch
   samples and gates nothing: the worst sample, at its searched code, reaches 4.92% from 5.00 MHz over
-  −40 to 85 °C and 1.08 to 1.32 V ("Dalgem design failures", note 31; section 12).
+  −40 to 85 °C and 1.08 to 1.32 V ("Dalgem design failures", note 31; section 13).
 - The largest step bounds the error of the nearest code at half a step, about 1%, inside the 1.5% row.
 
 ### 6.4 Trimmed cutoff over temperature and supply (transistors, trim bench)
@@ -411,8 +414,8 @@ mismatch samples at each corner.
 - The biquad's array is 4 × 8 units of 13.75 µm (0.286 pF): C1 6 and C2 10 units a side in common
   centroid, p and n interleaved, in a ring of dummy units with both plates on VSS; the unit was
   re-centred so that the typical cutoff lies within 2% of 5.0 MHz with the drawn wiring ("Dalgem
-  design failures", note 39). With one unit for every capacitor the sections of a later fourth-order
-  filter take their ratios in whole units.
+  design failures", note 39). The fourth-order filter's two sections share one smaller unit of their
+  own, 9.2 µm (section 12.1).
 - cm_sense holds no MOS, so LU.b has nothing to measure there; its wide-metal rule is measured.
 - `layout/common.py` holds what the scripts share; each script holds its floor plan and matching.
 
@@ -645,17 +648,176 @@ review").
   (4.970 MHz, output CM 10.1 mV over VCM; `signoff sim tools/matching.toml iq --corner typ --samples 0`
   at the same commit); why the samples' mean lies lower was not isolated.
 
-## 12. Open items
+## 12. Fourth-order channel filter (dalgem4)
 
-`signoff/pending` is empty: in run L every row is met at the four corners with every analog block
+A 10 MHz channel needs its neighbour taken down: the second-order filter gives 12 dB at 10 MHz, a
+fourth-order Butterworth 24 dB. `dalgem4` is a second product beside `dalgem`, built from the same drawn
+leaves, the same trimmed bias core and the same register: two sections at one f0 of 5.00 MHz,
+`biquad_a` (Q 0.541) first and `biquad_b` (Q 1.307) second, so that blockers are taken down before the
+section that peaks. One serial word sets both sections. The figures of this section come from run N1
+of "Dalgem design review", section 2 (`signoff run signoff/dalgem4.toml` on commit 2fb861d), unless a
+figure names another run; every analog block is simulated extracted from its drawing.
+
+- Cutoff 4.89 MHz at typical at the reset code; at the searched code of every corner within 0.65% of
+  the 5.034 MHz target, and over −40 to 85 °C and 1.08 to 1.32 V within 3.74% of 5.00 MHz (limit 4%).
+- Passband within 0.43 dB of the fourth-order Butterworth at its own −3 dB point, at every corner,
+  temperature and supply at the searched code, and within 0.36 dB over 30 mismatch samples.
+- Attenuation at least 22.76 dB at 10 MHz and 46.54 dB at 20 MHz (limits 21 and 44 dB).
+- 216.5 µW from 1.2 V at typical; output noise at most 286.9 µVrms at 85 °C; HD3 at most −42.4 dBc at
+  100 mVpp out, 1 MHz; input-referred IIP3 of out-of-band tones at 11 and 18 MHz at least −7.4 dBVp.
+
+### 12.1 Circuit
+
+The top `cells/dalgem4.sp` places the sections in series: `biquad_a`'s outputs drive `biquad_b`'s gm1
+gates directly, at VCM. One `cgm_ref` biases the eight cells, the eight `cm_amp`, `vcm_gen` and the next
+stage, about twice the second-order filter's units on VBN and VBP. Each section has two common-mode
+loops as in `dalgem`: on v1 one `cm_sense` and three `cm_amp`, on the output one of each.
+`dalgem4_analog` brings TRIM0 to TRIM5 out for the benches; `dalgem4` holds the register and the
+RSTN pull-down of `dalgem`, with the same pins (section 3).
+
+Both sections have the biquad's topology, four equal gm_cell with one damping cell; Q is
+√(C1/C2)·gm/gm4 lossless, and the node losses set the drawn ratios. The table below gives each
+section's capacitors and its figures from its own configuration (`signoff run
+signoff/biquad_a.toml`, `signoff/biquad_b.toml`: ideal bias and CM loops, its following load, every
+block extracted, typical corner).
+
+| section | Q, design | C1 : C2 a side (units) | C1, C2 a side | Q, extracted | f0, extracted | Q over four corners |
+|---|---|---|---|---|---|---|
+| `biquad_a` | 0.541 | 8 : 30 | 1.03 pF, 3.85 pF | 0.535 (−1.1%) | 5.035 MHz (+0.7%) | 0.532 to 0.535 (limit 0.525 to 0.557) |
+| `biquad_b` | 1.307 | 26 : 10 | 3.34 pF, 1.28 pF | 1.302 (−0.4%) | 5.016 MHz (+0.3%) | 1.265 to 1.312 (limit 1.242 to 1.372) |
+
+One unit `cap_cmim` of 9.2 µm (0.128 pF) serves both arrays. Its ratio residual is what one unit moves:
+one unit more on `biquad_a`'s C1 moves its Q and f0 by about 4%, one more on `biquad_b`'s C2 moves f0
+by 4% and Q by 3%; the counts chosen leave the two f0 0.4% apart at typical and 0.55% at most over the
+corners, and the Qs within 1.1% of design. The drawn ratios lie off the lossless ones (8:30 = 0.27
+against 0.29; 26:10 = 2.6 against 1.71) because v1 carries five cell terminals, a `cm_sense` and the
+array's wiring (0.25 and 0.43 pF a side on C1, 0.40 and 0.22 pF on C2). A 0.31 pF unit could not hold
+both ratios and one f0 ("Dalgem design failures", note 62).
+
+### 12.2 Rows at each corner (transistors)
+
+Every deck that judges the part as it ships finds its own code: at 27 °C and 1.2 V it bisects the TRIM
+sources of `dalgem4_analog` on the cutoff (six AC runs and the nearer neighbour, `benches/search4.sp`),
+prints the code, restores the corner's temperature and supply and then measures. The searched codes
+are 35 (typ), 49 (slow_cold), 15 (fast_hot) and 19 (slow_hot), the same in every searched deck and in
+the trim bench `trim4`, which sweeps all 64 codes. The table below gives each row's worst figure at each
+corner in run N1, printed by `tools/results_table.py build/signoff/dalgem4`; rows are the project's own,
+not locked, and marked as in the README's results.
+
+| row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
+|---|---|---|---|---|---|---|
+| cutoff4 | 4.5 to 5.5 | MHz | 4.891 x | row not bound here | row not bound here | row not bound here |
+| lowpass4 | -210 to -150 | deg | -178.4 x | -180.1 x | -176.7 x | -172 x |
+| passband4_reset | max 0.5 | dB | 0.1256 x | 0.05754 x | 0.1961 x | 0.3764 x |
+| passband4 | max 0.5 | dB | 0.3175 x | 0.4268 x | 0.2924 x | 0.2975 x |
+| passband4_mismatch | max 0.5 | dB | 0.3605 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| stop10 | min 21 | dB | 22.76 x | 22.86 x | 23.02 x | 22.81 x |
+| stop20 | min 44 | dB | 46.54 x | 46.64 x | 46.84 x | 46.62 x |
+| trim4_err_mismatch | max 1.5 | % | 0.6859 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| trim4_err | max 1.5 | % | 0.4684 x | 0.6485 x | 0.08965 x | 0.4359 x |
+| trim4_band | max 4 | % | 2.178 x | 3.741 x | 1.896 x | 2.228 x |
+| noise4 | max 350 | uVrms | 278.5 x | 269.7 x | 285.2 x | 286.9 x |
+| hd3_4 | max -40 | dBc | -48.18 x | -42.42 x | -51.61 x | -52.34 x |
+| hd3_4_reset | max -40 (stretch) | dBc | -47.46 x | -38.41 x (missed) | -55.61 x | -55.23 x |
+| iip3_oob | min -10 | dBVp | -4.696 x | -7.384 x | -2.901 x | -2.459 x |
+| iip3_slope | 2.5 to 3.5 | dB/dB | 2.997 x | 2.982 x | 3.001 x | 3.002 x |
+| cmfb4_pm | min 45 | deg | 64.63 x | 68.86 x | 59.59 x | 65.13 x |
+| window4 | min 0 | mV | 53.18 x | 33.94 x | 56.56 x | 48.97 x |
+| window4_3sigma | min 0 (3sigma) | mV | row not bound here | 11.17 x [2 runs] | row not bound here | 34.02 x [2 runs] |
+| startup4_1us | max 1 | % | 0.6397 x | 0.4775 x | 0.7553 x | 0.0654 x |
+| startup4_100us | max 1 | % | 4.445e-07 x | 0.0001065 x | 1.129e-07 x | 1.28e-07 x |
+| psrr4 | min 35 | dB | 52.61 x [30 runs] | row not bound here | row not bound here | row not bound here |
+| power4 | max 300 | uW | 216.5 x | row not bound here | row not bound here | row not bound here |
+| model4_cutoff | max 3 | % | not measured | not measured | not measured | not measured |
+
+- `cutoff4` and `passband4_reset` are judged at the reset code, as the part powers up: the reset code's
+  shape holds at every corner (the sections' Q rests on ratios, not on the trim), and the damping fault
+  aims there. `lowpass4` is the low-pass gate of review Q3 as a row: a fourth-order low-pass sits at
+  −180° at its −3 dB point.
+- `passband4`, `stop10`, `stop20` (`pass4` bench), `noise4`, `hd3_4`, `iip3_oob` and `window4` are
+  judged at the searched code; the passband bench runs nine conditions (−40, 27 and 85 °C at 1.08, 1.2
+  and 1.32 V), each with its own bias check.
+- `hd3_4_reset` is the reset code's HD3, printed beside `hd3_4`: −38.41 dBc at slow_cold, where a slow
+  part runs at its lowest current; the part as it ships reads −42.42 dBc there (stretch row, gates
+  nothing; "Dalgem design failures", note 68).
+- `iip3_oob` drives two tones of equal size at 11 and 18 MHz and reads IM3 at 4 MHz, at −30 and
+  −24 dBVp each; the slope of IM3 between them is 2.98 to 3.00 dB/dB, so the figure is not read off a
+  compressed point.
+- `window4` is the smaller of the tails' room over their knee and the loads' room above each of the
+  four node CMs; its three-sigma rows draw 30 samples at slow_cold and slow_hot (review Q5).
+- `model4_cutoff` waits for the cascade's model (section 13).
+
+### 12.3 Response at the searched code
+
+The response at each corner's searched code, 27 °C and 1.2 V, is drawn below against the Butterworth
+at 5.00 MHz, with the stopband limits and the passband band of ±0.5 dB from the Butterworth at each
+response's own −3 dB point (`tools/plots.py build/signoff/dalgem4 "run N1" response4`, generated).
+
+![dalgem4 response](response4.png)
+
+The stopband, each corner's least attenuation over −40 to 85 °C and 1.08 to 1.32 V at its searched
+code, is given in the table below (run N1, `pass4` bench).
+
+| corner | fc at 27 °C, 1.2 V | fc over temperature and supply | at 10 MHz | at 20 MHz |
+|---|---|---|---|---|
+| typ | 5.056 MHz | 4.937 to 5.112 MHz | 22.76 dB | 46.54 dB |
+| slow_cold | 4.999 MHz | 4.817 to 5.085 MHz | 22.86 dB | 46.64 dB |
+| fast_hot | 5.028 MHz | 4.907 to 5.078 MHz | 23.02 dB | 46.84 dB |
+| slow_hot | 5.054 MHz | 4.935 to 5.115 MHz | 22.81 dB | 46.62 dB |
+
+The ideal fourth-order Butterworth at 5.00 MHz gives 24.1 dB at 10 MHz and 48.2 dB at 20 MHz; the
+trimmed cutoff's spread and the sections' Q residual take about 1.3 dB of it.
+
+### 12.4 Layout (layout)
+
+The sections are drawn by `layout/biquad.py` from their netlists, as the biquad: the four cells in one
+row over the bus channel and the capacitor array in common centroid, p and n interleaved, in a ring of
+dummy units. The table below gives their figures from their configurations (DRC, LVS, capacitance
+extraction and the Q row), run in the helper's tree at commit 7d886fc and again in run N.
+
+| block | size | area | array | wiring | own row, four corners |
+|---|---|---|---|---|---|
+| `biquad_a` | 196.36 × 206.92 µm | 40631 µm² | 8 × 10 units, 76 used, 4 spare as dummies | 1189.9 fF | `q` 0.532 to 0.535 (0.525 to 0.557) |
+| `biquad_b` | 211.96 × 181.38 µm | 38445 µm² | 6 × 12 units, 72 used | 1185.3 fF | `q` 1.265 to 1.312 (1.242 to 1.372) |
+| the filter's blocks | both sections, one cgm_ref, one vcm_gen, four cm_sense, eight cm_amp | 123922 µm² | | | |
+
+![biquad_a layout](biquad_a_layout.png) ![biquad_b layout](biquad_b_layout.png)
+
+`biquad_a` (left) and `biquad_b` (right): gm1, gm4, gm3, gm2 at the top, the buses, the array.
+
+### 12.5 Faults that sign-off plants
+
+Each fault is a patch that sign-off applies to a copy of the project, rebuilding the drawing where the
+patch reaches it; the table below gives what caught each in run N1.
+
+| fault | patch | caught by |
+|---|---|---|
+| `biquad_b_straight` | `biquad_b`'s damping cell gm4 wired straight, in `cells/biquad_b.sp` and so in its drawing (`make layout`) | `passband4_reset`: 2.03 to 2.59 dB at the four corners (limit 0.5 dB), the response peaking |
+| `rhigh_only4` | R drawn wholly in rhigh, as the second-order filter's `rhigh_only` | `trim4_band`: 12.51 to 13.82% at the four corners (limit 4%) |
+| `biquad_b_c1_open` | one C1 unit of `biquad_b` drawn with its top plate open | LVS of `biquad_b` (run N) |
+
+### 12.6 Cost of the checks
+
+The configuration's spec check took 588 s on this machine's 8 cores with nothing else running
+(commit 4851fd6, 2026-12-26) and 1370 s in run N1, beside the second-order filter's own sign-off;
+one searched passband run takes about 30 to 50 s of CPU, the trim bench about 3 minutes a corner.
+
+## 13. Open items
+
+For `dalgem`, nothing is open: in run L every row is met at the four corners with every analog block
 extracted, the register's rows included, every planted fault is caught, and the filter's and the six
-blocks' configurations give SIGNOFF PASS. Reported and not met:
+blocks' configurations give SIGNOFF PASS. `signoff/pending` holds one row, `dalgem4`'s
+`model4_cutoff`, whose bench comes with the cascade's model in a later part, so `dalgem4`'s
+configuration reads SIGNOFF OPEN. Reported and not met:
 
 - the stretch row `cutoff_spread`, which still reports the untrimmed spread at the reset code, 3.91 to
   6.19 MHz; the trim's own rows close it after trimming (section 6): 5.023 to 5.059 MHz at 27 °C and
   1.2 V, within 3.03% of 5.00 MHz over temperature and supply at every corner;
 - the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit):
   −45.08 dBc;
+- `dalgem4`'s stretch row `hd3_4_reset`, the reset code's HD3 at slow_cold: −38.41 dBc against
+  −40 dBc; the searched code meets the row (−42.42 dBc, section 12.2); the linearised transconductor
+  is the mend if the reset code must meet it;
 - the stretch row `trim_band_mismatch`, the trimmed band over the mismatch samples: the worst of 30
   samples at typ, at its searched code, reaches 4.92% from 5.00 MHz (section 6.3; "Dalgem design
   failures", note 31).

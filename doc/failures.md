@@ -330,3 +330,23 @@ designing, 2026-12-26, named where they set a size.
     moves neither its operating point nor its sweeps; the search's header names the hazard.
 72. **cmfb4 took 89 s of CPU for its eight whole-filter AC runs with the register's transistors.** Fix:
     KLU; the margins the same within 1e−4°, 31 s.
+73. **The damping fault went uncaught: every run of the reset-code response gave no value.** Cause: the
+    deck printed its passband figure and then refused the response at the low-pass gate (phase 21.7°
+    at fc, not −180 ± 30°), and sign-off voids every figure of a run whose post exits non-zero, so the
+    row read "no value" rather than failed. Fix: on the reset-code deck the gate is a row of its own
+    (`lowpass4`, on the printed phase), and the post no longer refuses there; the second-order `ac`
+    deck keeps its refusal and its rows read as before.
+74. **The window missed at slow_cold on the first capacitor counts: −4.99 mV, −21.98 mV at 3σ.** Cause:
+    the first counts put the cutoff 11% low, so the search landed on code 56 at slow_cold, whose extra
+    current raises the loads' knee and VCM hot; the same deck at code 49 gave 33.94 mV. Fix: the sized
+    sections (note 62), whose searched code at slow_cold is 49.
+75. **Some operating points of the searched passband deck and the window deck needed source stepping**
+    after gmin stepping failed, at the jump from −40 to 85 °C (11 of 30 samples at typ; sign-off
+    notes them). Source stepping can land a self-biased core dead. Fix: the passband deck checks the
+    bias live at every temperature and supply, as the window deck already did.
+76. **The second-order filter's mismatch rows moved when the fixture lost its filter line (not a
+    failure; every row still met).** Cause: a fixed seed draws each device's mismatch in the order
+    the flattened deck lists the devices, and `benches/top.sp` now places the filter before the
+    fixture's lines, so each seed draws another sample of the same spread. psrr's worst of 30 moved
+    from 53.78 to 56.77 dB, `vcm_window_mismatch` from 48.81 to 47.93 mV, its 3σ from 47.9 to
+    47.49 mV; every corner figure is unchanged (run N1's companion run of `dalgem`, against run L).
