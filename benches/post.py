@@ -501,7 +501,6 @@ def iip3_oob():
                              "product at the numerical floor; no IIP3 is read off it")
 
 
-# --- entry ----------------------------------------------------------------------------------------
 # --- I and Q pair: offsets, cutoff, gain and phase match -------------------------------------------
 IQ_FREQS = (1e6, 2.5e6, 4e6)
 
@@ -574,6 +573,7 @@ def window4():
     figure("vcm_margin_mv", min(tails + inp + loads) * 1e3)
 
 
+# --- entry ----------------------------------------------------------------------------------------
 BENCHES = {f.__name__: f for f in (ac, ac4, pass4, drift, psrr, startup, hd3, noise, power, ibias, cmfb,
                                    window, vcm, budget, trimload, iq, noise4, iip3_oob, cmfb4,
                                    window4)}

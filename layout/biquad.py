@@ -8,7 +8,7 @@ import sys
 import gdstk
 
 from common import (M3, M4, M5, MIM, TEXT, TM1, TV1, V3, V4, VIA, ROOT, Block, Drawing, boxes,
-                  check_units, hull, read_instances, read_nets, read_ports, snap)
+                    check_units, hull, read_instances, read_nets, read_ports, snap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "biquad.gds")
 NAME    = sys.argv[2] if len(sys.argv) > 2 else "biquad"       # a section of the same family

@@ -4,9 +4,9 @@
 import os
 import sys
 
-from common import (M1, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, STRIP_GAP, TRACK, WELL_GAP,
-                  Block, Drawing, Placed, boxes, check_units, draw_caps, draw_row, draw_straps, hull, ring,
-                  row_base, snap, tap)
+from common import (M1, NWELL, RES, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, STRIP_GAP, TRACK,
+                    WELL_GAP, Block, Drawing, Placed, boxes, check_units, draw_caps, draw_row,
+                    draw_straps, hull, ring, row_base, snap, tap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "cgm_ref.gds")
 NETLIST = os.path.join(ROOT, "cells", "cgm_ref.sp")

@@ -5,7 +5,7 @@ import os
 import sys
 
 from common import (M1, NWELL, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, TRACK, WELL_GAP, Block,
-                  Drawing, check_units, draw_row, draw_straps, ring, row_base, snap)
+                    Drawing, check_units, draw_row, draw_straps, ring, row_base, snap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "cm_amp.gds")
 NETLIST = os.path.join(ROOT, "cells", "cm_amp.sp")

@@ -4,8 +4,8 @@
 import os
 import sys
 
-from common import (NWELL, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, TRACK, WELL_GAP, Block, Drawing,
-                  check_units, draw_row, draw_straps, ring, row_base, row_width, snap)
+from common import (NWELL, RING_GAP, RING_W, ROOT, ROW_GAP, SPINE_P, TRACK, WELL_GAP, Block,
+                    Drawing, check_units, draw_row, draw_straps, ring, row_base, row_width, snap)
 
 OUT     = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "gm_cell.gds")
 NETLIST = os.path.join(ROOT, "cells", "gm_cell.sp")
