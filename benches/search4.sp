@@ -1,5 +1,5 @@
 * ==================================================================================================
-* search4.sp    Searched trim code: bisection on the cutoff, 27 C, 1.2 V
+* search4.sp    Searched trim code: bisection on the cutoff
 * ==================================================================================================
 * Placed after the analog top's fixture (benches/top4s.sp) and before a deck's own .control: the
 * part is judged as it ships, at the code its test would load. A higher code, a higher cutoff.

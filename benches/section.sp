@@ -1,5 +1,5 @@
 * ==================================================================================================
-* section.sp    Body of the dalgem4 section benches: ideal bias, ideal CM loops
+* section.sp    Section benches' body: ideal bias, ideal CM loops
 * ==================================================================================================
 * Included by a section's deck, which sets wire_um and places xdut.
 .include cells/cm_sense.sp

@@ -20,7 +20,7 @@ The review of the plan for the drawn filter core adds D1 to D5 and its minor not
 the trimmed R as built adds V1; runs K and L cover them, with every analog block drawn and extracted, and
 run M gives the I and Q pair's matching. The review of the plan for the fourth-order channel filter adds
 Q1 to Q5 and its minor notes; run N1 covers them, the whole of ``dalgem4``'s configuration with every
-analog block extracted, and run N is the clean-clone CI of both filters.
+analog block extracted, and run N, the clean-clone CI of both filters, repeats every figure.
 
 
 2. Runs
@@ -85,6 +85,17 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        ``signoff run signoff/cgm_ref.toml``, ``signoff run signoff/dalgem.toml`` (3 min 34 s)
      - the same verdicts as H; every figure, both results tables and every fault's figure equal to
        H's; the stretch row ``trim_band_mismatch`` added: 4.73% (missed, gates nothing)
+   * - N
+     - ``.ci/run`` on a clean clone of commit 043026a beside the specification's folder, empty HOME,
+       2026-12-26: ``make layout`` (eight blocks), pytest, ``make rules``, ``make logic``, ``signoff
+       run`` on the eight blocks' configurations, ``dalgem`` and ``dalgem4``
+     - exit 0 in 51 min 14 s (``make test`` 3073 s; ``dalgem`` spec 1358 s, faults 716 s; ``dalgem4``
+       spec 614 s, faults 183 s); 153 pytest cases passed; rules PASS on eight blocks; every block
+       SIGNOFF PASS, ``biquad_b_c1_open`` caught by ``biquad_b``'s LVS; ``dalgem`` SIGNOFF PASS, 31 of
+       31 items, its five faults caught, every figure equal to its run beside N1 (the mismatch rows of
+       the fixture's decks drew other samples after its split, "Dalgem design failures", note 76:
+       ``psrr`` 56.77 dB, ``vcm_window_mismatch`` 47.93 mV, 3σ 47.49 mV); ``dalgem4`` SIGNOFF OPEN,
+       only ``model4_cutoff`` open, both faults caught, every figure equal to N1's
    * - N1
      - ``signoff run signoff/dalgem4.toml`` in the working tree at commit 2fb861d, 2026-12-26, beside
        ``signoff run signoff/dalgem.toml`` on the same tree (28 min 20 s; spec check 1370 s, faults

@@ -151,6 +151,10 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 - `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows, the
   `trim_window` rows and the `trimload` rows are the project's own rows, not the specification's; the
   five `trim_logic_*`, `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
+- Run N (this part's CI, section 7) gives every corner figure above; the mismatch rows of the decks
+  that place the filter in the fixture drew other samples after the fixture's split ("Dalgem design
+  failures", note 76): `psrr` 56.77 dB, `vcm_window_mismatch` 47.93 mV, `vcm_window_3sigma` 47.49 mV,
+  all met; `startup_100us` moved within 1e−6 %.
 - The crossing of slow process with res/cap bcs, where the 3σ window read −7.5 mV before (note 32),
   reads 14.49 mV at 3σ on the present circuits (run X3); the other crossings were not rerun.
 
@@ -158,7 +162,8 @@ The fourth-order channel filter `dalgem4` (the architecture's "Fourth-order chan
 datasheet's section 12) has its own configuration, `signoff/dalgem4.toml`, with the project's own
 rows, not locked. The table below gives each row's worst figure at each corner in run N1 of "Dalgem
 design review", section 2 (`signoff run signoff/dalgem4.toml` on commit 2fb861d, every analog block
-extracted), printed by `tools/results_table.py build/signoff/dalgem4`, tagged as above.
+extracted), printed by `tools/results_table.py build/signoff/dalgem4`, tagged as above; run N, the CI
+of section 7, gave every figure the same.
 
 | row | limit | unit | typ | slow_cold | fast_hot | slow_hot |
 |---|---|---|---|---|---|---|
@@ -325,23 +330,27 @@ register's logic bench), GNU make, and Python 3.11 with numpy, pytest and gdstk
 (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
 Run the tests (the command CI runs): the pytest cases of the measurement module, the model, the trim
-search, the logic and flow benches' readers and the layout rules, the six layouts and their two kit
-rules, the register through the stock flow, each drawn block's sign-off, the filter's sign-off (the
-model, trim, logic, flow and `trimload` benches and the planted faults included), and the list of open
-items:
+search, the logic and flow benches' readers and the layout rules, the eight layouts and their two kit
+rules, the register through the stock flow, each drawn block's sign-off (the fourth order's two sections
+included), the filter's sign-off (the model, trim, logic, flow and `trimload` benches and the planted
+faults included), the fourth-order filter's sign-off, and the list of open items:
 
     make test
 
 `.ci/run` checks the machine's tools (the stock flow, OpenROAD, Yosys and Icarus among them), installs
 the Python packages and runs `make test`, which builds the register from its RTL through the stock flow
 before sign-off; SIGNOFF FAIL or ERROR fails it, SIGNOFF OPEN (everything that fails is on
-`signoff/pending`) passes. Measured on a clean clone of commit 82e1455 beside the specification's
-folder, with an empty HOME, 2026-12-25, on this machine's 8 cores (run L): `.ci/run` took 45 min 28 s
-wall (`make test` 2727 s: the flow 40 s, the filter's spec check 1890 s, its faults 705 s), over the
-30-minute aim: the trim bench's 30 samples at slow_cold for `trim_window_3sigma`, with every block
-extracted, take most of the spec check. 147 pytest cases passed, the rules PASS on the six blocks,
-both lock checks passed, the six blocks and the filter all gave SIGNOFF PASS with every planted fault
-caught, and `signoff/pending` was empty.
+`signoff/pending`) passes. Measured on a clean clone of commit 043026a beside the specification's
+folder, with an empty HOME, 2026-12-26, on this machine's 8 cores (run N of "Dalgem design review",
+section 2): `.ci/run` exited 0 after 51 min 14 s wall (`make test` 3073 s: the flow 48 s; `dalgem`'s
+spec check 1358 s and its faults 716 s; `dalgem4`'s spec check 614 s and its faults 183 s), over the
+30-minute aim. The second-order filter's own checks take two thirds of it, the trim bench's 60 mismatch
+samples most of that (KLU in the trim decks took its spec check from 1890 s in run L to 1358 s); the
+fourth order adds 13 minutes. 153 pytest cases passed, the rules PASS on the eight blocks, the lock
+checks passed, the eight blocks' configurations and `dalgem` gave SIGNOFF PASS with every planted fault
+caught, `dalgem4` SIGNOFF OPEN with only `model4_cutoff` open (on `signoff/pending`) and both its
+faults caught. Every figure of `dalgem` in run N equals its run beside run N1, and every figure of
+`dalgem4` equals run N1's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
@@ -401,7 +410,8 @@ The folders hold the following.
 in a later part, with the I and Q pair of `dalgem4` and the power-down mode. CI prints the list. For
 `dalgem`, in run L every row is met at the four corners with every analog block extracted, and every
 planted fault is caught. `dalgem4`'s stretch row `hd3_4_reset` misses at slow_cold (−38.41 dBc, the
-reset code; the searched code meets `hd3_4` at −42.42 dBc). Reported and not met: the stretch
+reset code; the searched code meets `hd3_4` at −42.42 dBc). CI takes 51 min 14 s (run N), over its
+30-minute aim (section 7). Reported and not met: the stretch
 row `cutoff_spread` (the untrimmed spread, which the trim closes), the stretch row
 `trim_band_mismatch` (4.92% of trimmed band in the worst of 30 mismatch samples at typ where
 the corners' row allows 4%; "Dalgem design failures", note 31), and the architecture's HD3 target of

@@ -212,6 +212,10 @@ reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_windo
   (run J); the cause of the fall was not isolated.
 - **Common-mode window:** at least 38.5 mV of margin at 1.08 V (slow_hot, bound at the loads), 48.8 mV
   over 30 mismatch samples at typ and 47.9 mV at three sigma; at the searched codes section 6.6.
+- **Mismatch rows in run N** (this part's CI): the fixture's split reordered the decks' devices, so each
+  fixed seed draws another sample of the same spread ("Dalgem design failures", note 76): PSRR at
+  least 56.77 dB, the window 47.93 mV over the samples and 47.49 mV at three sigma, all met; every
+  corner figure is as in run L.
 - **Power** counts the register: 0.016 µA at typ with RSTN held low (section 10.4).
 
 ### 5.3 Faults that sign-off plants
@@ -656,7 +660,8 @@ leaves, the same trimmed bias core and the same register: two sections at one f0
 `biquad_a` (Q 0.541) first and `biquad_b` (Q 1.307) second, so that blockers are taken down before the
 section that peaks. One serial word sets both sections. The figures of this section come from run N1
 of "Dalgem design review", section 2 (`signoff run signoff/dalgem4.toml` on commit 2fb861d), unless a
-figure names another run; every analog block is simulated extracted from its drawing.
+figure names another run; every analog block is simulated extracted from its drawing. Run N, the
+clean-clone CI of commit 043026a, gave every figure of N1 again.
 
 - Cutoff 4.89 MHz at typical at the reset code; at the searched code of every corner within 0.65% of
   the 5.034 MHz target, and over −40 to 85 °C and 1.08 to 1.32 V within 3.74% of 5.00 MHz (limit 4%).
@@ -798,9 +803,30 @@ patch reaches it; the table below gives what caught each in run N1.
 
 ### 12.6 Cost of the checks
 
-The configuration's spec check took 588 s on this machine's 8 cores with nothing else running
-(commit 4851fd6, 2026-12-26) and 1370 s in run N1, beside the second-order filter's own sign-off;
-one searched passband run takes about 30 to 50 s of CPU, the trim bench about 3 minutes a corner.
+The configuration's CPU time was estimated from one corner before it joined CI. The table below gives
+the CPU time of one run of each bench at typ (`signoff sim signoff/dalgem4.toml BENCH --corner typ
+--samples 0`, user time, 2026-12-26, the helpers' and the working tree's runs while designing, every
+block extracted but, for the rows marked †, the sections still schematic), and how many runs the
+configuration makes of it.
+
+| bench | CPU, one run at typ | runs in the configuration |
+|---|---|---|
+| `ac4` | 26 s | 4, and 4 more under the damping fault |
+| `pass4` (search and nine conditions) | about 35 s | 4 + 30 samples |
+| `trim4` (64 codes and 15 conditions) | 167 s | 4, and 4 more under the rhigh fault |
+| `noise4` † | 40 s | 4 |
+| `hd3_4` † | 46 s | 4 |
+| `hd3_4r` † (the register's transistors) | 110 s | 4 |
+| `iip3_oob` † | 56 s | 4 |
+| `cmfb4` † | 31 s | 4 |
+| `window4` † | 17 s | 4 + 2 × 30 samples |
+| `startup4` † | 103 s | 4 |
+| `psrr4` † | 31 s | 4 + 30 samples |
+| `power4` † | 20 s | 1 |
+
+That is about 80 CPU minutes, 10 to 12 minutes on this machine's 8 cores. Measured: the spec check
+took 588 s alone on the machine (commit 4851fd6), and 1370 s with its faults' 329 s after it in run N1,
+where the second-order filter's sign-off ran beside it (104 CPU minutes in all).
 
 ## 13. Open items
 
@@ -815,6 +841,8 @@ configuration reads SIGNOFF OPEN. Reported and not met:
   1.2 V, within 3.03% of 5.00 MHz over temperature and supply at every corner;
 - the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit):
   −45.08 dBc;
+- the 30-minute aim of CI: run N took 51 min 14 s, two thirds of it the second-order filter's own
+  checks (README, section 7);
 - `dalgem4`'s stretch row `hd3_4_reset`, the reset code's HD3 at slow_cold: −38.41 dBc against
   −40 dBc; the searched code meets the row (−42.42 dBc, section 12.2); the linearised transconductor
   is the mend if the reset code must meet it;
