@@ -340,10 +340,17 @@ designing, 2026-12-26, named where they set a size.
     the first counts put the cutoff 11% low, so the search landed on code 56 at slow_cold, whose extra
     current raises the loads' knee and VCM hot; the same deck at code 49 gave 33.94 mV. Fix: the sized
     sections (note 62), whose searched code at slow_cold is 49.
-75. **Some operating points of the searched passband deck and the window deck needed source stepping**
-    after gmin stepping failed, at the jump from −40 to 85 °C (11 of 30 samples at typ; sign-off
-    notes them). Source stepping can land a self-biased core dead. Fix: the passband deck checks the
-    bias live at every temperature and supply, as the window deck already did.
+75. **Some operating points of the searched passband deck and the window deck failed gmin and source
+    stepping and were found by ngspice's transient operating point (open, guarded).** Where: at the
+    jump from −40 to 85 °C; in run N, 4 of 30 passband samples at typ and 8 of 60 window samples
+    (sign-off notes it for both benches). A transient operating point can leave a self-biased core
+    dead. Guard: the passband deck checks the bias live at every temperature and supply, as the window
+    deck already did at each temperature, so such a run fails rather than prints; every one passed its
+    check. Their passband figures lie inside the other samples' range; window sample 18 is the lowest of
+    its 30 at both slow_cold (17.83 mV) and slow_hot (29.42 mV). A copy of that slow_cold run with an
+    operating point at 27 °C before each extreme (ngspice by hand on run N's flattened deck) still fell
+    back to the transient operating point and gave the same margin, 17.8328 mV, to six digits. Not
+    mended in the decks.
 76. **The second-order filter's mismatch rows moved when the fixture lost its filter line (not a
     failure; every row still met).** Cause: a fixed seed draws each device's mismatch in the order
     the flattened deck lists the devices, and `benches/top.sp` now places the filter before the
