@@ -151,10 +151,11 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 - `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows, the
   `trim_window` rows and the `trimload` rows are the project's own rows, not the specification's; the
   five `trim_logic_*`, `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
-- Run N (this part's CI, section 7) gives every corner figure above; the mismatch rows of the decks
-  that place the filter in the fixture drew other samples after the fixture's split ("Dalgem design
-  failures", note 76): `psrr` 56.77 dB, `vcm_window_mismatch` 47.93 mV, `vcm_window_3sigma` 47.49 mV,
-  all met; `startup_100us` moved within 1e−6 %.
+- Run N (this part's CI, section 7) gives every corner figure above to four digits but
+  `startup_100us`, which moved within 1e−6 % (typ 1.427e−06 %), and `model_cutoff` at slow_hot
+  (0.7116%); the mismatch rows of the decks that place the filter in the fixture drew other samples
+  after the fixture's split ("Dalgem design failures", note 76): `psrr` 56.77 dB,
+  `vcm_window_mismatch` 47.93 mV, `vcm_window_3sigma` 47.49 mV, all met.
 - The crossing of slow process with res/cap bcs, where the 3σ window read −7.5 mV before (note 32),
   reads 14.49 mV at 3σ on the present circuits (run X3); the other crossings were not rerun.
 
