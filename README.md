@@ -152,7 +152,7 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
   `trim_window` rows and the `trimload` rows are the project's own rows, not the specification's; the
   five `trim_logic_*`, `trim_route_*` and `trim_slack_*` rows are locked with the specification's.
 - Run N (this part's CI, section 7) gives every corner figure above to four digits but
-  `startup_100us`, which moved within 1e−6 % (typ 1.427e−06 %), and `model_cutoff` at slow_hot
+  `startup_100us`, below 1e−4 % in both runs (typ 1.427e−06 %), and `model_cutoff` at slow_hot
   (0.7116%); the mismatch rows of the decks that place the filter in the fixture drew other samples
   after the fixture's split ("Dalgem design failures", note 76): `psrr` 56.77 dB,
   `vcm_window_mismatch` 47.93 mV, `vcm_window_3sigma` 47.49 mV, all met.

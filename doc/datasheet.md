@@ -215,7 +215,7 @@ reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_windo
 - **Mismatch rows in run N** (this part's CI): the fixture's split reordered the decks' devices, so each
   fixed seed draws another sample of the same spread ("Dalgem design failures", note 76): PSRR at
   least 56.77 dB, the window 47.93 mV over the samples and 47.49 mV at three sigma, all met; every
-  corner figure is as in run L to four digits but the start-up errors below 1e−5 % and `model_cutoff`
+  corner figure is as in run L to four digits but the start-up errors below 1e−4 % and `model_cutoff`
   at slow_hot (0.7116%).
 - **Power** counts the register: 0.016 µA at typ with RSTN held low (section 10.4).
 

@@ -356,5 +356,5 @@ designing, 2026-12-26, named where they set a size.
     the flattened deck lists the devices, and `benches/top.sp` now places the filter before the
     fixture's lines, so each seed draws another sample of the same spread. psrr's worst of 30 moved
     from 53.78 to 56.77 dB, `vcm_window_mismatch` from 48.81 to 47.93 mV, its 3σ from 47.9 to
-    47.49 mV; every corner figure is unchanged to four digits but start-up errors below 1e−5 % and
+    47.49 mV; every corner figure is unchanged to four digits but start-up errors below 1e−4 % and
     `model_cutoff` at slow_hot, 0.7117 to 0.7116% (run N1's companion run of `dalgem`, against run L).
