@@ -96,6 +96,11 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        the fixture's decks drew other samples after its split, "Dalgem design failures", note 76:
        ``psrr`` 56.77 dB, ``vcm_window_mismatch`` 47.93 mV, 3σ 47.49 mV); ``dalgem4`` SIGNOFF OPEN,
        only ``model4_cutoff`` open, both faults caught, every figure equal to N1's
+   * - N2
+     - the same as N on a clean clone of commit 7c7d8dd (the layout scripts' import lists rewrapped,
+       comments and docs since 043026a)
+     - exit 0 in 54 min 45 s (``make test`` 3284 s; ``dalgem`` spec 1388 s, faults 787 s; ``dalgem4``
+       spec 711 s, faults 215 s); the same verdicts as N; every figure of both filters equal to N's
    * - N1
      - ``signoff run signoff/dalgem4.toml`` in the working tree at commit 2fb861d, 2026-12-26, beside
        ``signoff run signoff/dalgem.toml`` on the same tree (28 min 20 s; spec check 1370 s, faults

@@ -351,7 +351,8 @@ fourth order adds 13 minutes. 153 pytest cases passed, the rules PASS on the eig
 checks passed, the eight blocks' configurations and `dalgem` gave SIGNOFF PASS with every planted fault
 caught, `dalgem4` SIGNOFF OPEN with only `model4_cutoff` open (on `signoff/pending`) and both its
 faults caught. Every figure of `dalgem` in run N equals its run beside run N1, and every figure of
-`dalgem4` equals run N1's.
+`dalgem4` equals run N1's. Run N2, the same on a clean clone of commit 7c7d8dd (import lists, comments
+and docs since), exited 0 after 54 min 45 s with every figure equal to run N's.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
