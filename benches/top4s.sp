@@ -17,6 +17,6 @@ xd     inp   inn  outp outn  vcm  t0 t1 t2 t3 t4 t5  vdd 0  dalgem4_analog
 
 * --- temperature probe: the corner's own, restored after the search -------------------------------
 btemp  ntemp 0  v = temper
-rtemp  ntemp 0  1meg
+rtemp  ntemp 0  1meg                                  ; load of the B source, no other use
 
 .include benches/search4.sp

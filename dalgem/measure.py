@@ -15,6 +15,9 @@ __all__ = [
     "phase_at",
     "gain_at",
     "lowpass_check",
+    "butterworth_db",
+    "butterworth_dev_db",
+    "atten_db",
     "harmonics",
     "hd_dbc",
     "tone_amplitudes",
@@ -217,18 +220,22 @@ def lowpass_check(freq, h, fc, order: int = 2, tol_deg: float = 30.0) -> None:
                            f"not {want:g} +/- {tol_deg:g} deg (right-half-plane poles or wrong order?)")
 
 
-def butterworth_dev_db(freq, h, fc, order: int) -> float:
-    """Largest |dB| of |h|/|h(low)| from the Butterworth of `order` at fc, from the lowest f to fc."""
+def butterworth_db(freq, fc, order: int) -> np.ndarray:
+    """|H| of the Butterworth of `order` with its -3 dB point at fc, dB."""
     if int(order) != order or order < 1:
         raise MeasureError(f"order must be a positive integer, not {order!r}")
+    return -10.0 * np.log10(1.0 + (_array(freq, float, "freq") / float(fc)) ** (2 * order))
+
+
+def butterworth_dev_db(freq, h, fc, order: int) -> float:
+    """Largest |dB| of |h|/|h(low)| from the Butterworth of `order` at fc, from the lowest f to fc."""
     freq, h = _sweep(freq, h)
     fc = float(fc)
     if not math.isfinite(fc) or not freq[0] < fc <= freq[-1]:
         raise MeasureError(f"fc = {fc:g} Hz is outside the data [{freq[0]:g}, {freq[-1]:g}] Hz")
     band = freq <= fc
-    ideal = -10.0 * np.log10(1.0 + (freq[band] / fc) ** (2 * order))
     rel = _db(h[band]) - _db(h[0])
-    return float(np.max(np.abs(rel - ideal)))
+    return float(np.max(np.abs(rel - butterworth_db(freq[band], fc, order))))
 
 
 def atten_db(freq, h, f) -> float:

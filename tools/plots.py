@@ -54,12 +54,25 @@ def finish(fig, a, name, heading, xlabel, ylabel, **legend):
 
 
 # --- response at every corner ------------------------------------------------------------------------
+def corner_responses(spec, bench, record):
+    """Each corner's differential response from one record of a bench: corner, f, h, fc."""
+    for c in CORNERS:
+        d = m.read_wrdata(spec / bench / c / record)
+        yield c, d["frequency"], d["h"], m.f3db(d["frequency"], d["h"])
+
+
+def finish_pair(fig, axes, heading, name):
+    """Grid, shared frequency label and title of a two-panel response plot; then saved."""
+    axes[-1].set_xlabel("frequency (Hz)")
+    for a in axes:
+        a.grid(True, which="both", lw=0.3)
+    fig.suptitle(heading, fontsize=10)
+    save(fig, name)
+
+
 def response(spec, source):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
-    for c in CORNERS:
-        d = m.read_wrdata(spec / "ac" / c / "ac.txt")
-        f, h = d["frequency"], d["h"]
-        fc = m.f3db(f, h)
+    for c, f, h, fc in corner_responses(spec, "ac", "ac.txt"):
         a1.semilogx(f, 20 * np.log10(np.abs(h)), label=f"{c}: fc {fc / 1e6:.2f} MHz")
         a2.semilogx(f, np.degrees(np.unwrap(np.angle(h))))
     a1.set_ylim(-40, 5)
@@ -67,11 +80,7 @@ def response(spec, source):
     a1.axhline(-3.01, color="grey", lw=0.5)
     a1.legend(fontsize=8)
     a2.set_ylabel("phase (deg)")
-    a2.set_xlabel("frequency (Hz)")
-    for a in (a1, a2):
-        a.grid(True, which="both", lw=0.3)
-    fig.suptitle(f"Differential response, ac bench ({source})", fontsize=10)
-    save(fig, "response")
+    finish_pair(fig, (a1, a2), f"Differential response, ac bench ({source})", "response")
 
 
 # --- cutoff against temperature ----------------------------------------------------------------------
@@ -360,18 +369,13 @@ PASS4_DB = 0.5                        # passband4
 
 def response4(spec, source):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 4.6), sharex=True)
-    for c in CORNERS:
-        d = m.read_wrdata(spec / "pass4" / c / "pass_t27_v1.2.txt")
-        f, h = d["frequency"], d["h"]
-        fc = m.f3db(f, h)
+    for c, f, h, fc in corner_responses(spec, "pass4", "pass_t27_v1.2.txt"):
         rel = 20 * np.log10(np.abs(h) / np.abs(h[0]))
         a1.semilogx(f, rel, label=f"{c}: fc {fc / 1e6:.2f} MHz")
         band = f <= fc
-        ideal = -10 * np.log10(1 + (f[band] / fc) ** (2 * ORDER4))
-        a2.semilogx(f[band], rel[band] - ideal)
+        a2.semilogx(f[band], rel[band] - m.butterworth_db(f[band], fc, ORDER4))
     f = np.logspace(5, np.log10(3e7), 300)
-    a1.semilogx(f, -10 * np.log10(1 + (f / 5e6) ** (2 * ORDER4)), "k--", lw=0.8,
-                label="Butterworth, 5.00 MHz")
+    a1.semilogx(f, m.butterworth_db(f, 5e6, ORDER4), "k--", lw=0.8, label="Butterworth, 5.00 MHz")
     for fs, att in STOPS4:
         a1.plot([fs, 3e7], [-att, -att], color="red", lw=1.2)
     a1.set_ylim(-60, 3)
@@ -381,11 +385,8 @@ def response4(spec, source):
         a2.axhline(lim, color="red", lw=1.2)
     a2.set_ylim(-0.7, 0.7)
     a2.set_ylabel("from Butterworth (dB)")
-    a2.set_xlabel("frequency (Hz)")
-    for a in (a1, a2):
-        a.grid(True, which="both", lw=0.3)
-    fig.suptitle(f"dalgem4 at the searched code, 27 C, 1.2 V, pass4 bench ({source})", fontsize=10)
-    save(fig, "response4")
+    finish_pair(fig, (a1, a2), f"dalgem4 at the searched code, 27 C, 1.2 V, pass4 bench ({source})",
+                "response4")
 
 
 PLOTS = {f.__name__: f for f in (response, drift, psrr, noise, startup, fc_load, hd3_swing,
