@@ -96,6 +96,11 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        the fixture's decks drew other samples after its split, "Dalgem design failures", note 76:
        ``psrr`` 56.77 dB, ``vcm_window_mismatch`` 47.93 mV, 3σ 47.49 mV); ``dalgem4`` SIGNOFF OPEN,
        only ``model4_cutoff`` open, both faults caught, every figure equal to N1's
+   * - N3
+     - the same as N on a clean clone of commit f7ce821 (the review's mend: the Butterworth magnitude in
+       one place, the response plots' shared frame)
+     - exit 0 in 56 min 5 s (``make test`` 3362 s; ``dalgem`` spec 1503 s, faults 779 s; ``dalgem4``
+       spec 706 s, faults 185 s); the same verdicts as N; every figure of both filters equal to N's
    * - N2
      - the same as N on a clean clone of commit 7c7d8dd (the layout scripts' import lists rewrapped,
        comments and docs since 043026a)

@@ -352,7 +352,8 @@ checks passed, the eight blocks' configurations and `dalgem` gave SIGNOFF PASS w
 caught, `dalgem4` SIGNOFF OPEN with only `model4_cutoff` open (on `signoff/pending`) and both its
 faults caught. Every figure of `dalgem` in run N equals its run beside run N1, and every figure of
 `dalgem4` equals run N1's. Run N2, the same on a clean clone of commit 7c7d8dd (import lists, comments
-and docs since), exited 0 after 54 min 45 s with every figure equal to run N's.
+and docs since), exited 0 after 54 min 45 s with every figure equal to run N's, and run N3, on commit
+f7ce821 after the review's mend, after 56 min 5 s, every figure again equal.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.

@@ -358,3 +358,9 @@ designing, 2026-12-26, named where they set a size.
     from 53.78 to 56.77 dB, `vcm_window_mismatch` from 48.81 to 47.93 mV, its 3σ from 47.9 to
     47.49 mV; every corner figure is unchanged to four digits but start-up errors below 1e−4 % and
     `model_cutoff` at slow_hot, 0.7117 to 0.7116% (run N1's companion run of `dalgem`, against run L).
+77. **The search's AC runs carry no bias check of their own (open, found in review).** A core dead at
+    27 °C and 1.2 V would read every try below the target and push the code to 63; the deck's own
+    analysis then checks the bias live at the corner and prints the code and its error, but only the
+    passband deck's error is a row (with samples), and `trim4` checks its own runs. Mend, not made in
+    this part: an operating point with the live check at the searched code before the search restores
+    the corner.
