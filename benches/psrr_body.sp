@@ -3,7 +3,7 @@
 * ==================================================================================================
 
 * --- supplies -------------------------------------------------------------------------------------
-* The load's PMOS gates sit on VBP: a quiet load rail would pin VBP and cost about 15 dB.
+* The load's PMOS gates sit on VBP: on a quiet load rail they pin VBP, and the PSRR falls.
 vdd    vdd   0  dc {vdd} ac 0
 vddl   vddl  0  dc {vdd} ac 0                         ; same ripple: one rail
 

@@ -518,6 +518,12 @@ run that covers it with the figure it gave.
        ``dalgem4``'s own decks; the I and Q pair of ``dalgem4`` follows in a later part
      - N1: ``startup4_1us`` at most 0.76% (fast_hot), 0.48% at slow_cold; the sections' f0 0.4% apart
        at typ, 0.55% at most; ``cmfb4_pm`` at least 59.6° on the worst of the four loops
+   * - E1
+     - documents claim every figure over codes 0 to 63, the start-up row as the filter ready, and an
+       earlier circuit's PSRR loss
+     - minor
+     - words only ("Dalgem design failures", notes 78 to 80)
+     - no run: documents only
 
 4. Crossings
 ============

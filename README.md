@@ -54,8 +54,8 @@ next stage (`benches/next_stage.sp`): one gm_cell input pair biased from the fil
 outputs held at VCM, its VCMFB on VBP, on its own supply source, plus 100 µm of Metal3 a side.
 
 - **Hazard:** the next stage's loads must share the filter's supply. Their PMOS gates (about 0.4 pF) sit
-  on VBP; on a quiet supply of their own they pin VBP, and the PSRR falls by about 15 dB ("Dalgem design
-  failures", note 18).
+  on VBP; on a quiet supply of their own they pin VBP, and the PSRR falls ("Dalgem design failures",
+  note 18).
 - The common-mode window is judged at 1.08 V by knees of gds/Id: 1/V for the NMOS tails and 0.2/V for
   the PMOS loads, so a load pair costs under 2% of Gm an output (section 6).
 
@@ -146,8 +146,11 @@ run at each corner's process and resistor and capacitor corner, trimmed at 27 °
 - HD3 keeps 5.1 dB to its limit at slow_cold; the architecture's −46 dBc target is missed by 0.9 dB
   ("Dalgem design failures", note 15).
 - Start-up reaches 0.47% of its settled bias 5 µs after the 1 µs ramp (limit 1%), against 1e−4% before
-  vcm_gen's follower loop (note 58); PSRR fell from 61.6 to 53.8 dB (limit 35 dB), the cause not
-  isolated.
+  vcm_gen's follower loop (note 58). The row reads the bias core's output, a tail unit on VBN with its
+  drain held at 0.6 V. VCM and the common-mode loops, and with them the transconductors' own tail
+  currents, settle later: 5 µs after a 1 µs ramp they are still settling at every corner, slow_cold the
+  slowest.
+- PSRR fell from 61.6 to 53.8 dB (limit 35 dB), the cause not isolated.
 - `vcm_window`, `vcm_window_mismatch`, `vcm_window_3sigma`, `model_drift`, the trim rows, the
   `trim_window` rows and the `trimload` rows are the project's own rows, not the specification's; the
   five `trim_logic_*`, `trim_route_*` and `trim_slack_*` rows are locked with the specification's.

@@ -23,7 +23,8 @@ the runs between blocks.
 - Output noise at most 172.8 µVrms differential, 10 kHz to 5 MHz, at 85 °C.
 - HD3 at most −45.1 dBc at 100 mVpp differential out, 1 MHz.
 - PSRR at least 53.8 dB at 1 MHz over 30 mismatch samples.
-- Bias within 0.47% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs.
+- Bias within 0.47% of its settled value 5 µs after any supply ramp of 1 µs or 100 µs; the signal
+  path settles later (section 5.2).
 - Common-mode window at least 33.9 mV at 1.08 V at the searched code of every corner; VCM at least
   48 mV over the window's floor.
 - I and Q channels on one bias core and trim word: gain within 0.06 dB (σ) and phase within 0.21° (σ)
@@ -115,7 +116,10 @@ ports of the bias core `cgm_ref`. In `dalgem` the register drives them (section 
 
 ## 4. Operating conditions
 
-Every figure holds under the conditions in the table below.
+Every figure holds at the reset code and at the part's own searched code (section 6), under the
+conditions in the table below. Codes well above the searched code are outside them: at 1.08 V and
+85 °C they starve the PMOS loads, and code 63 on slow devices with bcs passives is failing, the output
+common mode below VCM and the DC gain down.
 
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
@@ -125,15 +129,14 @@ Every figure holds under the conditions in the table below.
 | input common mode | | VCM | | V |
 | output load, a side: next stage's input pair (one gm_cell on the filter's VBN and VBP) and 100 µm of Metal3 | 60 | 63 | 67 | fF |
 | differential output swing for HD3, 1 MHz | | 100 | | mVpp |
-| trim code | 0 | 32 (100000, reset) | 63 | |
+| trim code: the reset code, or the part's own searched code (section 6) | | 32 (100000, reset) | | |
 | SCLK frequency | | | 10 | MHz |
 | digital input levels, SCLK SDI SLE RSTN | VSS | | VDD | V |
 
 - The output load is the next biquad's input pair, its outputs held at VCM; its capacitance, a side,
   is the model bench's admittance run at each corner's own temperature (run H).
 - **Hazard:** the next stage's PMOS loads must share the filter's supply. Their gates sit on VBP; on a
-  quiet supply of their own they pin VBP and the PSRR falls by about 15 dB ("Dalgem design failures",
-  note 18, a design run).
+  quiet supply of their own they pin VBP, and the PSRR falls ("Dalgem design failures", note 18).
 - Any load beyond the stated one adds to C2 and lowers the cutoff (section 7.3).
 
 ## 5. Electrical characteristics
@@ -207,7 +210,10 @@ reported met or not; `vcm_window*`, `model_drift`, the `trim_err` to `trim_windo
   15% to null most of it ("Dalgem design failures", note 57).
 - **HD3** keeps 5.1 dB to its limit at slow_cold, 1.08 V.
 - **Start-up** errors reach 0.47% 5 µs after the 1 µs ramp (limit 1%): the repaired vcm_gen's follower
-  loop still settles there ("Dalgem design failures", note 58).
+  loop still settles there ("Dalgem design failures", note 58). The row reads the bias core's output, a
+  tail unit on VBN with its drain held at 0.6 V. VCM and the common-mode loops, and with them the
+  transconductors' own tail currents, settle later: 5 µs after a 1 µs ramp they are still settling at
+  every corner, slow_cold the slowest.
 - **PSRR** is at least 53.8 dB over the 30 samples, against 61.6 dB before the blocks were drawn
   (run J); the cause of the fall was not isolated.
 - **Common-mode window:** at least 38.5 mV of margin at 1.08 V (slow_hot, bound at the loads), 48.8 mV
@@ -381,7 +387,8 @@ The model puts each cell's fitted cubic term at its own input swing; the dots ar
 
 ### 7.7 Bias current through both supply ramps (transistors, startup bench, typ, 1.2 V)
 
-The bias current through both ramps (run L); the row judges it 5 µs after each ramp's end.
+The bias core's output through both ramps, a tail unit on VBN with its drain held at 0.6 V (run L);
+the row judges it 5 µs after each ramp's end. The signal path settles later (section 5.2).
 
 ![Bias start-up through both ramps](startup.png)
 
@@ -751,6 +758,8 @@ not locked, and marked as in the README's results.
   compressed point.
 - `window4` is the smaller of the tails' room over their knee and the loads' room above each of the
   four node CMs; its three-sigma rows draw 30 samples at slow_cold and slow_hot (review Q5).
+- `startup4_1us` and `startup4_100us` read the bias core's output as `startup` does; the signal path
+  settles later, as in `dalgem` (section 5.2).
 - `model4_cutoff` waits for the cascade's model (section 13).
 
 ### 12.3 Response at the searched code

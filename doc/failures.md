@@ -364,3 +364,21 @@ designing, 2026-12-26, named where they set a size.
     passband deck's error is a row (with samples), and `trim4` checks its own runs. Mend, not made in
     this part: an operating point with the live check at the searched code before the search restores
     the corner.
+
+## 12. Documents
+
+These notes record statements of the README and the datasheet that claimed more than the circuit does;
+no row was missed, and no circuit, layout, bench or row changed. No run of the project is behind them.
+
+78. **The operating conditions held every figure over trim codes 0 to 63.** Cause: the trim bench
+    sweeps the 64 codes only at 27 °C and 1.2 V, and the window rows read the reset and searched codes
+    only, so no run reads a high code hot at 1.08 V, where its currents, and VCM with them, starve the
+    PMOS loads. Production trim does not land there. Fix: the datasheet's operating conditions hold the
+    figures at the reset and searched codes and name that hazard.
+79. **The start-up row read as the filter being ready.** Cause: the row reads the bias core's output, a
+    tail unit on VBN with its drain at 0.6 V; VCM, the common-mode loops and the transconductors' own
+    tails settle later, on vcm_gen's follower loop (note 58), and no row bounds that. Fix: the README
+    and the datasheet say what the row reads and that the signal path settles later.
+80. **The next-stage supply hazard kept note 18's size.** Cause: that size was taken on the circuit
+    before its blocks were drawn, and no run of the present circuit repeats it. Fix: the README, the
+    datasheet and the PSRR deck's comment give the direction only.
