@@ -15,15 +15,13 @@ CROSSINGS  := x_ff_bcs_hot_lv x_ss_bcs_cold x_ss_wcs_hot x_ff_wcs_cold x_ff_wcs_
 PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS        := build/layout/cgm_ref.gds
-DRAWN      := $(GDS) build/layout/gm_cell.gds build/layout/biquad.gds build/layout/cm_amp.gds \
-              build/layout/vcm_gen.gds build/layout/biquad_a.gds build/layout/biquad_b.gds
 export PYTHON_EXE
 
-.PHONY: test unit layout logic rules signoff pending typ bench clean table plots png logic-png case1
+.PHONY: test unit layout logic signoff pending typ bench clean table plots png logic-png case1
 .PHONY: crossings matching
 
 # --- the README's test command -----------------------------------------------------------------------
-test: unit rules signoff pending
+test: unit signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -39,11 +37,6 @@ layout:
 	$(PYTHON) layout/cm_sense.py build/layout/cm_sense.gds
 	$(PYTHON) layout/cm_amp.py build/layout/cm_amp.gds
 	$(PYTHON) layout/vcm_gen.py build/layout/vcm_gen.gds
-
-# cm_sense holds no N+ Activ (poly strips, caps, ptap ring): LU.b has nothing to measure there.
-rules: layout
-	@for g in $(DRAWN); do $(PYTHON_EXE) layout/rules.py $$g || exit 1; done
-	$(PYTHON_EXE) layout/rules.py build/layout/cm_sense.gds --only wide_metal
 
 # --- trim register: stock flow, slack, SPICE (build/logic, never committed) --------------------------
 TRIM_SP    := build/logic/dalgem_trim.sp

@@ -218,29 +218,28 @@ share in `layout/common.py`; `make layout` writes the GDS into `build/layout/`, 
 configuration of kind analog (`signoff/<block>.toml`): zero errors in the kit's DRC deck, an LVS match,
 capacitance extraction and its own row, and every row of the filter simulates the blocks extracted.
 The table below gives each block's figures from run K of "Dalgem design review", section 2
-(`signoff run` on each configuration and `layout/rules.py` on each GDS).
+(`signoff run` on each configuration).
 
-| block | size | area | DRC (kit deck) | LVS | wiring | own rows, four corners | LU.b | wide-metal margin |
-|---|---|---|---|---|---|---|---|---|
-| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) | 15.06 µm | 0.110 µm (Metal4) |
-| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) | 13.56 µm | 1.050 µm (Metal1) |
-| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) | 13.56 µm | 1.050 µm (Metal1) |
-| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) | no MOS: nothing to measure | 0.110 µm (Metal4) |
-| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) | 5.88 µm | 1.050 µm (Metal1) |
-| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) | 11.23 µm | 0.110 µm (Metal4) |
-| `biquad_a` | 196.36 × 206.92 µm | 40631 µm² | no violation | 32 devices, 16 ports | 1189.9 fF | `q` 0.532 to 0.535 (0.525 to 0.557) | 13.56 µm | 1.050 µm (Metal1) |
-| `biquad_b` | 211.96 × 181.38 µm | 38445 µm² | no violation | 32 devices, 16 ports | 1185.3 fF | `q` 1.265 to 1.312 (1.242 to 1.372) | 13.56 µm | 1.050 µm (Metal1) |
-| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | | | |
-| `dalgem4`'s blocks | biquad_a, biquad_b, one cgm_ref, one vcm_gen, four cm_sense, eight cm_amp | 123922 µm² | | | | | | |
+| block | size | area | DRC (kit deck, LU.b and wide-metal spacing among its rules) | LVS | wiring | own rows, four corners |
+|---|---|---|---|---|---|---|
+| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) |
+| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) |
+| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) |
+| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) |
+| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) |
+| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) |
+| `biquad_a` | 196.36 × 206.92 µm | 40631 µm² | no violation | 32 devices, 16 ports | 1189.9 fF | `q` 0.532 to 0.535 (0.525 to 0.557) |
+| `biquad_b` | 211.96 × 181.38 µm | 38445 µm² | no violation | 32 devices, 16 ports | 1185.3 fF | `q` 1.265 to 1.312 (1.242 to 1.372) |
+| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | |
+| `dalgem4`'s blocks | biquad_a, biquad_b, one cgm_ref, one vcm_gen, four cm_sense, eight cm_amp | 123922 µm² | | | | |
 
-The sections' rows come from their configurations and `layout/rules.py`, run in the helper's tree on
+The sections' rows come from their configurations, run in the helper's tree on
 the files of commit 7d886fc (and again in the CI run of section 7).
 The register `dalgem_trim` adds its 140 × 140 µm die (44 cells, 1005 µm²; section 10 of the datasheet).
-LU.b is the kit's latch-up rule (N+ outside a well within 20 µm of a substrate tie) and the wide-metal
-margin the smallest spacing beyond the kit's rule beside wide metal, both measured by
-`layout/rules.py`; every block passes both. Each block's own row is printed as its lowest to highest
-figure over the four corners, with its limit in brackets; `vcm_sigma` is the σ of 30 fixed-seed
-mismatch samples at each corner.
+The kit's DRC deck runs LU.b, the latch-up rule (N+ outside a well within 20 µm of a substrate tie),
+and the spacing beside wide metal (M1.e to M5.e) with the rest of its rules. Each block's own row is
+printed as its lowest to highest figure over the four corners, with its limit in brackets; `vcm_sigma`
+is the σ of 30 fixed-seed mismatch samples at each corner.
 
 - **gm_cell**: tail row D T T T T D, input pair row D A B B A D (the pair written as two units a side),
   load row D P N N P D with OUTP's and OUTN's loads on one centroid, in one NWell; every port on a
@@ -255,7 +254,7 @@ mismatch samples at each corner.
   both arrays, C1 : C2 of 8 : 30 in an 8 × 10 array with four spare places as dummies (a) and 26 : 10
   in 6 × 12 (b), rows and columns chosen from the count (datasheet, section 12).
 - **cm_sense**: twelve 50 µm rhigh segments a side between dummy strips, the two 75 fF bypass caps
-  beside the ports. It holds no MOS, so LU.b has nothing to measure there; only the wide-metal rule runs.
+  beside the ports.
 - **cm_amp**: amplifier pair and PMOS diodes as ABBA units, one 16 µm tail finger (narrow fingers
   shift the weak-inversion tail's threshold, "Dalgem design failures", note 45).
 - **vcm_gen**: the twenty-finger follower between dummies, the pair replica beside it on X, the sink,
@@ -327,15 +326,15 @@ corner's searched code (rows `trim_window` and `trim_window_3sigma`; datasheet, 
 Tools the project needs, all on this machine's image: `signoff` (the sign-off command: **only SIGNOFF
 PASS is signed off**; its last line is the verdict), ngspice 45 with the IHP SG13G2 kit under
 `$PDK_ROOT`, Magic and netgen (called by `signoff` for extraction and LVS), KLayout with its Python
-module in `$PYTHON_EXE` (the kit's PCells, DRC, the rule script and the PNGs), the kit's stock
+module in `$PYTHON_EXE` (the kit's PCells, DRC and the PNGs), the kit's stock
 OpenROAD flow (OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys on the PATH: `make logic`
 takes the register from its SystemVerilog to a routed layout), Icarus Verilog (`iverilog`, `vvp`: the
 register's logic bench), GNU make, and Python 3.11 with numpy, pytest and gdstk
 (`python3 -m pip install numpy pytest gdstk`; matplotlib for `make plots`).
 
 Run the tests (the command CI runs): the pytest cases of the measurement module, the model, the trim
-search, the logic and flow benches' readers and the layout rules, the eight layouts and their two kit
-rules, the register through the stock flow, each drawn block's sign-off (the fourth order's two sections
+search and the logic and flow benches' readers, the eight layouts, the register through the stock flow,
+each drawn block's sign-off (the kit's DRC deck among its checks; the fourth order's two sections
 included), the filter's sign-off (the model, trim, logic, flow and `trimload` benches and the planted
 faults included), the fourth-order filter's sign-off, and the list of open items:
 
@@ -358,7 +357,7 @@ faults caught. Every figure of `dalgem` in run N equals its run beside run N1, a
 and docs since), exited 0 after 54 min 45 s with every figure equal to run N's, and run N3, on commit
 f7ce821 after the review's mend, after 56 min 5 s, every figure again equal.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
-corner), `make layout`, `make logic`, `make rules`, `make crossings` (outside CI), `make table`,
+corner), `make layout`, `make logic`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
 
 ## 8. Logic
@@ -403,7 +402,7 @@ The folders hold the following.
 | `flow/` | `logic.sh`, the one script of `make logic`; the flow's `config.mk`, `constraint.sdc` and its small Tcl settings (tracks, routing layers, pins); `slack.tcl`, the derated slack and pin timing at each corner; `spice.py`, the generator of the register's SPICE subcircuit from the routed netlist |
 | `cells/` | one hand-written SPICE subcircuit a block: `cgm_ref` (with the trimmed R), `gm_cell`, `biquad` (four gm_cell, C1, C2), `cm_sense`, `cm_amp`, `vcm_gen`, `trim_reset` (the reset code from the kit's tie cells, for the core's own bench and the model's block decks), and the top `dalgem.sp` (`dalgem_core`, the biquad with the wire loads between blocks; `dalgem_chan`, one channel with its CM reference and CM loops on a bias from outside; `dalgem_open`, the whole filter with each block's supply, both VCMFB nets and the trim code brought out for the cmfb and budget benches; `dalgem_analog`, the loops closed with TRIM0 to TRIM5 as pins, for the trim bench; `dalgem_ctl`, the built register with RSTN's pull-down; `dalgem`, the filter with its register and serial port); `biquad_a` and `biquad_b`, the fourth order's sections; the top `dalgem4.sp` (`dalgem4_core`, `dalgem4_chan`, `dalgem4_open`, `dalgem4_analog`, `dalgem4`, as the second order's levels) |
 | `benches/` | plain ngspice decks, one a figure family; `fixture.sp`, the source, next-stage load, idle serial port and bias monitor that they share; `top.sp`, `top4.sp` and `top4s.sp`, the filter placed in it (`dalgem`, `dalgem4` at the reset code, `dalgem4_analog` at its searched code); `search4.sp`, the searched code found in `.control`; `*_body.sp`, the analysis of a figure that both tops measure, each top's deck a few lines around it (`ac`, `noise`, `hd3`, `psrr`, `power`, `startup` and their `4` decks); `ac4.sp`, `pass4.sp`, `iip3_oob.sp`, `cmfb4.sp`, `window4.sp`, `dalgem4`'s own; `section.sp` with `bqa.sp` and `bqb.sp`, the sections' own benches; `serial.sp`, the serial port's 1 kΩ sources; `post.py`, which turns what they write into figures; `command.py`, what the command benches share (decks on the corner's header, ngspice runs); `model.py`, the model bench, with its decks `model_filter.sp` and `model_blocks.sp`; `trim.py`, the trim bench, with its decks `trim.sp` and `trim_window.sp`; `window_op.sp`, the window's probes and analysis, shared by the window and trim benches; `iq.sp`, the I and Q pair on one bias core; `gm.sp`, `bq.sp`, `sense.sp`, `amp.sp`, `vcm.sp`, each drawn block's own bench; `trimload.sp`, a word loaded through the register; `trim_logic.py` with `trim_logic_tb.sv`, `trim_model.sv` and `trim_reset_tb.sv`, the logic bench in Icarus; `trim_flow.py`, the flow's reports read |
-| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py` for `biquad`, `biquad_a` and `biquad_b`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `common.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `rules.py` (LU.b and wide-metal spacing measured), `render.py` (the PNGs of the blocks and the routed register) |
+| `layout/` | one script a drawn block (`cgm_ref.py`, `gm_cell.py`, `biquad.py` for `biquad`, `biquad_a` and `biquad_b`, `cm_sense.py`, `cm_amp.py`, `vcm_gen.py`), each its floor plan and matching; `common.py`, what they share (netlist reading, PCells, device rows, straps, spines, rings, caps, labels); `pcell.py` (the kit's PCells through KLayout), `render.py` (the PNGs of the blocks and the routed register) |
 | `dalgem/` | `measure.py`, the measurement module (−3 dB search, phase checks, FFT harmonics, noise integration, phase margin); `model.py`, the filter's model (lossy biquad, cutoff, drift, noise, HD3); `trim.py`, the trim search (nearest code, steps, reversals, reach, band) |
 | `tests/` | pytest cases with known answers; `tests/cases/` the project's own test inputs; `tests/faults/` the planted faults, as patches applied to a copy |
 | `signoff/` | the filter's sign-off configuration, `dalgem4.toml` for the fourth order, one for each drawn block, the locked limits' copy and `pending`, the open items |

@@ -404,31 +404,29 @@ Every analog block is drawn, each by a short script in `layout/` on the kit's PC
 its subcircuit in `cells/`, and each has its own configuration of kind analog: the kit's DRC deck, LVS,
 capacitance extraction and one row on the block alone. Every row of sections 5 to 7 simulates the
 blocks extracted from these drawings. The table below gives each block's figures from run K
-(`signoff run signoff/<block>.toml` and `layout/rules.py` on each GDS).
+(`signoff run signoff/<block>.toml`).
 
-| block | size | area | DRC (kit deck) | LVS | wiring | own rows, four corners | LU.b | wide-metal margin |
-|---|---|---|---|---|---|---|---|---|
-| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) | 15.06 µm | 0.110 µm (Metal4) |
-| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) | 13.56 µm | 1.050 µm (Metal1) |
-| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) | 13.56 µm | 1.050 µm (Metal1) |
-| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) | no MOS: nothing to measure | 0.110 µm (Metal4) |
-| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) | 5.88 µm | 1.050 µm (Metal1) |
-| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) | 11.23 µm | 0.110 µm (Metal4) |
-| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | | | |
+| block | size | area | DRC (kit deck, LU.b and wide-metal spacing among its rules) | LVS | wiring | own rows, four corners |
+|---|---|---|---|---|---|---|
+| `cgm_ref` | 78.60 × 114.71 µm | 9016 µm² | no violation | 47 devices, 10 ports | 330.6 fF | `iu` 2.41 to 6.40 µA (2 to 8) |
+| `gm_cell` | 47.69 × 55.22 µm | 2633 µm² | no violation | 7 devices, 10 ports | 144.3 fF | `gm` 67.3 to 95.7 µS (60 to 110); `gain` 24.5 to 27.6 (min 20) |
+| `biquad` | 202.96 × 183.41 µm | 37226 µm² | no violation | 32 devices, 16 ports | 992.5 fF | `dc_gain` −0.39 to −0.34 dB (−1 to 0.5); `phase_fc` −94.5 to −94.0° (−120 to −60) |
+| `cm_sense` | 45.03 × 76.49 µm | 3444 µm² | no violation | 26 devices, 4 ports | 184.0 fF | `bypass` 60.4 to 77.7 fF (50 to 100) |
+| `cm_amp` | 42.09 × 42.02 µm | 1769 µm² | no violation | 5 devices, 6 ports | 55.4 fF | `offset` 3.69 to 16.39 mV (max 17) |
+| `vcm_gen` | 129.96 × 60.80 µm | 7902 µm² | no violation | 10 devices, 4 ports | 308.4 fF | `vcm_margin` 56.7 to 122.0 mV (min 45); `vcm_sigma` 2.03 to 2.25 mV (max 4, 30 samples) |
+| the filter's blocks | one biquad, one cgm_ref, one vcm_gen, two cm_sense, four cm_amp | 68107 µm² | | | | |
 
 The register `dalgem_trim` adds its 140 × 140 µm die (44 cells, 1005 µm²; section 10).
-LU.b is the kit's latch-up rule (N+ outside a well within 20 µm of a substrate tie) and the wide-metal
-margin the smallest spacing beyond the kit's rule beside wide metal, both measured by
-`layout/rules.py`; every block passes both. Each block's own row is printed as its lowest to highest
-figure over the four corners, with its limit in brackets; `vcm_sigma` is the σ of 30 fixed-seed
-mismatch samples at each corner.
+The kit's DRC deck runs LU.b, the latch-up rule (N+ outside a well within 20 µm of a substrate tie),
+and the spacing beside wide metal (M1.e to M5.e) with the rest of its rules. Each block's own row is
+printed as its lowest to highest figure over the four corners, with its limit in brackets; `vcm_sigma`
+is the σ of 30 fixed-seed mismatch samples at each corner.
 
 - The biquad's array is 4 × 8 units of 13.75 µm (0.286 pF): C1 6 and C2 10 units a side in common
   centroid, p and n interleaved, in a ring of dummy units with both plates on VSS; the unit was
   re-centred so that the typical cutoff lies within 2% of 5.0 MHz with the drawn wiring ("Dalgem
   design failures", note 39). The fourth-order filter's two sections share one smaller unit of their
   own, 9.2 µm (section 12.1).
-- cm_sense holds no MOS, so LU.b has nothing to measure there; its wide-metal rule is measured.
 - `layout/common.py` holds what the scripts share; each script holds its floor plan and matching.
 
 ### 8.2 Drawings
