@@ -101,6 +101,17 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
        one place, the response plots' shared frame)
      - exit 0 in 56 min 5 s (``make test`` 3362 s; ``dalgem`` spec 1503 s, faults 779 s; ``dalgem4``
        spec 706 s, faults 185 s); the same verdicts as N; every figure of both filters equal to N's
+   * - N4
+     - the same as N on a clean clone of commit 33deb9c (documents and one bench comment since N3)
+     - exit 0 (``make test`` 3268 s; ``dalgem`` spec 1434 s, faults 782 s; ``dalgem4`` spec 622 s,
+       faults 217 s); 153 pytest cases passed; the same verdicts as N; figures not compared one by one
+   * - N5
+     - the same as N on a clean clone of commit 3890e96, without ``make rules`` (W2); ``.ci/run``
+       prints ``make test``'s CPU time
+     - exit 0 (``make test`` 3313 s wall, 19782 s CPU: 330 CPU-minutes against the budget of 150;
+       ``dalgem`` spec 1517 s, faults 762 s; ``dalgem4`` spec 674 s, faults 215 s); 125 pytest cases
+       passed; every block's DRC (kit deck) without a violation; the same verdicts as N; figures not
+       compared one by one
    * - N2
      - the same as N on a clean clone of commit 7c7d8dd (the layout scripts' import lists rewrapped,
        comments and docs since 043026a)
@@ -524,6 +535,12 @@ run that covers it with the figure it gave.
      - minor
      - words only ("Dalgem design failures", notes 78 to 80)
      - no run: documents only
+   * - W2
+     - a rule script of the project's own measures LU.b and the spacing beside wide metal, which
+       sign-off's DRC already runs with the kit's deck
+     - minor
+     - ``layout/rules.py``, its tests and ``make rules`` go; DRC's zero errors is the figure
+     - N5: DRC of every block without a violation
 
 4. Crossings
 ============

@@ -355,7 +355,11 @@ caught, `dalgem4` SIGNOFF OPEN with only `model4_cutoff` open (on `signoff/pendi
 faults caught. Every figure of `dalgem` in run N equals its run beside run N1, and every figure of
 `dalgem4` equals run N1's. Run N2, the same on a clean clone of commit 7c7d8dd (import lists, comments
 and docs since), exited 0 after 54 min 45 s with every figure equal to run N's, and run N3, on commit
-f7ce821 after the review's mend, after 56 min 5 s, every figure again equal.
+f7ce821 after the review's mend, after 56 min 5 s, every figure again equal. `.ci/run` prints the
+wall and CPU time of `make test` (user plus system time of every process it waited for) against the
+architecture's budget of 150 CPU-minutes ("Cost of sign-off"). Run N5, on a clean clone of commit
+3890e96 (the rule script gone, the CPU time printed), exited 0 with the same verdicts: `make test`
+3313 s wall and 19782 s CPU, 330 CPU-minutes, over the budget; the row stands in `signoff/pending`.
 Other targets: `make typ` (every bench at typical), `make bench B=ac C=slow_hot` (one bench at one
 corner), `make layout`, `make logic`, `make crossings` (outside CI), `make table`,
 `make plots`, `make png`, `make logic-png`, `make case1`.
@@ -416,7 +420,8 @@ in a later part, with the I and Q pair of `dalgem4` and the power-down mode. CI 
 `dalgem`, in run L every row is met at the four corners with every analog block extracted, and every
 planted fault is caught. `dalgem4`'s stretch row `hd3_4_reset` misses at slow_cold (−38.41 dBc, the
 reset code; the searched code meets `hd3_4` at −42.42 dBc). CI takes 51 min 14 s (run N), over its
-30-minute aim (section 7). Reported and not met: the stretch
+30-minute aim, and `make test` 330 CPU-minutes (run N5) against a budget of 150 (section 7; row
+`cost_of_signoff` in `signoff/pending`). Reported and not met: the stretch
 row `cutoff_spread` (the untrimmed spread, which the trim closes), the stretch row
 `trim_band_mismatch` (4.92% of trimmed band in the worst of 30 mismatch samples at typ where
 the corners' row allows 4%; "Dalgem design failures", note 31), and the architecture's HD3 target of

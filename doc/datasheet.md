@@ -850,7 +850,8 @@ configuration reads SIGNOFF OPEN. Reported and not met:
 - the architecture's first-cut HD3 target of −46 dBc at slow_cold (a target, not a limit):
   −45.08 dBc;
 - the 30-minute aim of CI: run N took 51 min 14 s, two thirds of it the second-order filter's own
-  checks (README, section 7);
+  checks (README, section 7); and the architecture's budget of 150 CPU-minutes for `make test`: run
+  N5 took 330 (row `cost_of_signoff` in `signoff/pending`);
 - `dalgem4`'s stretch row `hd3_4_reset`, the reset code's HD3 at slow_cold: −38.41 dBc against
   −40 dBc; the searched code meets the row (−42.42 dBc, section 12.2); the linearised transconductor
   is the mend if the reset code must meet it;
