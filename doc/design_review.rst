@@ -106,8 +106,9 @@ circuits of 5ebe8fe and 63677ec differ in comments only; every figure that S2 an
      - exit 0 (``make test`` 3268 s; ``dalgem`` spec 1434 s, faults 782 s; ``dalgem4`` spec 622 s,
        faults 217 s); 153 pytest cases passed; the same verdicts as N; figures not compared one by one
    * - N5
-     - the same as N on a clean clone of commit 3890e96, without ``make rules`` (W2); ``.ci/run``
-       prints ``make test``'s CPU time
+     - the same as N on a clean clone of commit 3890e96, without ``make rules`` (W2), its HOME empty
+       but for the KLayout folders and Yosys history that run N4 left there; ``.ci/run`` prints
+       ``make test``'s CPU time
      - exit 0 (``make test`` 3313 s wall, 19782 s CPU: 330 CPU-minutes against the budget of 150;
        ``dalgem`` spec 1517 s, faults 762 s; ``dalgem4`` spec 674 s, faults 215 s); 125 pytest cases
        passed; every block's DRC (kit deck) without a violation; the same verdicts as N; figures not
